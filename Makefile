@@ -1,0 +1,38 @@
+# twirlq: the main job is the whole channel at typical; `make check` is what CI runs.
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/twirlq.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all channel build test sim pending check clean
+
+all: channel
+
+channel: build
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# Python helpers are the only sources that compile so far
+build:
+	$(PYTHON) -m compileall -q twirlq benches tests
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+sim: build
+	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; }
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pending:
+	@echo "Open items, from signoff/pending:"
+	@cat signoff/pending
+
+check: test
+	@status=0; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf build
+	find . -name __pycache__ -type d -prune -exec rm -rf {} +

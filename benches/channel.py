@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+"""Whole-channel bench: twirlq_core at 80 Mc/s for a number of bit periods."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from twirlq.core_bench import channel_run, cpu_seconds, print_figures  # noqa: E402
+from twirlq.corner import Corner  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bits", type=int, required=True, help="bit periods to check")
+    parser.add_argument("--seed", type=int, required=True, help="seed of the arrival times")
+    parser.add_argument("--power", action="store_true", help="also report supply power")
+    args = parser.parse_args()
+    if args.bits < 1:
+        parser.error("--bits must be at least 1")
+    corner = Corner.from_env()
+    figures = channel_run(corner, corner.folder, args.bits, args.seed, with_power=args.power)
+    figures["bench_cpu_s"] = cpu_seconds()
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # noqa: BLE001 - any failure must end the bench non-zero
+        print(f"channel bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,71 @@
+twirlq dead time: front end loaded by the down-shifter, one avalanche, then one just after re-arm
+* The SPAD model re-arms at 0.3 V, and dead time runs from the onset (the trigger) to that point.
+* A second arrival is then swept from re-arm through the end of recharge, and the figure is the
+* dead time with the least margin to either limit of 4 and 8 ns.
+
+.include benches/spad_model.spice
+.param t1=20n t2=300n
+
+Vdd vdd 0 {vdd}
+Vhv vddhv 0 {vddhv}
+Ibias vddhv ibias 10u
+
+* SPAD with two arrivals; t2 beyond the run leaves one
+xspad anode trig spad_model
+Vtrig trig 0 pwl(0 0 {t1} 0 {t1+10p} 1 {t1+60p} 1 {t1+70p} 0 {t2} 0 {t2+10p} 1 {t2+60p} 1 {t2+70p} 0)
+
+xfe anode ibias ibq det vddhv 0 twirlq_frontend
+xls det clkt vdd 0 twirlq_shifter
+
+* ibq is sourced on the 1.2 V side as in the core
+XMibq ibq ibq vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire loads as in twirlq_core, and the flip-flop's clock input
+Cw_det det 0 4f
+Cw_clkt clkt 0 6f
+
+.option method=gear reltol=1e-4
+.save v(anode) v(det) v(clkt) v(xspad.state) v(vdd)
+
+.control
+* vectors live in their own plot, so values that outlast a run are kept as variables
+tran 20p 40n 0 100p
+meas tran rearm1 when v(anode)=0.3 fall=1
+let half = v(vdd)[0] / 2
+meas tran detect1 when v(clkt)=$&half rise=1
+let single = rearm1 - 20e-9
+let sense = detect1 - 20e-9
+set rearm = $&rearm1
+set single = $&single
+set sense = $&sense
+set worst = $&single
+let margin = single - 4e-9
+if 8e-9 - single < margin
+  let margin = 8e-9 - single
+end
+set worst_margin = $&margin
+
+foreach delta 1e-11 1e-10 2e-10 3e-10 5e-10 7e-10 1e-9 1.5e-9
+  let second = $rearm + $delta
+  set second = $&second
+  alterparam t2 = $second
+  reset
+  tran 20p 50n 0 100p
+  meas tran rearm2 when v(anode)=0.3 fall=2
+  let later = rearm2 - $second
+  let margin = later - 4e-9
+  if 8e-9 - later < margin
+    let margin = 8e-9 - later
+  end
+  if margin < $worst_margin
+    set worst = $&later
+    set worst_margin = $&margin
+  end
+end
+
+let dead_time_single_ns = $single * 1e9
+let dead_time_ns = $worst * 1e9
+let sense_delay_ns = $sense * 1e9
+print dead_time_single_ns dead_time_ns sense_delay_ns
+.endc
+.end

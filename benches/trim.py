@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Trim bench: skew at all 16 codes on twirlq_core, then the binary search over the codes."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from twirlq import skew  # noqa: E402
+from twirlq.core_bench import cpu_seconds  # noqa: E402
+from twirlq.corner import Corner  # noqa: E402
+from twirlq.trim_bench import trim_table  # noqa: E402
+
+
+def main():
+    corner = Corner.from_env()
+    skews, taus, runs = trim_table(corner, corner.folder)
+    figures = skew.trim_figures(skews)
+    table = corner.folder / "skew_table.csv"
+    with open(table, "w") as out:
+        out.write("code,tau_rise_ps,tau_fall_ps,skew_ps\n")
+        for code in range(skew.CODES):
+            tau_r, tau_f = taus[code]
+            out.write(f"{code},{tau_r * 1e12:.2f},{tau_f * 1e12:.2f},{skews[code] * 1e12:.2f}\n")
+    for code in range(skew.CODES):
+        print(f"skew_code{code}_ps = {skews[code] * 1e12:.2f}")
+    print(f"picked_code = {figures.code}")
+    print(f"residual_skew_ps = {figures.residual * 1e12:.3f}")
+    print(f"untrimmed_skew_ps = {figures.untrimmed * 1e12:.3f}")
+    print(f"step_ps = {figures.step * 1e12:.3f}")
+    print(f"range_margin_ps = {figures.range_margin * 1e12:.3f}")
+    print(f"search_runs = {runs}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # noqa: BLE001 - any failure must end the bench non-zero
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

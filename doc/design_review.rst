@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had only the
+specification and the plan, and again later from the plan alone. Each finding
+below was worked through a concrete case. The table records the failing case,
+how serious it is, what the design now does about it and which test or run
+shows it. No limit of the specification was eased to close any of them.
+
+Status words: *fixed* means the fix is in the design and its run is in CI,
+*not built yet* means the part it concerns does not exist yet and the case is
+listed in ``signoff/pending``, *still open* means the part exists and the case
+is not closed.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - Dead time timed from the anode crossing 1.5 V misses the 0.7 ns from
+       the avalanche onset (1 kOhm times 1 pF times ln 2). Arrival rates set
+       from it give 75.8 Mc/s detected on transistors against 80 Mc/s in the
+       model, 5.3 % apart against a 2 % agreement row.
+     - Dead time runs from the onset (the trigger that starts the avalanche)
+       to the anode falling through 0.3 V, where the SPAD model re-arms. The
+       same figure sets the arrival rate, will feed the model, and is held to
+       4 to 8 ns.
+     - ``dead_time`` deck, and ``capture`` printing ``detected_rate_mcps``
+       at every corner. The model agreement row waits for the model.
+   * - R2
+     - serious
+     - A fixed cap on one node against 0 to 15 units on the other gives a
+       one-sided, uneven trim (0 to 1 step 2.4 to 6.7 times the 7 to 8 step),
+       and an input pair in weak inversion at 0.54 V gives too little eta.
+     - Each bit's units sit on one integrating node or the other with equal
+       base caps, so the load is constant and the steps even. Switches are at
+       the bottom plates. The input pair is long-L with a low threshold and
+       its tail current is mirrored from ibq. The q stage's pull-up and
+       pull-down currents are mirrored from ibq.
+     - ``latch_eta`` at all five corners (table in the latch notes), then
+       ``trim`` at every corner and sample.
+   * - R3
+     - serious
+     - Measuring only the search path hides the largest steps (0 to 1, 13
+       to 15).
+     - The trim bench measures the skew at all 16 codes, each search starting
+       from its neighbour's result. The binary search then picks from those
+       values, and ``step_ps`` is the largest of the 15 adjacent steps.
+     - ``trim`` (``step_ps``, ``range_margin_ps``); unit tests place the
+       largest step at either end of the table.
+   * - R4
+     - serious
+     - Comparing BIT with q against VDD/2 at the CLK edge flags correct
+       decisions whenever q is mid-edge, a 45 to 70 % chance of a false
+       failure over the checked bits.
+     - q is taken against VREF at the sampling edge. A sample whose edge lies
+       within 250 ps of a q crossing is ambiguous, counted and printed, and
+       still needs BIT at a full logic level.
+     - Unit test with q crossing 240 ps and 260 ps from an edge;
+       ``capture`` and ``channel`` print ``ambiguous_samples``.
+   * - R5
+     - serious
+     - A sweep at 50 ps of skew has an expected r^2 of 0.97 from sampling
+       noise, so the linearity row fails on most seeds.
+     - The sweep fixes eta at 0.1 (about 250 ps of skew) and runs 1e7 bits at
+       five rates, printing the expected r^2 beside the measured one.
+     - Not built yet: the model and its sweep are listed in
+       ``signoff/pending``.
+   * - R6
+     - serious
+     - A dead-time deck on VDDHV alone never uses ``{vdd}``, so the row could
+       not be judged at corners whose VDD differ.
+     - The front end is loaded by the down-shifter on both rails.
+     - ``dead_time`` at every corner.
+   * - R7
+     - minor
+     - The stored copy of the paper's lag correlation, equation (4),
+       subtracts the sum of squares and gives about 1 for a fair stream.
+     - The statistics will use the standard serial correlation
+       (n S_k - S^2) / (n S_2 - S^2).
+     - Not built yet, with the statistics of the model.
+   * - R8
+     - minor
+     - Health streams that all start at reset never cross a window boundary,
+       so a window of 1023 or 1025 passes half the time.
+     - Streams turning bad mid-window, a reset mid-window, and directed
+       windows at 592 and 593 and runs of 21 and 22.
+     - Not built yet, with the health tests.
+   * - R9
+     - minor
+     - The CPU table left out the fault re-runs and the all-code trim.
+     - Re-budgeted, and one capture and one trim run are timed at ss_cold.
+     - The timings stand in the README beside the CPU table.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - serious
+     - The core is never drawn or extracted as one cell, so the wiring of q,
+       clkt, CLK and ibq escapes every row. Coupling of 10 mV on q at the
+       crossing moves each edge by 3 ps, 6 ps of skew against a 10 ps limit.
+     - twirlq_core is to be drawn as a top cell with its four leaves and
+       their wiring, and the dead-time, trim and model-parameter runs are to
+       use its extracted netlist.
+     - Not built yet: listed in ``signoff/pending``.
+   * - S2
+     - serious
+     - The first avalanche of a trim run starts from rest, the second after a
+       recharge that leaves up to 0.1 V on the anode, so the two edges have
+       different front-end histories and up to 34 ps of false skew is trimmed
+       away.
+     - The trim bench runs two warm-up periods and then fires one avalanche
+       per 200 ns clock period, so every measured edge follows the same
+       history as in steady operation.
+     - ``trim`` (see its description in the README).
+   * - S3
+     - serious
+     - Off trim units float, are dragged below ground by the first decision
+       and loaded differently on the next, so a code's threshold depends on
+       earlier decisions.
+     - Off bottom plates are precharged to VDD while CLK is low and released
+       before evaluation. The eta and trim benches run at 5 MHz after
+       warm-up cycles.
+     - ``latch_eta`` and ``trim``.
+   * - S4
+     - serious
+     - An arrival just after re-arm, while recharge is still on, can stretch
+       that event's dead time beyond the single-avalanche figure.
+     - The dead-time deck sweeps a second arrival from re-arm through the end
+       of recharge and reports the dead time with the least margin to either
+       limit.
+     - ``dead_time`` (``dead_time_ns``; ``dead_time_single_ns`` is the
+       isolated figure).
+   * - S5
+     - serious
+     - The health tests sample BIT on the CLK edge where its validity ends,
+       so a clock tree's delay can make the two tests see different bits.
+     - BIT is to be registered once on the falling CLK edge, and both tests
+       fed from that register, leaving about 100 ns each side.
+     - Not built yet: the rule stands in the pending row of the health tests.

@@ -1,0 +1,43 @@
+* twirlq TSPC toggle flip-flop with current-starved q stage
+.subckt twirlq_tff clkt q ibq VDD VSS
+
+* input stage, transparent while clkt is low
+XMP1 n1 state VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ settles a within a 0.5 ns low phase
+XMP2 a clkt n1 VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ narrow, leaks less than MN1
+XMN1 a state VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ wide, holds a low against MP2 leakage at ff_hot
+
+* precharge and evaluate
+XMP3 b clkt VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ precharge in a 0.5 ns low phase
+XMN2 b a n2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fast b fall, first half of the rising path
+XMN3 n2 clkt VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches MN2
+XMPK b state VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak keeper, b stays high through long high phases
+
+* output stage
+XMP4 state b VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ strong, shortens the two-stage rising path
+XMN4 state clkt n3 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ weak on purpose, equal clkt-to-state rise and fall
+XMN5 n3 b VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ matches MN4
+
+* state keeper and q-stage driver
+XMN6 stateb state VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ N/P ratio trims q rise against fall delay
+XMP6 stateb state VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ early NMOS switch turn-on, slow N side at sf
+XMN7 state stateb VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak, state is static while clkt is low
+XMP7 state stateb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak, overdriven by MP4 and MN4/MN5
+
+* bias
+XMPD ibq ibq VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA, size the latch tail mirror against it
+XMPB nbias ibq VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 5 uA into the NMOS diode
+XMND nbias nbias VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  $ unit of MNS, Vgs near VDD/2 to match MNS Vds
+XMPB2 mbias ibq VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 5 uA for the pull-up reference
+XMNM mbias mbias VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long L, MNB ratio holds over VDD
+XMNB pbias mbias VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ matches MNM
+XMPBD pbias pbias VDD VDD sg13_lv_pmos w=0.8u l=0.4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ unit of MPS, short L keeps MPS channel charge small
+XMCI VDD ibq VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ decoupling, q-edge kickback
+XMCN VSS nbias VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ decoupling, q-edge kickback
+XMCP VDD pbias VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ decoupling, q-edge kickback
+
+* q stage
+XMPS xp pbias VDD VDD sg13_lv_pmos w=0.8u l=0.4u ng=1 m=7 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 7 units of MPBD, about 35 uA for 300 ps edges
+XMPW q stateb xp VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch, small drop at 35 uA
+XMNW q stateb xn VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch, same junction load as MPW
+XMNS xn nbias VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1 m=7 as=0.085p ad=0.085p ps=1.18u pd=1.18u  $ 7 units of MND, knee matched to MPS
+.ends
