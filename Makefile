@@ -5,18 +5,21 @@ CONFIG := signoff/twirlq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all channel build test sim pending check clean
+.PHONY: all deps channel build test sim pending check clean
 
 all: channel
 
-channel: build
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+channel: deps build
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 # Python helpers are the only sources that compile so far
 build:
 	$(PYTHON) -m compileall -q twirlq benches tests
 
-test: build
+test: deps build
 	$(PYTHON) -m pytest -q tests
 
 sim: build

@@ -28,10 +28,14 @@ Cw_clkt clkt 0 6f
 .save v(anode) v(det) v(clkt) v(xspad.state) v(vdd)
 
 .control
-* vectors live in their own plot, so values that outlast a run are kept as variables
+* Vectors live in their own plot, so values that outlast a run are kept as variables.
+* An anode that never re-arms within a run is given the run's end, so the figure is then
+* a lower bound and still fails the row instead of voiding the run.
 tran 20p 40n 0 100p
+let rearm1 = 40e-9
 meas tran rearm1 when v(anode)=0.3 fall=1
 let half = v(vdd)[0] / 2
+let detect1 = 40e-9
 meas tran detect1 when v(clkt)=$&half rise=1
 let single = rearm1 - 20e-9
 let sense = detect1 - 20e-9
@@ -51,6 +55,7 @@ foreach delta 1e-11 1e-10 2e-10 3e-10 5e-10 7e-10 1e-9 1.5e-9
   alterparam t2 = $second
   reset
   tran 20p 50n 0 100p
+  let rearm2 = 50e-9
   meas tran rearm2 when v(anode)=0.3 fall=2
   let later = rearm2 - $second
   let margin = later - 4e-9

@@ -130,8 +130,11 @@ Second review
        away.
      - The trim bench runs two warm-up periods and then fires one avalanche
        per 200 ns clock period, so every measured edge follows the same
-       history as in steady operation.
-     - ``trim`` (see its description in the README).
+       history as in steady operation. In the first-cut trim run at tt the
+       q crossing after an avalanche from rest came 2.3 ps later than in the
+       steady periods, because recharge ends with the anode at about -16 mV
+       rather than +0.12 V, so the case's 34 ps does not arise here.
+     - Fixed. ``trim``.
    * - S3
      - serious
      - Off trim units float, are dragged below ground by the first decision
@@ -139,8 +142,9 @@ Second review
        earlier decisions.
      - Off bottom plates are precharged to VDD while CLK is low and released
        before evaluation. The eta and trim benches run at 5 MHz after
-       warm-up cycles.
-     - ``latch_eta`` and ``trim``.
+       warm-up cycles. The latch-alone runs showed VREF at the next edge the
+       same to 0.02 mV whether q was held low, held high or alternated.
+     - Fixed. ``latch_eta`` and ``trim``.
    * - S4
      - serious
      - An arrival just after re-arm, while recharge is still on, can stretch
@@ -148,8 +152,9 @@ Second review
      - The dead-time deck sweeps a second arrival from re-arm through the end
        of recharge and reports the dead time with the least margin to either
        limit.
-     - ``dead_time`` (``dead_time_ns``; ``dead_time_single_ns`` is the
-       isolated figure).
+     - Fixed. ``dead_time`` (``dead_time_ns``; ``dead_time_single_ns`` is
+       the isolated figure). At tt the worst second arrival gave 6.30 ns
+       against 6.15 ns for an isolated one.
    * - S5
      - serious
      - The health tests sample BIT on the CLK edge where its validity ends,
@@ -157,3 +162,41 @@ Second review
      - BIT is to be registered once on the falling CLK edge, and both tests
        fed from that register, leaving about 100 ns each side.
      - Not built yet: the rule stands in the pending row of the health tests.
+
+Integration findings
+--------------------
+
+These came up while the blocks were put together and were not part of
+either review. The change they led to in the latch (a track-and-hold in front
+of the input pair) alters the architecture and has not been through an
+independent review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - I1
+     - serious
+     - The latch's evaluation kicked q down by up to 330 mV, and the
+       current-starved q stage could not restore it before the decision.
+       Together with the tail squeeze on a low q, the code-8 skew on the core
+       was -350 ps at tt and +70 ps at ss_cold, against a trim span of about
+       +-60 ps. Capture at ss_cold had two bit errors from it.
+     - q and VREF reach the input pair through matched track-and-hold
+       switches onto 56 fF each, opened at the CLK edge, with the switch
+       devices split so both edge directions are held at the same instant.
+       The q stage is six times stronger to drive the hold cap.
+     - ``trim`` and ``capture`` at every corner.
+   * - I2
+     - minor
+     - The one-shot's timing capacitor was smaller than the device
+       capacitance on its node, so leaving it out still gave 4.4 ns of dead
+       time and the planted fault would pass.
+     - The timing capacitor is now more than half of the node, with twice the
+       timer current.
+     - The planted fault ``no_timing_cap`` fails ``dead_time``.

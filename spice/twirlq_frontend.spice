@@ -8,6 +8,7 @@ XRQ ANODE VSS VSS rhigh w=0.5u l=68u  $ 200 kOhm typ, 130 kOhm at bcs and 85 C, 
 * The timer kicks IBIAS at every event, so the ibq copy takes its gate through a low-pass.
 * Its resistor is a MOS channel because an rhigh on this gate-only node let the operating point run away on some mismatch seeds.
 XNB IBIAS IBIAS VSS VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ W/L of 4 keeps the ibq copy saturated down to 0.35 V at ss_cold, long L for matching
+XCB IBIAS VSS cap_cmim w=6u l=6u  $ 55 fF, holds the diode node against the timer's kick
 XRF IBIAS VDDHV qbias VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long channel at full gate drive, about 130 kOhm
 XCF qbias VSS cap_cmim w=10u l=10u  $ 150 fF, 20 ns with the channel
 XNQ ibq qbias VSS VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ same as the diode
@@ -21,10 +22,10 @@ XNH high sense VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u 
 * hold-off timer
 * The switch sits below the mirror so that the mirror drain does not jump when the ramp starts.
 XPT timer high VDDHV VDDHV sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ fast reset, releases the recharge about 0.45 ns after re-arm
-XNT timer IBIAS mid VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ W/L of the diode, 1u long for half the drain capacitance on the timer
-XNW mid high VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ wide, a few mV at 10 uA
+XNT timer IBIAS mid VSS sg13_hv_nmos w=8.4u l=1u as=2.856p ad=2.856p ps=18.48u pd=18.48u  $ 2.1x the diode's W/L, about 21 uA, 1u long for less drain capacitance on the timer
+XNW mid high VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ wide, a few mV at 21 uA
 XNF timer expired mid VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ snaps the timer low once expired rises
-XCT timer VSS cap_cmim w=2.4u l=2.35u  $ 8.5 fF plus about 15 fF of devices, 4.4 ns hold-off at 10 uA
+XCT timer VSS cap_cmim w=3.6u l=3.6u  $ 21 fF, most of the timer node, so the kit cap sets the hold-off
 XPE expired timer VDDHV VDDHV sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ threshold near mid-rail
 XNE expired timer VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ threshold near mid-rail
 

@@ -1,11 +1,11 @@
-* twirlq_latch: StrongARM sampler of q against VDD/2 with SR output latch
+* twirlq_latch: StrongARM sampler of q against VDD/2 behind matched track-and-hold switches, SR output latch
 .include twirlq_trim.spice
 .subckt twirlq_latch q CLK TRIM0 TRIM1 TRIM2 TRIM3 BIT ibq VDD VSS
 
 * tail bias from ibq
 XMPB nbias ibq VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copies the 2u/1u ibq diode, 10 uA
 XMNB nbias nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNT tailb nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=12 $ 1:12, 120 uA tail for a 2 ns decision
+XMNT tailb nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=14 $ 1:14, 140 uA tail for a 2 ns decision
 
 * reference at VDD/2
 XRT VDD vref VSS rhigh w=2u l=220u $ 150 kOhm each, 4 uA, wide for VREF matching
@@ -18,10 +18,32 @@ XPK1 clkb CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMK2 clki clkb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPK2 clki clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* track and hold
+* The pair sees q and VREF only through matched hold caps, opened at the CLK edge.
+* Its kickback and its 1 ns integration then act on frozen, symmetric nodes, so
+* neither can favour one q edge over the other.
+XTN1 q clkb qs VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 1 kOhm with the PMOS at mid-rail
+XTP1 q CLK qs VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XTP3 q clki qs VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ late part, see below
+XCS1 qs VSS cap_cmim w=6u l=6u $ 56 fF, kick on the held node below 150 mV
+XTN2 vref clkb vs VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTP2 vref CLK vs VDD sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XTP4 vref clki vs VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCS2 vs VSS cap_cmim w=6u l=6u
+
+* A switch opening on CLK alone holds a rising q earlier than a falling one,
+* which the NMOS on clkb still tracks. A quarter of each PMOS opens on clki
+* instead, which evens out the two hold instants.
+
+* clki lifts both held nodes by about the charge the pair takes from them,
+* which keeps a low q decided within 2 ns at ss_cold
+XCB1 clki qs cap_cmim w=3u l=3u
+XCB2 clki vs cap_cmim w=3u l=3u
+
 * input pair and tail switch
 XMTS tail clki tailb VSS sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide, little headroom at ss_cold
-XMN1 na q tail VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ L past the RSCE knee for low Vt, wide for ss_cold speed
-XMN2 nb vref tail VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMN1 na qs tail VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ L past the RSCE knee for low Vt, wide for ss_cold speed
+XMN2 nb vs tail VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * regeneration
 XMN3 xa xb na VSS sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.25u drops Vt, regenerates earlier
@@ -40,8 +62,8 @@ XMP8 nb clki VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMP9 tail clki VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * base load
-XCA na VSS cap_cmim w=3u l=3u $ 14 fF, sets the trim step near 0.011
-XCB nb VSS cap_cmim w=3u l=3u
+XCA na VSS cap_cmim w=5u l=5u $ 39 fF, sets the trim step near 0.012 with the lifted hold nodes
+XCB nb VSS cap_cmim w=5u l=5u
 
 * trim array, released by CLK ahead of the buffered evaluation edge
 XTRIM na nb CLK TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS twirlq_trim

@@ -18,8 +18,8 @@ XMN4 state clkt n3 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=
 XMN5 n3 b VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ matches MN4
 
 * state keeper and q-stage driver
-XMN6 stateb state VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ N/P ratio trims q rise against fall delay
-XMP6 stateb state VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ early NMOS switch turn-on, slow N side at sf
+XMN6 stateb state VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u  $ N/P ratio trims q rise against fall delay
+XMP6 stateb state VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ early NMOS switch turn-on, slow N side at sf
 XMN7 state stateb VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak, state is static while clkt is low
 XMP7 state stateb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak, overdriven by MP4 and MN4/MN5
 
@@ -36,8 +36,8 @@ XMCN VSS nbias VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XMCP VDD pbias VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ decoupling, q-edge kickback
 
 * q stage
-XMPS xp pbias VDD VDD sg13_lv_pmos w=0.8u l=0.4u ng=1 m=7 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 7 units of MPBD, about 35 uA for 300 ps edges
-XMPW q stateb xp VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch, small drop at 35 uA
-XMNW q stateb xn VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch, same junction load as MPW
-XMNS xn nbias VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1 m=7 as=0.085p ad=0.085p ps=1.18u pd=1.18u  $ 7 units of MND, knee matched to MPS
+XMPS xp pbias VDD VDD sg13_lv_pmos w=0.8u l=0.4u ng=1 m=42 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 42 units of MPBD, about 200 uA into the latch hold cap
+XMPW q stateb xp VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ switch, small drop at 200 uA
+XMNW q stateb xn VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ switch, same junction load as MPW
+XMNS xn nbias VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1 m=42 as=0.085p ad=0.085p ps=1.18u pd=1.18u  $ 42 units of MND, knee matched to MPS
 .ends

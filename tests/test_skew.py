@@ -33,6 +33,16 @@ def test_search_catches_a_turn_back():
         search.update([1.2e-9, 1.5e-9], [1, 0])
 
 
+def test_search_takes_the_middle_of_a_contradiction_within_noise():
+    search = ThresholdSearch(0, 1e-9, 2e-9, noise=2e-12)
+    search.update([1.4805e-9, 1.4810e-9], [1, 0])
+    assert search.done
+    assert search.threshold == pytest.approx(1.48075e-9, abs=1e-16)
+    strict = ThresholdSearch(0, 1e-9, 2e-9, noise=2e-12)
+    with pytest.raises(SearchError):
+        strict.update([1.4800e-9, 1.4830e-9], [1, 0])
+
+
 def test_search_rejects_garbled_decisions():
     search = ThresholdSearch(0, 1e-9, 2e-9)
     with pytest.raises(SearchError):

@@ -1,12 +1,13 @@
 import numpy as np
 import pytest
 
-from twirlq import trim_bench
+from twirlq import skew, trim_bench
+from twirlq.skew import ThresholdSearch
 from twirlq.trim_bench import TrimBenchError
 
 
 class FakeRunner:
-    """Decisions of an ideal latch: q crosses at tau_r (rising) and tau_f (falling)."""
+    """Decisions of an ideal latch whose crossing delays depend on the code."""
 
     def __init__(self, tau_r, tau_f, layout):
         self.tau_r, self.tau_f = tau_r, tau_f
@@ -14,35 +15,57 @@ class FakeRunner:
         self.runs = 0
         self.flip_layout_after = None
 
-    def run(self, code, delays):
+    def run(self, codes, delays):
         self.runs += 1
         decisions = []
-        for direction, delay in zip(self.layout, delays):
+        for direction, code, delay in zip(self.layout, codes, delays):
             if direction == 1:
-                decisions.append(int(delay > self.tau_r))
+                decisions.append(int(delay > self.tau_r(code)))
             else:
-                decisions.append(int(delay < self.tau_f))
+                decisions.append(int(delay < self.tau_f(code)))
         layout = self.layout
         if self.flip_layout_after is not None and self.runs > self.flip_layout_after:
             layout = [-d for d in layout]
         return list(layout), decisions
 
 
-@pytest.mark.parametrize("layout", [[1, -1] * 3, [-1, 1] * 3])
-def test_measure_code_finds_both_thresholds(layout):
-    runner = FakeRunner(2.0123e-9, 2.3456e-9, layout)
-    tau_r, tau_f = trim_bench.measure_code(runner, 8, (1.95e-9, 2.05e-9), (2.2e-9, 2.3e-9))
-    assert abs(tau_r - 2.0123e-9) <= 0.5e-12
-    # the falling bracket missed, so it had to widen upward
-    assert abs(tau_f - 2.3456e-9) <= 0.5e-12
-    assert runner.runs < 15
+def rising(code):
+    return 2.0e-9 + (code - 8) * 3.7e-12
 
 
-def test_measure_code_stops_when_the_flip_flop_changes_state():
-    runner = FakeRunner(2.0e-9, 2.3e-9, [1, -1] * 3)
+def falling(code):
+    return 2.3e-9 - (code - 8) * 4.1e-12
+
+
+@pytest.mark.parametrize("layout", [[1, -1] * 16, [-1, 1] * 16])
+def test_search_codes_finds_every_threshold(layout):
+    runner = FakeRunner(rising, falling, layout)
+    searches = {}
+    for code in range(16):
+        width = 6e-12 * abs(code - 8) + 12e-12
+        searches[(code, 1)] = ThresholdSearch(0, 2.0e-9 - width, 2.0e-9 + width)
+        # the falling brackets start off to one side, so they must widen
+        searches[(code, -1)] = ThresholdSearch(1, 2.2e-9 - width, 2.25e-9)
+    found = {key: s.threshold for key, s in trim_bench.search_codes(runner, searches).items()}
+    for code in range(16):
+        assert abs(found[(code, 1)] - rising(code)) <= 0.5e-12
+        assert abs(found[(code, -1)] - falling(code)) <= 0.5e-12
+    assert runner.runs < 20
+
+
+def test_search_codes_stops_when_the_flip_flop_changes_state():
+    runner = FakeRunner(rising, falling, [1, -1] * 16)
     runner.flip_layout_after = 1
+    searches = {(8, 1): ThresholdSearch(0, 1.9e-9, 2.1e-9),
+                (8, -1): ThresholdSearch(1, 2.2e-9, 2.4e-9)}
     with pytest.raises(TrimBenchError, match="start state"):
-        trim_bench.measure_code(runner, 8, (1.9e-9, 2.1e-9), (2.2e-9, 2.4e-9))
+        trim_bench.search_codes(runner, searches)
+
+
+def test_skew_table_from_found_thresholds_picks_the_zero_crossing():
+    skews = np.array([skew.skew(rising(c) + 0.1e-9, falling(c)) for c in range(16)])
+    # skew = 0.2 ns - 7.8 ps per code from midscale, so it crosses zero far above 15
+    assert skew.trim_figures(skews).range_margin < 0
 
 
 def test_clock_source_places_each_edge_after_its_avalanche():
@@ -51,3 +74,14 @@ def test_clock_source_places_each_edge_after_its_avalanche():
     for k in range(trim_bench.periods()):
         assert text.count(f"+delay{k}-") + text.count(f"+delay{k}+") == 4
     assert np.all(np.diff(trim_bench.avalanche_times()) == pytest.approx(200e-9))
+
+
+def test_trim_sources_change_code_while_clock_is_low():
+    text = trim_bench.trim_sources()
+    assert text.count("Vtrim") == 4
+    changes = [trim_bench.avalanche_times()[k] - trim_bench.CODE_CHANGE
+               for k in range(1, trim_bench.periods())]
+    # the previous CLK edge falls half a period after a parked or probe rise
+    latest_fall = trim_bench.AVALANCHE + trim_bench.PARKED + 100e-9
+    assert changes[0] > latest_fall
+    assert f"{changes[0]:.6e}" in text

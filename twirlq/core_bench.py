@@ -13,9 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 200e-9
 DETECTED_RATE = 80e6
 IBIAS = 10e-6
-# capture and channel count toggles and bits; the trim search times edges to 1 ps
-OPTIONS = ".option method=gear reltol=1e-3"
-FINE_OPTIONS = ".option method=gear reltol=1e-4"
+# At reltol 1e-4 a trim search ran past 30 CPU minutes, so every core bench runs at 1e-3.
+OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15 itl4=100"
 
 # probes, all on twirlq_core's fixed net names
 PROBES = {
@@ -37,8 +36,9 @@ def code_bits(code):
 
 
 def deck_text(corner, trigger, clock, code, title="twirlq core bench", params=None,
-              options=OPTIONS):
-    """Bench around twirlq_core. code is an integer, or None for .param code_b0..3."""
+              options=OPTIONS, trim=None):
+    """Bench around twirlq_core. code is a static code, or None with trim giving the
+    sources of trimin0..3 (the inputs of the kit inverters that drive the TRIM pins)."""
     stdcells = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     lines = [
         f"* {title}",
@@ -51,11 +51,8 @@ def deck_text(corner, trigger, clock, code, title="twirlq core bench", params=No
     ]
     if params:
         lines.append(".param " + " ".join(f"{k}={v}" for k, v in params.items()))
-    if code is None:
-        bits = [f"code_b{k}" for k in range(4)]
-    else:
-        lines.append(".param " + " ".join(f"code_b{k}={b}" for k, b in enumerate(code_bits(code))))
-        bits = [f"code_b{k}" for k in range(4)]
+    if code is None and trim is None:
+        raise ValueError("a static code or the trim pins' sources is needed")
     lines += [
         "",
         "* supplies; the SPAD's cathode supply is inside its model and not counted",
@@ -71,8 +68,12 @@ def deck_text(corner, trigger, clock, code, title="twirlq core bench", params=No
         clock.rstrip(),
         "xclock clk clkin vdd 0 sg13g2_inv_1",
     ]
-    for k, bit in enumerate(bits):
-        lines.append(f"Vtrim{k} trimin{k} 0 {{vdd*(1-{bit})}}")
+    if code is not None:
+        for k, bit in enumerate(code_bits(code)):
+            lines.append(f"Vtrim{k} trimin{k} 0 {{vdd*{1 - bit}}}")
+    else:
+        lines.append(trim.rstrip())
+    for k in range(4):
         lines.append(f"xtrim{k} trim{k} trimin{k} vdd 0 sg13g2_inv_1")
     lines += [
         "",

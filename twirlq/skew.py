@@ -17,10 +17,13 @@ class ThresholdSearch:
 
     before is the decision for delays below the threshold (0 for a rising q,
     1 for a falling one). Each round offers a few probe delays inside the
-    bracket. A bracket that turns out not to hold is widened outward.
+    bracket. A bracket that turns out not to hold is widened outward. Decisions
+    that contradict each other by no more than noise (the solver's own jitter
+    near the threshold) collapse the bracket to its middle, and a larger
+    contradiction is an error.
     """
 
-    def __init__(self, before, low, high, resolution=1e-12, probes=3):
+    def __init__(self, before, low, high, resolution=1e-12, probes=3, noise=2e-12):
         if before not in (0, 1):
             raise SearchError("the decision before the threshold must be 0 or 1")
         if not high > low:
@@ -35,6 +38,7 @@ class ThresholdSearch:
         self.span = high - low
         self.resolution = resolution
         self.probes = probes
+        self.noise = noise
 
     @property
     def done(self):
@@ -56,7 +60,7 @@ class ThresholdSearch:
                 if not known]
         inside = max(self.probes - len(ends), 0)
         step = (self.high - self.low) / (inside + 1)
-        return ends + [self.low + step * (k + 1) for k in range(inside)]
+        return (ends + [self.low + step * (k + 1) for k in range(inside)])[:self.probes]
 
     def update(self, delays, decisions):
         if len(delays) != len(decisions):
@@ -71,8 +75,10 @@ class ThresholdSearch:
             elif not self.high_known or delay < self.high:
                 self.high, self.high_known = delay, True
         if self.low_known and self.high_known and self.low >= self.high:
-            raise SearchError(f"the decision turned back between {self.high * 1e12:.1f} ps "
-                              f"and {self.low * 1e12:.1f} ps: not monotonic")
+            if self.low - self.high > self.noise:
+                raise SearchError(f"the decision turned back between {self.high * 1e12:.1f} ps "
+                                  f"and {self.low * 1e12:.1f} ps: not monotonic")
+            self.low = self.high = 0.5 * (self.low + self.high)
         if not self.low_known and self.high_known:
             self.span *= 2
             self.low = min(self.low, self.high - self.span)

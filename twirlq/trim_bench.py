@@ -3,8 +3,10 @@
 Every run fires one avalanche per 200 ns clock period, so each measured edge
 follows the same history as in steady operation: warm-up periods first, then
 periods whose CLK edge sits at a probe delay after the avalanche. q toggles
-every period, so rising and falling edges alternate and both searches share
-each run. One ngspice session serves every run, so a mismatch sample is kept.
+every period, so rising and falling edges alternate. Each period carries its
+own trim code, set on the TRIM pins while CLK is low, which the array's
+precharge makes independent of the previous code. One ngspice session serves
+every run, so a mismatch sample is kept.
 """
 
 from pathlib import Path
@@ -12,17 +14,23 @@ from pathlib import Path
 import numpy as np
 
 from . import arrivals, checks, skew
-from .core_bench import CLOCK_PERIOD, FINE_OPTIONS, PROBES, deck_text
-from .ngspice import Session
+from .core_bench import CLOCK_PERIOD, OPTIONS, PROBES, deck_text
+from .ngspice import Session, SimulationError
 from .waveform import read_wrdata
 
 AVALANCHE = 20e-9
-WARMUP = 2
-SLOTS = 6
-PARKED = 60e-9
+WARMUP = 1
+SLOTS = 32
+PARKED = 30e-9
+CODE_CHANGE = 60e-9
 EDGE = 50e-12
-FIRST_BRACKET = (-150e-12, 100e-12)
-NEIGHBOUR_BRACKET = 25e-12
+FIRST_SWEEP = (0.2e-9, 2.6e-9)
+STEP_GUESS = 9e-12
+RESOLUTION = 2e-12
+HANDOVER = 12e-12
+MAX_RUNS = 60
+LONG_STEP = 5e-9
+SHORT_STEP = 0.5e-9
 
 
 class TrimBenchError(RuntimeError):
@@ -48,11 +56,27 @@ def clock_source():
     return "Vclkin clkin 0 pwl(\n" + "\n".join(f"+ {p}" for p in points) + "\n+ )"
 
 
+def trim_sources():
+    """TRIM inverter inputs: each period's code is applied CODE_CHANGE before its avalanche."""
+    lines = []
+    for bit in range(4):
+        level = [f"{{vdd*(1-(floor(code{k}/{2 ** bit})-2*floor(code{k}/{2 ** (bit + 1)})))}}"
+                 for k in range(periods())]
+        points = [f"0 {level[0]}"]
+        for k, start in enumerate(avalanche_times()[1:], 1):
+            change = start - CODE_CHANGE
+            points.append(f"{change:.6e} {level[k - 1]} {change + 1e-9:.6e} {level[k]}")
+        lines.append(f"Vtrim{bit} trimin{bit} 0 pwl(\n" + "\n".join(f"+ {p}" for p in points)
+                     + "\n+ )")
+    return "\n".join(lines)
+
+
 def session_deck(corner):
     params = {f"delay{k}": f"{PARKED:.3e}" for k in range(periods())}
-    params.update({f"code_b{k}": 0 for k in range(4)})
+    params.update({f"code{k}": skew.MIDSCALE for k in range(periods())})
     deck = deck_text(corner, arrivals.trigger_source(avalanche_times()), clock_source(), None,
-                     title="twirlq trim search", params=params, options=FINE_OPTIONS)
+                     title="twirlq trim search", params=params, options=OPTIONS,
+                     trim=trim_sources())
     saves = " ".join(PROBES[v] for v in ("q", "bit", "state"))
     return deck + f".save {saves}\n.end\n"
 
@@ -63,21 +87,33 @@ class Runner:
         self.folder = Path(folder)
         deck = self.folder / "trim.sp"
         deck.write_text(session_deck(corner))
-        self.session = Session(deck, self.folder, timeout=900)
+        self.session = Session(deck, self.folder, timeout=1800)
         self.runs = 0
+        self.retries = 0
+        self.layout = None
 
-    def run(self, code, delays):
+    def run(self, codes, delays):
         """One transient; returns (directions, decisions) of the measured periods."""
-        if len(delays) != SLOTS:
-            raise TrimBenchError(f"a run needs {SLOTS} delays")
-        commands = [f"alterparam code_b{k}={b}" for k, b in enumerate(skew_code_bits(code))]
+        if len(delays) != SLOTS or len(codes) != SLOTS:
+            raise TrimBenchError(f"a run needs {SLOTS} codes and delays")
         all_delays = [PARKED] * WARMUP + list(delays)
-        commands += [f"alterparam delay{k}={d:.6e}" for k, d in enumerate(all_delays)]
+        all_codes = [skew.MIDSCALE] * WARMUP + list(codes)
+        commands = [f"alterparam delay{k}={d:.6e}" for k, d in enumerate(all_delays)]
+        commands += [f"alterparam code{k}={c}" for k, c in enumerate(all_codes)]
         stop = periods() * CLOCK_PERIOD
         data = self.folder / "trim_waves.txt"
-        commands += ["reset", f"tran 0.25n {stop:.6e} 0 1n",
-                     f"wrdata {data.name} {PROBES['q']} {PROBES['bit']} {PROBES['state']}"]
+        save = f"wrdata {data.name} {PROBES['q']} {PROBES['bit']} {PROBES['state']}"
         self.session.command(commands)
+
+        # Long steps in the quiet part of a period now and then end in "timestep too
+        # small" on the bias diode node. Such a run is repeated once with short steps.
+        try:
+            self.session.command(["reset", f"tran 0.25n {stop:.6e} 0 {LONG_STEP:.3e}", save])
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            self.retries += 1
+            self.session.command(["reset", f"tran 0.25n {stop:.6e} 0 {SHORT_STEP:.3e}", save])
         self.runs += 1
         waves = read_wrdata(data)
         return self.decode(waves, all_delays)
@@ -111,82 +147,89 @@ class Runner:
         self.session.close()
 
 
-def skew_code_bits(code):
-    return [(code >> k) & 1 for k in range(4)]
+def search_codes(runner, searches, until=None):
+    """Run until every search converges (or until() holds), sharing each run's periods.
 
-
-def q_crossings(waves, corner):
-    """Delay of q's mid-level crossing after each measured avalanche, with its direction."""
-    time = waves.time
-    q = waves[PROBES["q"]]
-    result = []
-    for k in range(WARMUP, periods()):
-        start = avalanche_times()[k]
-        window = (time >= start) & (time <= start + 15e-9)
-        t, v = time[window], q[window]
-        middle = 0.5 * corner.vdd
-        side = v > middle
-        change = np.nonzero(side[1:] != side[:-1])[0]
-        if change.size != 1:
-            raise TrimBenchError(f"q crossed mid-level {change.size} times in period {k}")
-        i = change[0]
-        crossing = t[i] + (middle - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-        result.append((1 if v[i + 1] > v[i] else -1, crossing - start))
-    return result
-
-
-def measure_code(runner, code, rise_bracket, fall_bracket):
-    """tau_r and tau_f at one code, all probes of a run shared by the two searches."""
-    probes = SLOTS // 2
-    searches = {1: skew.ThresholdSearch(0, *rise_bracket, probes=probes),
-                -1: skew.ThresholdSearch(1, *fall_bracket, probes=probes)}
+    searches maps (code, direction) to a ThresholdSearch; direction is +1 for a
+    rising q and -1 for a falling one. A period's direction is fixed by the
+    flip-flop's start state, so each search only gets periods of its own kind.
+    """
     layout = runner.layout
-    slots = {d: [i for i, s in enumerate(layout) if s == d] for d in (1, -1)}
-    while not all(s.done for s in searches.values()):
-        delays = [0.0] * SLOTS
-        for direction, places in slots.items():
-            options = searches[direction].next_delays() or [searches[direction].low]
-            for n, place in enumerate(places):
-                delays[place] = options[n % len(options)]
-        directions, decisions = runner.run(code, delays)
+    if until is None:
+        def until():
+            return all(s.done for s in searches.values())
+    while not until():
+        codes = [skew.MIDSCALE] * SLOTS
+        delays = [PARKED] * SLOTS
+        owners = [None] * SLOTS
+        for direction in (1, -1):
+            places = [i for i, d in enumerate(layout) if d == direction]
+            active = [key for key, s in searches.items() if key[1] == direction and not s.done]
+            if not active:
+                continue
+            active.sort(key=lambda key: searches[key].high - searches[key].low, reverse=True)
+            share, extra = divmod(len(places), len(active))
+            wanted = []
+            for n, key in enumerate(active):
+                searches[key].probes = max(1, share + (n < extra))
+                wanted += [(key, d) for d in searches[key].next_delays()]
+            for place, (key, delay) in zip(places, wanted):
+                codes[place], delays[place], owners[place] = key[0], delay, key
+        directions, decisions = runner.run(codes, delays)
         if directions != layout:
             raise TrimBenchError("the flip-flop's start state changed between runs")
-        for direction in (1, -1):
-            if searches[direction].done:
-                continue
-            picked = [(d, b) for d, b, s in zip(delays, decisions, directions) if s == direction]
-            searches[direction].update([p[0] for p in picked], [p[1] for p in picked])
-        if runner.runs > 400:
-            raise TrimBenchError("the search did not converge within 400 runs")
-    return searches[1].threshold, searches[-1].threshold
+        results = {}
+        for owner, delay, decision in zip(owners, delays, decisions):
+            if owner is not None:
+                results.setdefault(owner, ([], []))
+                results[owner][0].append(delay)
+                results[owner][1].append(decision)
+        for key, (probe_delays, probe_decisions) in results.items():
+            searches[key].update(probe_delays, probe_decisions)
+        if runner.runs > MAX_RUNS:
+            raise TrimBenchError(f"the search did not converge within {MAX_RUNS} runs")
+    return searches
 
 
 def trim_table(corner, folder):
     runner = Runner(corner, folder)
     try:
-        # parked run: the flip-flop's start state and where q crosses
-        runner.run(8, [PARKED] * SLOTS)
-        waves = read_wrdata(Path(folder) / "trim_waves.txt")
-        crossings = q_crossings(waves, corner)
-        runner.layout = [direction for direction, _ in crossings]
-        if sorted(set(runner.layout)) != [-1, 1]:
+        # midscale: a first run sweeps the CLK delay widely, which also shows the
+        # flip-flop's start state, so which periods carry a rising q
+        sweep = list(np.linspace(*FIRST_SWEEP, SLOTS))
+        directions, decisions = runner.run([skew.MIDSCALE] * SLOTS, sweep)
+        runner.layout = directions
+        if sorted(set(directions)) != [-1, 1]:
             raise TrimBenchError("q did not alternate")
-        rise = np.mean([t for d, t in crossings if d == 1])
-        fall = np.mean([t for d, t in crossings if d == -1])
+        mid = {}
+        for d in (1, -1):
+            search = skew.ThresholdSearch(0 if d == 1 else 1, *FIRST_SWEEP,
+                                          resolution=RESOLUTION)
+            picked = [(t, b) for t, b, s in zip(sweep, decisions, directions) if s == d]
+            search.update([p[0] for p in picked], [p[1] for p in picked])
+            mid[(skew.MIDSCALE, d)] = search
 
-        taus = {}
-        taus[8] = measure_code(runner, 8, (rise + FIRST_BRACKET[0], rise + FIRST_BRACKET[1]),
-                               (fall + FIRST_BRACKET[0], fall + FIRST_BRACKET[1]))
-        for order in (range(9, 16), range(7, -1, -1)):
-            for code in order:
-                neighbour = code - 1 if code > 8 else code + 1
-                tau_r, tau_f = taus[neighbour]
-                taus[code] = measure_code(
-                    runner, code,
-                    (tau_r - NEIGHBOUR_BRACKET, tau_r + NEIGHBOUR_BRACKET),
-                    (tau_f - NEIGHBOUR_BRACKET, tau_f + NEIGHBOUR_BRACKET))
-        runs = runner.runs
+        def midscale_bracketed():
+            return all(s.low_known and s.high_known and s.high - s.low <= HANDOVER
+                       for s in mid.values())
+
+        searches = search_codes(runner, mid, until=midscale_bracketed)
+
+        # every other code joins once midscale is bracketed, centred on it and
+        # widened by a guess of the step; a bracket that misses widens itself
+        for code in range(skew.CODES):
+            if code == skew.MIDSCALE:
+                continue
+            for d in (1, -1):
+                centre = 0.5 * (mid[(skew.MIDSCALE, d)].low + mid[(skew.MIDSCALE, d)].high)
+                width = STEP_GUESS * abs(code - skew.MIDSCALE) + HANDOVER
+                searches[(code, d)] = skew.ThresholdSearch(
+                    0 if d == 1 else 1, centre - width, centre + width, resolution=RESOLUTION)
+        searches = search_codes(runner, searches)
+        taus = {key: search.threshold for key, search in searches.items()}
+        runs = (runner.runs, runner.retries)
     finally:
         runner.close()
-    skews = np.array([skew.skew(*taus[code]) for code in range(skew.CODES)])
-    return skews, taus, runs
+    table = {code: (taus[(code, 1)], taus[(code, -1)]) for code in range(skew.CODES)}
+    skews = np.array([skew.skew(*table[code]) for code in range(skew.CODES)])
+    return skews, table, runs

@@ -1,0 +1,75 @@
+# twirlq
+
+twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secure element of an industrial sensor node. An off-chip SPAD fires at Poisson times. A passive-quench, active-recharge front end on the 3.3 V rail turns each avalanche into one clock edge, a down-shifter hands it to a TSPC toggle flip-flop on the 1.2 V rail, and a StrongARM latch samples the toggle output at 5 MHz. The toggle output rises and falls at slightly different rates and delays, so the latch would see more high time than low time. A 4-bit cap_cmim array on the latch's integrating nodes trims the latch's effective threshold (eta) until the two match. The bias is the skew times the detected rate over two, so 10 ps at 80 Mc/s gives 4e-4 (equation 1 of "A 3.3-Gb/s SPAD-Based Quantum Random Number Generator", section II-B).
+
+```
+ bench: SPAD model, 1 pF,                           twirlq_core
+ 3 V excess bias   ANODE  +-----------+  det   +-----------+ clkt  +--------+  q   +--------------+  BIT
+ ------------------------>| frontend  |------->| shifter   |------>|  tff   |----->| latch        |------>
+ IBIAS 10 uA (VDDHV) ---->| VDDHV     |  3.3 V | hv inv on |       | TSPC,  |      | StrongARM,   |
+                          | quench,   |        | VDD, lv   |       | q stage|      | VREF, 4-bit  |
+                          | hold-off, |        | buffer    |       | from   |      | cmim trim    |
+                          | recharge  |        +-----------+       | ibq    |      +--------------+
+                          +-----------+                            +--------+       ^CLK 5 MHz ^TRIM[3:0]
+                                 ibq: bias copy from the 1.2 V side, shared by the q stage and the latch tail
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Two commands do everything on a fresh machine, from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: installs the Python packages, then runs the whole channel at typical for 50 bit periods and prints its figures |
+| `make check` | installs the Python packages, builds what compiles, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+
+`make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner while working.
+
+The project needs these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off. It runs every bench at every corner and mismatch sample and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list. |
+| ngspice 45 | all simulation, one thread a run |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models and the kit's standard cells for bench drivers and loads |
+| Python 3 with NumPy and pytest | measurement code and tests (`requirements.txt`) |
+
+## Open items
+
+Everything of the specification that is not met or not built yet stands in `signoff/pending`, with its reason and best figure. CI prints that list after the sign-off run. The main items are the timed SystemVerilog model and its rows, the health tests with their flow, the drawn and extracted core, and the rows listed there as unmet.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block: `twirlq_frontend`, `twirlq_shifter`, `twirlq_tff`, `twirlq_latch` with `twirlq_trim`, and `twirlq_core`, which wires them with estimated wire loads |
+| `benches/` | the SPAD bench model, the plain ngspice decks (`dead_time.sp`, `latch_eta.sp`) and the command benches (`channel.py` for capture and channel, `trim.py`) |
+| `twirlq/` | measurement code: seeded arrivals, waveform reading, toggle, dead-time and bit checks, the skew search, power, and the ngspice runner |
+| `tests/` | unit tests of the measurement code, and `tests/faults/` with the planted faults |
+| `signoff/` | `twirlq.toml`, the locked `twirlq.limits.toml` and `pending` |
+| `doc/` | `design_review.rst` and `notes/`, one note for each design failure met |
+
+## Benches
+
+| Bench | Form | What it runs | Corners | Budget per run | Measured per run |
+|---|---|---|---|---|---|
+CPU_TABLE
+
+The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
+
+The capture and channel benches measure their own dead time first and set the arrival rate from it as lambda_A = lambda_D / (1 - lambda_D tau_d) for 80 Mc/s detected. Arrivals come from a seeded Poisson generator. Each avalanche of the SPAD model must toggle q exactly once, and no second toggle may fall before that avalanche's re-arm. Each latched bit is compared with q taken against VREF at the rising CLK edge. A sample whose edge lies within 250 ps of a q crossing is counted as ambiguous and not judged, but BIT must still hold a full logic level from 2 ns after the edge to the next one.
+
+The trim bench fires one avalanche per 200 ns clock period after two warm-up periods, so every measured edge has the same history as in steady operation. In each period the CLK edge sits at a probe delay after the avalanche. For each code it finds by search on that delay the point where the decision turns, tau_r for a rising q and tau_f for a falling one, to 1 ps, and the skew is tau_f - tau_r. All 16 codes are measured, midscale first and every other code bracketed from there. The binary search then picks the code from those values (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes and the range margin.
+
+## Deviations from the plan
+
+Where the circuits or benches depart from the plan in the architecture, the reason is given here and in the design review.
+
+- The q stage's pull-up sources are short PMOS mirrored from a second reference (pbias), which is itself fed from ibq through a long-channel NMOS pair. Sources gated straight on ibq with long channels dumped their channel charge into q. Both of the q stage's currents still follow the bench current.
+- The front end decouples its IBIAS diode with 55 fF and feeds the ibq copy through a 20 ns low-pass, because the hold-off timer kicks the diode node at every event.
+- The dead-time deck reports the worst of one isolated avalanche and a second arrival swept from re-arm through the end of recharge, as the second review asked.
+- The trim bench gives each clock period its own code on the TRIM pins, applied 60 ns before the avalanche while CLK is low, so one transient measures many codes. The array precharges every switched-off bottom plate to VDD in that phase, so the state at evaluation depends only on the current code. The search shares each transient's periods among all open searches and probes several delays at once, which is a many-point form of the plan's bisection with the same 1 ps bracket.

@@ -1,0 +1,7 @@
+# Hold-off depended on the previous event
+
+**Seen.** The hold-off of an event was about 0.14 ns longer or shorter depending on the one before.
+
+**Cause.** The timer switch sat above the current mirror. When the ramp started, the timer node dropped about 0.7 V through charge sharing with the mirror's drain, and the jump kicked IBIAS.
+
+**Fix.** The switch sits below the mirror (XNW from the mirror's source to VSS), which cut the effect to about 0.1 ns and leaves the hold-off to the timing capacitor.
