@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from twirlq.core_bench import channel_run, cpu_seconds, print_figures  # noqa: E402
+from twirlq.core_bench import channel_run, cpu_seconds, print_figures, run_bench  # noqa: E402
 from twirlq.corner import Corner  # noqa: E402
 
 
@@ -26,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # noqa: BLE001 - any failure must end the bench non-zero
-        print(f"channel bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("channel", main)

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from twirlq import skew  # noqa: E402
-from twirlq.core_bench import cpu_seconds  # noqa: E402
+from twirlq.core_bench import cpu_seconds, run_bench  # noqa: E402
 from twirlq.corner import Corner  # noqa: E402
 from twirlq.trim_bench import trim_table  # noqa: E402
 
@@ -35,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # noqa: BLE001 - any failure must end the bench non-zero
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("trim", main)

@@ -13,6 +13,7 @@ class FakeRunner:
         self.tau_r, self.tau_f = tau_r, tau_f
         self.layout = layout
         self.runs = 0
+        self.periods = 0
         self.flip_layout_after = None
 
     def run(self, codes, delays):
@@ -23,9 +24,10 @@ class FakeRunner:
                 decisions.append(int(delay > self.tau_r(code)))
             else:
                 decisions.append(int(delay < self.tau_f(code)))
-        layout = self.layout
+        layout = self.layout[:len(delays)]
         if self.flip_layout_after is not None and self.runs > self.flip_layout_after:
             layout = [-d for d in layout]
+        self.periods += len(delays)
         return list(layout), decisions
 
 
@@ -51,6 +53,16 @@ def test_search_codes_finds_every_threshold(layout):
         assert abs(found[(code, 1)] - rising(code)) <= 0.5e-12
         assert abs(found[(code, -1)] - falling(code)) <= 0.5e-12
     assert runner.runs < 20
+
+
+def test_a_lone_code_uses_short_runs():
+    runner = FakeRunner(rising, falling, [1, -1] * 16)
+    searches = {(8, 1): ThresholdSearch(0, 1.9e-9, 2.1e-9),
+                (8, -1): ThresholdSearch(1, 2.2e-9, 2.4e-9)}
+    found = trim_bench.search_codes(runner, searches)
+    assert abs(found[(8, 1)].threshold - rising(8)) <= 0.5e-12
+    # four probes for each edge fit in eight periods
+    assert runner.periods <= 8 * runner.runs
 
 
 def test_search_codes_stops_when_the_flip_flop_changes_state():

@@ -1,6 +1,7 @@
 """Decks that run twirlq_core with the SPAD model, kit drivers and kit loads."""
 
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -194,3 +195,12 @@ def cpu_seconds():
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def run_bench(name, main):
+    """Run a bench's main; any failure ends it non-zero with one clear line."""
+    try:
+        main()
+    except Exception as error:  # noqa: BLE001 - a bench that cannot finish must fail
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -51,16 +51,14 @@ class ThresholdSearch:
         return 0.5 * (self.low + self.high)
 
     def next_delays(self):
+        """Probes inside the bracket; an unconfirmed end is probed once the bracket is narrow."""
         if self.done:
             return []
-        if self.low_known and self.high_known:
+        if self.high - self.low > self.resolution:
             step = (self.high - self.low) / (self.probes + 1)
             return [self.low + step * (k + 1) for k in range(self.probes)]
-        ends = [d for d, known in ((self.low, self.low_known), (self.high, self.high_known))
-                if not known]
-        inside = max(self.probes - len(ends), 0)
-        step = (self.high - self.low) / (inside + 1)
-        return (ends + [self.low + step * (k + 1) for k in range(inside)])[:self.probes]
+        ends = ((self.low, self.low_known), (self.high, self.high_known))
+        return [delay for delay, known in ends if not known][:self.probes]
 
     def update(self, delays, decisions):
         if len(delays) != len(decisions):
@@ -74,17 +72,20 @@ class ThresholdSearch:
                     self.low, self.low_known = delay, True
             elif not self.high_known or delay < self.high:
                 self.high, self.high_known = delay, True
-        if self.low_known and self.high_known and self.low >= self.high:
+        if self.low < self.high:
+            return
+        if self.low_known and self.high_known:
             if self.low - self.high > self.noise:
                 raise SearchError(f"the decision turned back between {self.high * 1e12:.1f} ps "
                                   f"and {self.low * 1e12:.1f} ps: not monotonic")
             self.low = self.high = 0.5 * (self.low + self.high)
-        if not self.low_known and self.high_known:
+        elif self.high_known:
+            # the threshold lies below the guessed bracket
+            self.low = self.high - self.span
             self.span *= 2
-            self.low = min(self.low, self.high - self.span)
-        if not self.high_known and self.low_known:
+        else:
+            self.high = self.low + self.span
             self.span *= 2
-            self.high = max(self.high, self.low + self.span)
 
 
 def skew(tau_rise, tau_fall):

@@ -24,10 +24,12 @@ SLOTS = 32
 PARKED = 30e-9
 CODE_CHANGE = 60e-9
 EDGE = 50e-12
-FIRST_SWEEP = (0.2e-9, 2.6e-9)
+FIRST_SWEEP = (0.4e-9, 2.6e-9)
+SWEEP_SLOTS = 12
 STEP_GUESS = 9e-12
 RESOLUTION = 2e-12
 HANDOVER = 12e-12
+PROBES_ALONE = 4
 MAX_RUNS = 60
 LONG_STEP = 5e-9
 SHORT_STEP = 0.5e-9
@@ -93,14 +95,18 @@ class Runner:
         self.layout = None
 
     def run(self, codes, delays):
-        """One transient; returns (directions, decisions) of the measured periods."""
-        if len(delays) != SLOTS or len(codes) != SLOTS:
-            raise TrimBenchError(f"a run needs {SLOTS} codes and delays")
-        all_delays = [PARKED] * WARMUP + list(delays)
-        all_codes = [skew.MIDSCALE] * WARMUP + list(codes)
+        """One transient over the warm-up and len(delays) measured periods.
+
+        Returns (directions, decisions) of the measured periods.
+        """
+        if len(delays) != len(codes) or not 0 < len(delays) <= SLOTS:
+            raise TrimBenchError(f"a run needs one code per delay, 1 to {SLOTS} of them")
+        used = WARMUP + len(delays)
+        all_delays = [PARKED] * WARMUP + list(delays) + [PARKED] * (periods() - used)
+        all_codes = [skew.MIDSCALE] * WARMUP + list(codes) + [skew.MIDSCALE] * (periods() - used)
         commands = [f"alterparam delay{k}={d:.6e}" for k, d in enumerate(all_delays)]
         commands += [f"alterparam code{k}={c}" for k, c in enumerate(all_codes)]
-        stop = periods() * CLOCK_PERIOD
+        stop = used * CLOCK_PERIOD
         data = self.folder / "trim_waves.txt"
         save = f"wrdata {data.name} {PROBES['q']} {PROBES['bit']} {PROBES['state']}"
         self.session.command(commands)
@@ -116,19 +122,19 @@ class Runner:
             self.session.command(["reset", f"tran 0.25n {stop:.6e} 0 {SHORT_STEP:.3e}", save])
         self.runs += 1
         waves = read_wrdata(data)
-        return self.decode(waves, all_delays)
+        return self.decode(waves, all_delays[:used])
 
     def decode(self, waves, all_delays):
         vdd = self.corner.vdd
         time = waves.time
         onsets = checks.avalanche_onsets(time, waves[PROBES["state"]])
-        starts = avalanche_times()
+        starts = avalanche_times()[:len(all_delays)]
         if onsets.size != starts.size or np.any(np.abs(onsets - starts) > 0.2e-9):
             raise TrimBenchError(f"expected {starts.size} avalanches on time, saw {onsets.size}")
         q = waves[PROBES["q"]]
         bit = waves[PROBES["bit"]]
         directions, decisions = [], []
-        for k in range(WARMUP, periods()):
+        for k in range(WARMUP, len(all_delays)):
             before = np.interp(starts[k] - 1e-9, time, q)
             after = np.interp(starts[k] + 18e-9, time, q)
             if before < 0.2 * vdd and after > 0.8 * vdd:
@@ -159,24 +165,30 @@ def search_codes(runner, searches, until=None):
         def until():
             return all(s.done for s in searches.values())
     while not until():
-        codes = [skew.MIDSCALE] * SLOTS
-        delays = [PARKED] * SLOTS
-        owners = [None] * SLOTS
+        wanted = {}
         for direction in (1, -1):
-            places = [i for i, d in enumerate(layout) if d == direction]
             active = [key for key, s in searches.items() if key[1] == direction and not s.done]
-            if not active:
-                continue
             active.sort(key=lambda key: searches[key].high - searches[key].low, reverse=True)
-            share, extra = divmod(len(places), len(active))
-            wanted = []
-            for n, key in enumerate(active):
-                searches[key].probes = max(1, share + (n < extra))
-                wanted += [(key, d) for d in searches[key].next_delays()]
-            for place, (key, delay) in zip(places, wanted):
-                codes[place], delays[place], owners[place] = key[0], delay, key
+            # a lone search gets a few probes a run, many share the run one probe each
+            for key in active:
+                searches[key].probes = max(1, PROBES_ALONE // len(active))
+            wanted[direction] = [(key, d) for key in active for d in searches[key].next_delays()]
+        places = {d: [i for i, s in enumerate(layout) if s == d] for d in (1, -1)}
+        needed = [places[d][min(len(wanted[d]), len(places[d])) - 1] + 1
+                  for d in (1, -1) if wanted[d]]
+        length = min(max(needed), SLOTS)
+        codes = [skew.MIDSCALE] * length
+        delays = [PARKED] * length
+        owners = [None] * length
+        for direction in (1, -1):
+            # codes in the same order on both edges, so neighbouring periods share a
+            # code and the TRIM pins switch less
+            ordered = sorted(wanted[direction], key=lambda item: item[0][0])
+            for place, (key, delay) in zip(places[direction], ordered):
+                if place < length:
+                    codes[place], delays[place], owners[place] = key[0], delay, key
         directions, decisions = runner.run(codes, delays)
-        if directions != layout:
+        if directions != layout[:length]:
             raise TrimBenchError("the flip-flop's start state changed between runs")
         results = {}
         for owner, delay, decision in zip(owners, delays, decisions):
@@ -196,11 +208,11 @@ def trim_table(corner, folder):
     try:
         # midscale: a first run sweeps the CLK delay widely, which also shows the
         # flip-flop's start state, so which periods carry a rising q
-        sweep = list(np.linspace(*FIRST_SWEEP, SLOTS))
-        directions, decisions = runner.run([skew.MIDSCALE] * SLOTS, sweep)
-        runner.layout = directions
+        sweep = list(np.linspace(*FIRST_SWEEP, SWEEP_SLOTS))
+        directions, decisions = runner.run([skew.MIDSCALE] * SWEEP_SLOTS, sweep)
         if sorted(set(directions)) != [-1, 1]:
             raise TrimBenchError("q did not alternate")
+        runner.layout = [directions[k % 2] for k in range(SLOTS)]
         mid = {}
         for d in (1, -1):
             search = skew.ThresholdSearch(0 if d == 1 else 1, *FIRST_SWEEP,
