@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/twirlq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+SAMPLES ?= 0
 
 .PHONY: all deps channel build test sim pending check clean
 
@@ -23,8 +24,8 @@ test: deps build
 	$(PYTHON) -m pytest -q tests
 
 sim: build
-	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; }
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [SAMPLES=0]" >&2; exit 2; }
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 pending:
 	@echo "Open items, from signoff/pending:"

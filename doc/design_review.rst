@@ -56,7 +56,9 @@ Plan review
        from its neighbour's result. The binary search then picks from those
        values, and ``step_ps`` is the largest of the 15 adjacent steps.
      - ``trim`` (``step_ps``, ``range_margin_ps``); unit tests place the
-       largest step at either end of the table.
+       largest step at either end of the table. The bench measures all 16
+       codes. The step row itself is still open: with the slower q edges of
+       the track-and-hold latch each eta step is worth about 18 ps.
    * - R4
      - serious
      - Comparing BIT with q against VDD/2 at the CLK edge flags correct

@@ -16,7 +16,26 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from transistor-level simulation of the schematics with junction areas and estimated wire loads. None comes from an extracted layout or from the model yet, because neither exists. They were made by the sign-off run (`make check`, that is `signoff run signoff/twirlq.toml`) on commit bd7faac in a fresh clone. The limits are the specification's.
+
+| Figure | Limit | Result | Where |
+|---|---|---|---|
+| Dead time, worst of an isolated avalanche and one just after re-arm | 4 to 8 ns | 6.23 to 6.38 ns (isolated avalanche 6.12 to 6.38 ns) | five corners |
+| Detected events that did not toggle q, extra toggles, toggles inside a dead time | 0 | 0, 0 and 0 at every corner (317 to 328 events) | capture, five corners |
+| Detected rate of the capture run | 70 to 90 Mc/s | 77.7 to 80.4 Mc/s | capture, five corners |
+| Latched bits wrong against q, ambiguous samples aside (of 20) | 0 | 0 at every corner (at most 1 ambiguous sample) | capture, five corners |
+| Latched bits wrong against q (of 50) | 0 | 0 of 50 (5 ambiguous samples), 795 events, 0 missed or extra toggles, 78.9 Mc/s | channel, tt |
+| Power from VDD and VDDHV at 80 Mc/s | 350 uW | 232.2 uW (VDD 60.5 uW, VDDHV 171.7 uW with the 10 uA bias branch) | channel, tt |
+| Residual skew after trim | 10 ps | TRIM_RESIDUAL | trim, five corners, 8 samples each |
+| Largest skew step between adjacent codes | 15 ps | TRIM_STEP | trim, five corners, 8 samples each |
+| Range margin of the end codes | 0 ps or more | TRIM_RANGE | trim, five corners, 8 samples each |
+| Untrimmed skew at code 8 (reported) | none | TRIM_UNTRIMMED | trim, five corners, 8 samples each |
+| eta range about code 8, latch alone (own stretch row) | 0.053 or more | ETA_RANGE | latch_eta, five corners |
+| Largest eta step, latch alone (own stretch row) | 0.016 | ETA_STEP | latch_eta, five corners |
+| Bias, lag-1 correlation, model rate and bits, linearity, model agreement | specification | not built yet | model |
+| Health tests, reset test, flow | specification | not built yet | health_tests |
+
+The planted fault (the one-shot's timing capacitor left out) fails the dead_time row in the same run.
 
 ## Set-up
 
@@ -27,7 +46,7 @@ Two commands do everything on a fresh machine, from the repository's root:
 | `make` | the main job: installs the Python packages, then runs the whole channel at typical for 50 bit periods and prints its figures |
 | `make check` | installs the Python packages, builds what compiles, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner while working.
+`make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner while working, nominal only unless `SAMPLES=8` asks for mismatch samples.
 
 The project needs these tools on the machine:
 
@@ -40,7 +59,7 @@ The project needs these tools on the machine:
 
 ## Open items
 
-Everything of the specification that is not met or not built yet stands in `signoff/pending`, with its reason and best figure. CI prints that list after the sign-off run. The main items are the timed SystemVerilog model and its rows, the health tests with their flow, the drawn and extracted core, and the rows listed there as unmet.
+Everything of the specification that is not met or not built yet stands in `signoff/pending`, with its reason and best figure. CI prints that list after the sign-off run. The main items are the timed SystemVerilog model and its rows, the health tests with their flow, the drawn and extracted core, and the trim step, which is over its limit since the q edges slowed down (see the design notes).
 
 ## Repository
 
@@ -57,7 +76,14 @@ Everything of the specification that is not met or not built yet stands in `sign
 
 | Bench | Form | What it runs | Corners | Budget per run | Measured per run |
 |---|---|---|---|---|---|
-CPU_TABLE
+| dead_time | deck | front end loaded by the down-shifter on both rails, SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 10 s | about 15 s |
+| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 4 min | 619 to 662 s, ss_cold 662 s |
+| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 10 min | 1583 s |
+| latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | 61 to 86 s |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 100 s | TRIM_CPU |
+| model, model_sweep, health, health_reset, flow | command | not built yet | | | |
+
+The measured times are CPU seconds of one run, printed by each command bench as `bench_cpu_s`, from the sign-off run named under Results (latch_eta from its own runs at each corner). They are well over the plan's budgets, because each time point of the core costs about 9 ms with some 200 transistors and a single decision of the trim search needs a whole 200 ns clock period with its avalanche. The whole sign-off run took WALL_TIME on 8 cores.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
@@ -73,4 +99,4 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The front end decouples its IBIAS diode with 55 fF and feeds the ibq copy through a 20 ns low-pass, because the hold-off timer kicks the diode node at every event.
 - The dead-time deck reports the worst of one isolated avalanche and a second arrival swept from re-arm through the end of recharge, as the second review asked.
 - The trim bench gives each clock period its own code on the TRIM pins, applied 60 ns before the avalanche while CLK is low, so one transient measures many codes. The array precharges every switched-off bottom plate to VDD in that phase, so the state at evaluation depends only on the current code. The search shares each transient's periods among all open searches and probes several delays at once, which is a many-point form of the plan's bisection. It stops at a 2 ps bracket rather than the plan's 1 ps. The benches run at reltol 1e-3, because at 1e-4 one trim run took more than 30 CPU minutes, and at 1e-3 the decision boundary itself is blurred by 0.5 to 2 ps of solver noise, so a finer bracket adds no information. Decisions that contradict each other within 2 ps are taken as that noise, and a larger contradiction stops the bench.
-- The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew. The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps. Edge speed no longer sets the skew, but the trim's reach in ps per code grows with the slower edges.
+- The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew. The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps. Edge speed no longer sets the skew, but each code now moves the skew by about 18 ps, which puts the trim step over its 15 ps limit (see the design notes).
