@@ -26,12 +26,12 @@ All figures below come from transistor-level simulation of the schematics with j
 | Latched bits wrong against q, ambiguous samples aside (of 20) | 0 | 0 at every corner (at most 1 ambiguous sample) | capture, five corners |
 | Latched bits wrong against q (of 50) | 0 | 0 of 50 (5 ambiguous samples), 795 events, 0 missed or extra toggles, 78.9 Mc/s | channel, tt |
 | Power from VDD and VDDHV at 80 Mc/s | 350 uW | 232.2 uW (VDD 60.5 uW, VDDHV 171.7 uW with the 10 uA bias branch) | channel, tt |
-| Residual skew after trim | 10 ps | TRIM_RESIDUAL | trim, five corners, 8 samples each |
-| Largest skew step between adjacent codes | 15 ps | TRIM_STEP | trim, five corners, 8 samples each |
-| Range margin of the end codes | 0 ps or more | TRIM_RANGE | trim, five corners, 8 samples each |
-| Untrimmed skew at code 8 (reported) | none | TRIM_UNTRIMMED | trim, five corners, 8 samples each |
-| eta range about code 8, latch alone (own stretch row) | 0.053 or more | ETA_RANGE | latch_eta, five corners |
-| Largest eta step, latch alone (own stretch row) | 0.016 | ETA_STEP | latch_eta, five corners |
+| Residual skew after trim | 10 ps | 0.0 to 7.5 ps at the 38 samples measured; fs and sf sample 3 gave no figure (search stopped by the solver) | trim, five corners, 8 samples each |
+| Largest skew step between adjacent codes | 15 ps | 15.3 to 22.6 ps, over the limit at every sample (open) | trim, five corners, 8 samples each |
+| Range margin of the end codes | 0 ps or more | 36.5 to 111.8 ps | trim, five corners, 8 samples each |
+| Untrimmed skew at code 8 (reported) | none | -81.6 to +60.8 ps | trim, five corners, 8 samples each |
+| eta range about code 8, latch alone (own stretch row) | 0.053 or more | 0.070 to 0.081 | latch_eta, five corners |
+| Largest eta step, latch alone (own stretch row) | 0.016 | 0.011 to 0.014 | latch_eta, five corners |
 | Bias, lag-1 correlation, model rate and bits, linearity, model agreement | specification | not built yet | model |
 | Health tests, reset test, flow | specification | not built yet | health_tests |
 
@@ -80,10 +80,10 @@ Everything of the specification that is not met or not built yet stands in `sign
 | capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 4 min | 619 to 662 s, ss_cold 662 s |
 | channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 10 min | 1583 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | 61 to 86 s |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 100 s | TRIM_CPU |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 100 s | 592 to 891 s, ss_cold 692 to 891 s |
 | model, model_sweep, health, health_reset, flow | command | not built yet | | | |
 
-The measured times are CPU seconds of one run, printed by each command bench as `bench_cpu_s`, from the sign-off run named under Results (latch_eta from its own runs at each corner). They are well over the plan's budgets, because each time point of the core costs about 9 ms with some 200 transistors and a single decision of the trim search needs a whole 200 ns clock period with its avalanche. The whole sign-off run took WALL_TIME on 8 cores.
+The measured times are CPU seconds of one run, printed by each command bench as `bench_cpu_s`, from the sign-off run named under Results (latch_eta from its own runs at each corner). They are well over the plan's budgets, because each time point of the core costs about 9 ms with some 200 transistors and a single decision of the trim search needs a whole 200 ns clock period with its avalanche. In that run the spec check took 76 minutes of wall time on 8 cores.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 

@@ -5,3 +5,5 @@
 **Cause.** The rhigh resistor fed a node that only a gate loads, and its model left the DC solution ill-conditioned on those draws.
 
 **Fix.** The filter resistor is a long sg13_hv NMOS channel at full gate drive (0.3 um by 10 um, about 130 kOhm). All 30 seeds then converge.
+
+**Runs.** Schematic simulations of the front end in its own test decks (one avalanche, a 48-arrival burst at 154 Mc/s, and a second arrival swept after re-arm), at the five corners, during its first cut.

@@ -7,3 +7,5 @@
 **Fix.** The kick was only half of it. The latch integrates for about 0.8 to 1 ns after CLK, because na and nb carry about 110 fF of trim load, and q keeps moving through that window. With q low at the edge, VREF's device carries the whole tail, the tail source drops into triode and the low decision is weaker, which pulls the other way. The balance between the two swung from -293 ps at tt to +70 ps at ss_cold, and neither a smaller pair (+160 and +241 ps) nor the isolated VREF input (+2 and +113 ps, with a 4.2 ns decision at ss_cold) closed that spread.
 
 The latch now samples q and VREF through matched track-and-hold switches onto 56 fF cmim each (`qs` and `vs`), opened at the CLK edge, so the pair compares two frozen nodes built the same way. The q stage is six times stronger (about 200 uA) to drive the hold cap. The code-8 skew at the five corners then lies between -36 and +37 ps, against -350 ps before.
+
+**Runs.** Schematic simulations: the first trim and capture runs on the assembled core at tt and ss_cold, and the same search at code 8 with the isolated VREF input.

@@ -5,3 +5,5 @@
 **Cause.** The large channel of an off source holds charge that dumps into q when its switch closes.
 
 **Fix.** The sources are short (0.4 um PMOS, mirrored from a second reference, pbias) and their switches sit at q. Sources placed at q with the switches at the rails gave 1.2 ns edges and were dropped.
+
+**Runs.** Schematic simulations of the flip-flop and down-shifter in their own test decks (clkt from a 3.3 V stand-in, q loaded by a stand-in of the latch input), at the five corners, during their first cut, and for the edge balance the flip-flop with the final latch.

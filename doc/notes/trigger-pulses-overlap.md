@@ -5,3 +5,5 @@
 **Cause.** The PWL writer required every arrival to get its own pulse, which cannot be drawn for overlapping pulses.
 
 **Fix.** An arrival that comes while the previous pulse is still up gets no pulse of its own. The avalanche has started by then, so the SPAD model would lose that arrival anyway. The arrival file written for the model keeps every arrival.
+
+**Runs.** The capture bench at tt on the first cut (schematic).

@@ -5,3 +5,5 @@
 **Cause.** The select PMOS was 0.5 um in every bit, so the small bits carried more off-state parasitic per unit. The stronger tail raised the trim's strength at ff_hot.
 
 **Fix.** The select PMOS is 0.15 um per unit, 3u by 3u base caps sit on both integrating nodes, and the tail mirror is 1:12.
+
+**Runs.** Schematic simulations of the latch alone in the latch_eta deck and its decision-time decks, at the five corners and four mismatch samples at tt, during its first cut.
