@@ -7,6 +7,10 @@ below was worked through a concrete case. The table records the failing case,
 how serious it is, what the design now does about it and which test or run
 shows it. No limit of the specification was eased to close any of them.
 
+Figures in the failing-case column are the reviewers' hand calculations.
+Figures in the other columns come from schematic simulations, with the run
+named beside them. Nothing here comes from an extracted layout or the model.
+
 Status words: *fixed* means the fix is in the design and its run is in CI,
 *not built yet* means the part it concerns does not exist yet and the case is
 listed in ``signoff/pending``, *still open* means the part exists and the case
@@ -130,9 +134,9 @@ Second review
        recharge that leaves up to 0.1 V on the anode, so the two edges have
        different front-end histories and up to 34 ps of false skew is trimmed
        away.
-     - The trim bench runs two warm-up periods and then fires one avalanche
+     - The trim bench runs a warm-up period and then fires one avalanche
        per 200 ns clock period, so every measured edge follows the same
-       history as in steady operation. In the first-cut trim run at tt the
+       history as in steady operation. In the first-cut trim run at tt (schematic) the
        q crossing after an avalanche from rest came 2.3 ps later than in the
        steady periods, because recharge ends with the anode at about -16 mV
        rather than +0.12 V, so the case's 34 ps does not arise here.
@@ -144,7 +148,7 @@ Second review
        earlier decisions.
      - Off bottom plates are precharged to VDD while CLK is low and released
        before evaluation. The eta and trim benches run at 5 MHz after
-       warm-up cycles. The latch-alone runs showed VREF at the next edge the
+       warm-up cycles. The latch-alone decision-time runs at tt (schematic) showed VREF at the next edge the
        same to 0.02 mV whether q was held low, held high or alternated.
      - Fixed. ``latch_eta`` and ``trim``.
    * - S4
@@ -155,8 +159,9 @@ Second review
        of recharge and reports the dead time with the least margin to either
        limit.
      - Fixed. ``dead_time`` (``dead_time_ns``; ``dead_time_single_ns`` is
-       the isolated figure). At tt the worst second arrival gave 6.30 ns
-       against 6.15 ns for an isolated one.
+       the isolated figure). In the sign-off run on commit bd7faac (schematic)
+       the worst second arrival gave 6.30 ns at tt against 6.15 ns for an
+       isolated one, and 6.23 to 6.38 ns over the five corners.
    * - S5
      - serious
      - The health tests sample BIT on the CLK edge where its validity ends,
@@ -188,7 +193,10 @@ independent review yet.
        current-starved q stage could not restore it before the decision.
        Together with the tail squeeze on a low q, the code-8 skew on the core
        was -350 ps at tt and +70 ps at ss_cold, against a trim span of about
-       +-60 ps. Capture at ss_cold had two bit errors from it.
+       +-60 ps. Capture at ss_cold had two bit errors from it. (First trim
+       and capture runs on the assembled core, schematic.) With the fix, the
+       sign-off run on commit bd7faac has no capture bit error at any corner
+       and 0.0 to 7.5 ps of residual skew at the 38 trim samples measured.
      - q and VREF reach the input pair through matched track-and-hold
        switches onto 56 fF each, opened at the CLK edge, with the switch
        devices split so both edge directions are held at the same instant.

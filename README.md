@@ -98,5 +98,5 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The q stage's pull-up sources are short PMOS mirrored from a second reference (pbias), which is itself fed from ibq through a long-channel NMOS pair. Sources gated straight on ibq with long channels dumped their channel charge into q. Both of the q stage's currents still follow the bench current.
 - The front end decouples its IBIAS diode with 55 fF and feeds the ibq copy through a 20 ns low-pass, because the hold-off timer kicks the diode node at every event.
 - The dead-time deck reports the worst of one isolated avalanche and a second arrival swept from re-arm through the end of recharge, as the second review asked.
-- The trim bench gives each clock period its own code on the TRIM pins, applied 60 ns before the avalanche while CLK is low, so one transient measures many codes. The array precharges every switched-off bottom plate to VDD in that phase, so the state at evaluation depends only on the current code. The search shares each transient's periods among all open searches and probes several delays at once, which is a many-point form of the plan's bisection. It stops at a 2 ps bracket rather than the plan's 1 ps. The benches run at reltol 1e-3, because at 1e-4 one trim run took more than 30 CPU minutes, and at 1e-3 the decision boundary itself is blurred by 0.5 to 2 ps of solver noise, so a finer bracket adds no information. Decisions that contradict each other within 2 ps are taken as that noise, and a larger contradiction stops the bench.
-- The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew. The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps. Edge speed no longer sets the skew, but each code now moves the skew by about 18 ps, which puts the trim step over its 15 ps limit (see the design notes).
+- The trim bench gives each clock period its own code on the TRIM pins, applied 60 ns before the avalanche while CLK is low, so one transient measures many codes. The array precharges every switched-off bottom plate to VDD in that phase, so the state at evaluation depends only on the current code. The search shares each transient's periods among all open searches and probes several delays at once, which is a many-point form of the plan's bisection. It stops at a 2 ps bracket rather than the plan's 1 ps. The benches run at reltol 1e-3, because at 1e-4 one trim run at tt took more than 30 CPU minutes (signoff sim, schematic), and at 1e-3 the decision boundary itself is blurred by 0.5 to 2 ps of solver noise, so a finer bracket adds no information. Decisions that contradict each other within 2 ps are taken as that noise, and a larger contradiction stops the bench.
+- The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew (first trim run on the assembled core at tt, schematic). The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps (flip-flop with the final latch over the five corners, schematic). Edge speed no longer sets the skew, but each code now moves the skew by about 18 ps, which puts the trim step over its 15 ps limit (see the design notes).
