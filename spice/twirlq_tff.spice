@@ -25,19 +25,19 @@ XMP7 state stateb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p p
 
 * bias
 XMPD ibq ibq VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA, size the latch tail mirror against it
-XMPB nbias ibq VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 5 uA into the NMOS diode
-XMND nbias nbias VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  $ unit of MNS, Vgs near VDD/2 to match MNS Vds
-XMPB2 mbias ibq VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 5 uA for the pull-up reference
-XMNM mbias mbias VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long L, MNB ratio holds over VDD
-XMNB pbias mbias VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ matches MNM
-XMPBD pbias pbias VDD VDD sg13_lv_pmos w=0.8u l=0.4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ unit of MPS, short L keeps MPS channel charge small
+XMPB nbias ibq VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 20 uA into the NMOS diode
+XMND nbias nbias VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1 m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u  $ four units of MNS, Vgs near VDD/2 to match MNS Vds; one unit alone gave 7.8 mV of Vt sigma
+XMPB2 mbias ibq VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 20 uA for the pull-up reference
+XMNM mbias mbias VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long L, MNB ratio holds over VDD
+XMNB pbias mbias VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ matches MNM
+XMPBD pbias pbias VDD VDD sg13_lv_pmos w=0.8u l=0.4u ng=1 m=4 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ four units of MPS, short L keeps MPS channel charge small
 XMCI VDD ibq VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ decoupling, q-edge kickback
 XMCN VSS nbias VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ decoupling, q-edge kickback
 XMCP VDD pbias VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ decoupling, q-edge kickback
 
 * q stage
-XMPS xp pbias VDD VDD sg13_lv_pmos w=0.8u l=0.4u ng=1 m=42 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 42 units of MPBD, about 200 uA into the latch hold cap
+XMPS xp pbias VDD VDD sg13_lv_pmos w=0.8u l=0.4u ng=1 m=42 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 42 units, 10.5 times MPBD, about 200 uA into the latch hold cap
 XMPW q stateb xp VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ switch, small drop at 200 uA
 XMNW q stateb xn VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ switch, same junction load as MPW
-XMNS xn nbias VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1 m=42 as=0.085p ad=0.085p ps=1.18u pd=1.18u  $ 42 units of MND, knee matched to MPS
+XMNS xn nbias VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1 m=42 as=0.085p ad=0.085p ps=1.18u pd=1.18u  $ 42 units, 10.5 times MND, knee matched to MPS
 .ends
