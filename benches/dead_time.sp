@@ -1,9 +1,10 @@
-twirlq dead time: front end loaded by the down-shifter, one avalanche, then one just after re-arm
+twirlq dead time on twirlq_core: one avalanche, then one just after re-arm
 * The SPAD model re-arms at 0.3 V, and dead time runs from the onset (the trigger) to that point.
 * A second arrival is then swept from re-arm through the end of recharge, and the figure is the
 * dead time with the least margin to either limit of 4 and 8 ns.
 
 .include benches/spad_model.spice
+.include spice/twirlq_core.spice
 .param t1=20n t2=300n
 
 Vdd vdd 0 {vdd}
@@ -14,29 +15,35 @@ Ibias vddhv ibias 10u
 xspad anode trig spad_model
 Vtrig trig 0 pwl(0 0 {t1} 0 {t1+10p} 1 {t1+60p} 1 {t1+70p} 0 {t2} 0 {t2+10p} 1 {t2+60p} 1 {t2+70p} 0)
 
-xfe anode ibias ibq det vddhv 0 twirlq_frontend
-xls det clkt vdd 0 twirlq_shifter
+* sample clock parked low, trim at midscale, both through kit inverters, and
+* BIT into a kit flip-flop input
+Vclkin clkin 0 {vdd}
+xclock clk clkin vdd 0 sg13g2_inv_1
+Vtrimin0 trimin0 0 {vdd}
+Vtrimin1 trimin1 0 {vdd}
+Vtrimin2 trimin2 0 {vdd}
+Vtrimin3 trimin3 0 0
+xtrim0 trim0 trimin0 vdd 0 sg13g2_inv_1
+xtrim1 trim1 trimin1 vdd 0 sg13g2_inv_1
+xtrim2 trim2 trimin2 vdd 0 sg13g2_inv_1
+xtrim3 trim3 trimin3 vdd 0 sg13g2_inv_1
 
-* ibq is sourced on the 1.2 V side as in the core
-XMibq ibq ibq vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcore anode ibias clk trim0 trim1 trim2 trim3 bit vddhv vdd 0 twirlq_core
+xload load_q load_qn bit 0 vdd vdd 0 sg13g2_dfrbp_1
 
-* wire loads as in twirlq_core, and the flip-flop's clock input
-Cw_det det 0 4f
-Cw_clkt clkt 0 6f
-
-.option method=gear reltol=1e-4
-.save v(anode) v(det) v(clkt) v(xspad.state) v(vdd)
+.option method=gear reltol=1e-3 rshunt=1e12
+.save v(anode) v(xcore.clkt) v(xspad.state) v(vdd)
 
 .control
 * Vectors live in their own plot, so values that outlast a run are kept as variables.
 * An anode that never re-arms within a run is given the run's end, so the figure is then
 * a lower bound and still fails the row instead of voiding the run.
-tran 20p 40n 0 100p
+tran 20p 40n 0 0.5n
 let rearm1 = 40e-9
 meas tran rearm1 when v(anode)=0.3 fall=1
 let half = v(vdd)[0] / 2
 let detect1 = 40e-9
-meas tran detect1 when v(clkt)=$&half rise=1
+meas tran detect1 when v(xcore.clkt)=$&half rise=1
 let single = rearm1 - 20e-9
 let sense = detect1 - 20e-9
 set rearm = $&rearm1
@@ -54,7 +61,7 @@ foreach delta 1e-11 1e-10 2e-10 3e-10 5e-10 7e-10 1e-9 1.5e-9
   set second = $&second
   alterparam t2 = $second
   reset
-  tran 20p 50n 0 100p
+  tran 20p 50n 0 0.5n
   let rearm2 = 50e-9
   meas tran rearm2 when v(anode)=0.3 fall=2
   let later = rearm2 - $second

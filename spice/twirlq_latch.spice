@@ -62,8 +62,8 @@ XMP8 nb clki VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMP9 tail clki VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * base load
-XCA na VSS cap_cmim w=5u l=5u $ 39 fF, sets the trim step near 0.012 with the lifted hold nodes
-XCB nb VSS cap_cmim w=5u l=5u
+XCA na VSS cap_cmim w=8.4u l=8.4u $ about 110 fF, sets the skew step near 10 ps for the 550 to 720 ps q edges
+XCB nb VSS cap_cmim w=8.4u l=8.4u
 
 * trim array, released by CLK ahead of the buffered evaluation edge
 XTRIM na nb CLK TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS twirlq_trim

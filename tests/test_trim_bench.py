@@ -14,7 +14,9 @@ class FakeRunner:
         self.layout = layout
         self.runs = 0
         self.periods = 0
+        self.crossings = []
         self.flip_layout_after = None
+        self.aperture = 27e-12
 
     def run(self, codes, delays):
         self.runs += 1
@@ -28,6 +30,8 @@ class FakeRunner:
         if self.flip_layout_after is not None and self.runs > self.flip_layout_after:
             layout = [-d for d in layout]
         self.periods += len(delays)
+        self.crossings = [(self.tau_r(code) if d == 1 else self.tau_f(code)) + self.aperture
+                          for d, code in zip(layout, codes)]
         return list(layout), decisions
 
 

@@ -14,8 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 200e-9
 DETECTED_RATE = 80e6
 IBIAS = 10e-6
-# At reltol 1e-4 a trim search ran past 30 CPU minutes, so every core bench runs at 1e-3.
-OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15 itl4=100"
+# At reltol 1e-4 a trim search ran past 30 CPU minutes, so the trim search and the
+# dead-time runs of the core benches run at 1e-3. Capture and channel only count
+# toggles and compare latched bits, and run looser still, which saves a third of
+# their Newton iterations. rshunt puts 1 TOhm on every node: without it some
+# transients stopped with "timestep too small" on the bias node (see the notes).
+OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15 itl4=100 rshunt=1e12"
+CHANNEL_OPTIONS = ".option method=gear reltol=2e-3 abstol=1e-10 chgtol=1e-14 itl4=100 rshunt=1e12"
 
 # probes, all on twirlq_core's fixed net names
 PROBES = {
@@ -148,7 +153,7 @@ def channel_run(corner, folder, bits, seed, code=8, with_power=False):
     if with_power:
         vectors += ["ivdd", "ivddhv"]
     deck = deck_text(corner, arrivals.trigger_source(times), periodic_clock(first_edge), code,
-                     title=f"twirlq channel, {bits} bit periods")
+                     title=f"twirlq channel, {bits} bit periods", options=CHANNEL_OPTIONS)
     deck += batch_control(stop + 10e-9, vectors, 0.2e-9)
     path = folder / "channel.sp"
     path.write_text(deck)

@@ -16,7 +16,7 @@ import numpy as np
 from . import arrivals, checks, skew
 from .core_bench import CLOCK_PERIOD, OPTIONS, PROBES, deck_text
 from .ngspice import Session, SimulationError
-from .waveform import read_wrdata
+from .waveform import hysteresis_edges, read_wrdata
 
 AVALANCHE = 20e-9
 WARMUP = 1
@@ -24,12 +24,13 @@ SLOTS = 32
 PARKED = 30e-9
 CODE_CHANGE = 60e-9
 EDGE = 50e-12
-FIRST_SWEEP = (0.4e-9, 2.6e-9)
-SWEEP_SLOTS = 12
+FIRST_LOOK = 2
+APERTURE_GUESS = 25e-12
+PRIOR_WIDTH = 30e-12
 STEP_GUESS = 9e-12
 RESOLUTION = 2e-12
-HANDOVER = 12e-12
-PROBES_ALONE = 4
+BIT_CODES = (9, 10, 12, 0)
+WEIGHT_SPREAD = 0.25
 MAX_RUNS = 60
 LONG_STEP = 5e-9
 SHORT_STEP = 0.5e-9
@@ -92,6 +93,8 @@ class Runner:
         self.session = Session(deck, self.folder, timeout=1800)
         self.runs = 0
         self.retries = 0
+        self.periods = 0
+        self.crossings = []
         self.layout = None
 
     def run(self, codes, delays):
@@ -121,6 +124,7 @@ class Runner:
             self.retries += 1
             self.session.command(["reset", f"tran 0.25n {stop:.6e} 0 {SHORT_STEP:.3e}", save])
         self.runs += 1
+        self.periods += used
         waves = read_wrdata(data)
         return self.decode(waves, all_delays[:used])
 
@@ -133,7 +137,7 @@ class Runner:
             raise TrimBenchError(f"expected {starts.size} avalanches on time, saw {onsets.size}")
         q = waves[PROBES["q"]]
         bit = waves[PROBES["bit"]]
-        directions, decisions = [], []
+        directions, decisions, crossings = [], [], []
         for k in range(WARMUP, len(all_delays)):
             before = np.interp(starts[k] - 1e-9, time, q)
             after = np.interp(starts[k] + 18e-9, time, q)
@@ -147,6 +151,12 @@ class Runner:
             if 0.1 * vdd < level < 0.9 * vdd:
                 raise TrimBenchError(f"BIT stopped between levels in period {k}")
             decisions.append(int(level > 0.5 * vdd))
+            window = (time > starts[k]) & (time < starts[k] + 18e-9)
+            edges, _ = hysteresis_edges(time[window], q[window], 0.3 * vdd, 0.7 * vdd)
+            if edges.size != 1:
+                raise TrimBenchError(f"q crossed mid-rail {edges.size} times in period {k}")
+            crossings.append(float(edges[0] - starts[k]))
+        self.crossings = crossings
         return directions, decisions
 
     def close(self):
@@ -159,6 +169,8 @@ def search_codes(runner, searches, until=None):
     searches maps (code, direction) to a ThresholdSearch; direction is +1 for a
     rising q and -1 for a falling one. A period's direction is fixed by the
     flip-flop's start state, so each search only gets periods of its own kind.
+    Every open search gets one probe a run. The cost of a run follows its
+    periods, so plain bisection spends the fewest of them.
     """
     layout = runner.layout
     if until is None:
@@ -169,9 +181,8 @@ def search_codes(runner, searches, until=None):
         for direction in (1, -1):
             active = [key for key, s in searches.items() if key[1] == direction and not s.done]
             active.sort(key=lambda key: searches[key].high - searches[key].low, reverse=True)
-            # a lone search gets a few probes a run, many share the run one probe each
             for key in active:
-                searches[key].probes = max(1, PROBES_ALONE // len(active))
+                searches[key].probes = 1
             wanted[direction] = [(key, d) for key in active for d in searches[key].next_delays()]
         places = {d: [i for i, s in enumerate(layout) if s == d] for d in (1, -1)}
         needed = [places[d][min(len(wanted[d]), len(places[d])) - 1] + 1
@@ -203,45 +214,76 @@ def search_codes(runner, searches, until=None):
     return searches
 
 
+def predicted_thresholds(taus, direction):
+    """Thresholds of every code from midscale and the four single-bit codes.
+
+    The array moves the threshold by the sum of its bits' weights, so with
+    tau at codes 8, 9, 10, 12 and 0 every other code follows by addition.
+    """
+    base = taus[(skew.MIDSCALE, direction)]
+    weights = [taus[(skew.MIDSCALE + (1 << bit), direction)] - base for bit in range(3)]
+    weights.append(base - taus[(0, direction)])
+    predicted = {}
+    for code in range(skew.CODES):
+        shift = sum(weights[bit] * (((code >> bit) & 1) - ((skew.MIDSCALE >> bit) & 1))
+                    for bit in range(4))
+        predicted[code] = base + shift
+    return predicted
+
+
 def trim_table(corner, folder):
     runner = Runner(corner, folder)
     try:
-        # midscale: a first run sweeps the CLK delay widely, which also shows the
-        # flip-flop's start state, so which periods carry a rising q
-        sweep = list(np.linspace(*FIRST_SWEEP, SWEEP_SLOTS))
-        directions, decisions = runner.run([skew.MIDSCALE] * SWEEP_SLOTS, sweep)
-        if sorted(set(directions)) != [-1, 1]:
-            raise TrimBenchError("q did not alternate")
-        runner.layout = [directions[k % 2] for k in range(SLOTS)]
-        mid = {}
-        for d in (1, -1):
-            search = skew.ThresholdSearch(0 if d == 1 else 1, *FIRST_SWEEP,
-                                          resolution=RESOLUTION)
-            picked = [(t, b) for t, b, s in zip(sweep, decisions, directions) if s == d]
-            search.update([p[0] for p in picked], [p[1] for p in picked])
-            mid[(skew.MIDSCALE, d)] = search
-
-        def midscale_bracketed():
-            return all(s.low_known and s.high_known and s.high - s.low <= HANDOVER
-                       for s in mid.values())
-
-        searches = search_codes(runner, mid, until=midscale_bracketed)
-
-        # every other code joins once midscale is bracketed, centred on it and
-        # widened by a guess of the step; a bracket that misses widens itself
-        for code in range(skew.CODES):
-            if code == skew.MIDSCALE:
-                continue
-            for d in (1, -1):
-                centre = 0.5 * (mid[(skew.MIDSCALE, d)].low + mid[(skew.MIDSCALE, d)].high)
-                width = STEP_GUESS * abs(code - skew.MIDSCALE) + HANDOVER
-                searches[(code, d)] = skew.ThresholdSearch(
-                    0 if d == 1 else 1, centre - width, centre + width, resolution=RESOLUTION)
-        searches = search_codes(runner, searches)
-        taus = {key: search.threshold for key, search in searches.items()}
-        runs = (runner.runs, runner.retries)
+        taus = search_all(runner)
+        runs = (runner.runs, runner.retries, runner.periods)
     finally:
         runner.close()
     table = {code: (taus[(code, 1)], taus[(code, -1)]) for code in range(skew.CODES)}
     skews = np.array([skew.skew(*table[code]) for code in range(skew.CODES)])
     return skews, table, runs
+
+
+def search_all(runner):
+    """tau of every code and direction, found on runner's transients."""
+    # A first short run with the clock parked shows the flip-flop's start state,
+    # so which periods carry a rising q, and when q crosses mid-rail on each edge.
+    # The latch turns about an aperture before that crossing, which centres the
+    # first brackets of midscale and the single-bit codes.
+    directions, _ = runner.run([skew.MIDSCALE] * FIRST_LOOK, [PARKED] * FIRST_LOOK)
+    if sorted(set(directions)) != [-1, 1]:
+        raise TrimBenchError("q did not alternate")
+    runner.layout = [directions[k % 2] for k in range(SLOTS)]
+    crossing = {d: float(np.mean([c for c, s in zip(runner.crossings, directions) if s == d]))
+                for d in (1, -1)}
+    searches = {}
+    for code in (skew.MIDSCALE, skew.MIDSCALE + 1):
+        for d in (1, -1):
+            centre = crossing[d] - APERTURE_GUESS
+            width = STEP_GUESS * abs(code - skew.MIDSCALE) + PRIOR_WIDTH
+            searches[(code, d)] = skew.ThresholdSearch(
+                0 if d == 1 else 1, centre - width, centre + width, resolution=RESOLUTION)
+    searches = search_codes(runner, searches)
+
+    # the other single-bit codes start from the least significant bit's weight,
+    # which a binary array repeats to within a fraction of itself
+    for d in (1, -1):
+        base = searches[(skew.MIDSCALE, d)].threshold
+        weight = searches[(skew.MIDSCALE + 1, d)].threshold - base
+        for code in BIT_CODES[1:]:
+            centre = base + weight * (code - skew.MIDSCALE)
+            width = WEIGHT_SPREAD * abs(weight * (code - skew.MIDSCALE)) + RESOLUTION
+            searches[(code, d)] = skew.ThresholdSearch(
+                0 if d == 1 else 1, centre - width, centre + width, resolution=RESOLUTION)
+    searches = search_codes(runner, searches)
+
+    # every other code starts with a probe at its prediction and then one a
+    # resolution step to the side it points to, which settles most codes
+    found = {key: search.threshold for key, search in searches.items()}
+    for d in (1, -1):
+        for code, tau in predicted_thresholds(found, d).items():
+            if (code, d) not in searches:
+                searches[(code, d)] = skew.ThresholdSearch(
+                    0 if d == 1 else 1, tau - RESOLUTION, tau + RESOLUTION,
+                    resolution=RESOLUTION)
+    searches = search_codes(runner, searches)
+    return {key: search.threshold for key, search in searches.items()}
