@@ -30,7 +30,7 @@ def main():
     print(f"step_ps = {figures.step * 1e12:.3f}")
     print(f"range_margin_ps = {figures.range_margin * 1e12:.3f}")
     print(f"search_runs = {runs[0]}")
-    print(f"short_step_retries = {runs[1]}")
+    print(f"solver_retries = {runs[1]}")
     print(f"search_periods = {runs[2]}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arrivals, checks, power
-from .ngspice import run_batch, kit_root
+from .ngspice import SimulationError, run_batch, kit_root
 from .waveform import hysteresis_edges, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,10 +17,11 @@ IBIAS = 10e-6
 # At reltol 1e-4 a trim search ran past 30 CPU minutes, so the trim search and the
 # dead-time runs of the core benches run at 1e-3. Capture and channel only count
 # toggles and compare latched bits, and run looser still, which saves a third of
-# their Newton iterations. rshunt puts 1 TOhm on every node: without it some
-# transients stopped with "timestep too small" on the bias node (see the notes).
-OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15 itl4=100 rshunt=1e12"
-CHANNEL_OPTIONS = ".option method=gear reltol=2e-3 abstol=1e-10 chgtol=1e-14 itl4=100 rshunt=1e12"
+# their Newton iterations. A channel run that stops with "timestep too small" is
+# repeated once at the trim search's settings with a 10 pA/V gmin.
+OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15 itl4=100"
+CHANNEL_OPTIONS = ".option method=gear reltol=2e-3 abstol=1e-10 chgtol=1e-14 itl4=100"
+RETRY_OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15 itl4=100 gmin=1e-11"
 
 # probes, all on twirlq_core's fixed net names
 PROBES = {
@@ -152,12 +153,20 @@ def channel_run(corner, folder, bits, seed, code=8, with_power=False):
     vectors = ["anode", "state", "q", "vref", "clk", "bit"]
     if with_power:
         vectors += ["ivdd", "ivddhv"]
-    deck = deck_text(corner, arrivals.trigger_source(times), periodic_clock(first_edge), code,
-                     title=f"twirlq channel, {bits} bit periods", options=CHANNEL_OPTIONS)
-    deck += batch_control(stop + 10e-9, vectors, 0.2e-9)
     path = folder / "channel.sp"
-    path.write_text(deck)
-    run_batch(path, folder)
+    figures["solver_retries"] = 0
+    for options in (CHANNEL_OPTIONS, RETRY_OPTIONS):
+        deck = deck_text(corner, arrivals.trigger_source(times), periodic_clock(first_edge), code,
+                         title=f"twirlq channel, {bits} bit periods", options=options)
+        deck += batch_control(stop + 10e-9, vectors, 0.2e-9)
+        path.write_text(deck)
+        try:
+            run_batch(path, folder)
+            break
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or options == RETRY_OPTIONS:
+                raise
+            figures["solver_retries"] += 1
     waves = load_waves(folder / "waves.txt", vectors)
 
     # avalanches against toggles

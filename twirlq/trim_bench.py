@@ -32,8 +32,8 @@ RESOLUTION = 2e-12
 BIT_CODES = (9, 10, 12, 0)
 WEIGHT_SPREAD = 0.25
 MAX_RUNS = 60
-LONG_STEP = 5e-9
-SHORT_STEP = 0.5e-9
+# Step limits of a run and of its retries after "timestep too small"
+STEP_LIMITS = (5e-9, 0.5e-9, 0.1e-9)
 
 
 class TrimBenchError(RuntimeError):
@@ -114,15 +114,19 @@ class Runner:
         save = f"wrdata {data.name} {PROBES['q']} {PROBES['bit']} {PROBES['state']}"
         self.session.command(commands)
 
-        # Long steps in the quiet part of a period now and then end in "timestep too
-        # small" on the bias diode node. Such a run is repeated once with short steps.
-        try:
-            self.session.command(["reset", f"tran 0.25n {stop:.6e} 0 {LONG_STEP:.3e}", save])
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            self.retries += 1
-            self.session.command(["reset", f"tran 0.25n {stop:.6e} 0 {SHORT_STEP:.3e}", save])
+        # A transient now and then stops with "timestep too small" a few ns after an
+        # avalanche, on a node that a bench driver holds (CLK, a TRIM pin or IBIAS).
+        # Another step limit takes the solver along another path, so the run is
+        # repeated with shorter limits before the bench gives up.
+        for attempt, limit in enumerate(STEP_LIMITS):
+            try:
+                self.session.command(["reset", f"tran 0.25n {stop:.6e} 0 {limit:.3e}", save])
+                break
+            except SimulationError as error:
+                if ("timestep too small" not in str(error).lower()
+                        or attempt == len(STEP_LIMITS) - 1):
+                    raise
+                self.retries += 1
         self.runs += 1
         self.periods += used
         waves = read_wrdata(data)
