@@ -36,6 +36,22 @@ PROBES = {
 }
 
 
+def probe_names(netlist):
+    """PROBES for this netlist. An extracted core is flat, so the latch's VREF is the
+    core's own net xlat_vref there, and xlat.vref in the schematic."""
+    text = Path(netlist).read_text().lower()
+    start = text.find(".subckt twirlq_core")
+    if start < 0:
+        raise ValueError(f"{netlist} has no twirlq_core")
+    body = text[start:text.find(".ends", start)]
+    names = dict(PROBES)
+    if "xlat_vref" in body.split():
+        names["vref"] = "v(xcore.xlat_vref)"
+    elif not any(line.split()[0] == "xlat" for line in body.splitlines() if line.strip()):
+        raise ValueError(f"twirlq_core in {netlist} has neither an instance xlat nor a net xlat_vref")
+    return names
+
+
 def code_bits(code):
     if not (isinstance(code, (int, np.integer)) and 0 <= code <= 15):
         raise ValueError(f"trim code must be an integer from 0 to 15, got {code!r}")
@@ -51,7 +67,6 @@ def deck_text(corner, trigger, clock, code, title="twirlq core bench", params=No
         f"* {title}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {ROOT / 'spice' / 'twirlq_core.spice'}",
         f".include {ROOT / 'benches' / 'spad_model.spice'}",
         f".include {stdcells}",
         options,
@@ -99,8 +114,8 @@ def periodic_clock(first_edge, period=CLOCK_PERIOD, edge=50e-12):
             f"{period / 2 - edge:.6e} {period:.6e})")
 
 
-def batch_control(stop, vectors, tmax, data="waves.txt"):
-    saves = " ".join(PROBES[v] for v in vectors)
+def batch_control(stop, vectors, tmax, data="waves.txt", probes=PROBES):
+    saves = " ".join(probes[v] for v in vectors)
     return "\n".join([
         f".save {saves}",
         ".control",
@@ -111,11 +126,11 @@ def batch_control(stop, vectors, tmax, data="waves.txt"):
     ]) + "\n"
 
 
-def load_waves(path, vectors):
+def load_waves(path, vectors, probes=PROBES):
     waves = read_wrdata(path)
     renamed = {}
     for name in vectors:
-        probe = PROBES[name].lower()
+        probe = probes[name].lower()
         renamed[name] = waves[probe]
     renamed["time"] = waves.time
     return type(waves)(renamed, source=waves.source)
@@ -153,12 +168,13 @@ def channel_run(corner, folder, bits, seed, code=8, with_power=False):
     vectors = ["anode", "state", "q", "vref", "clk", "bit"]
     if with_power:
         vectors += ["ivdd", "ivddhv"]
+    probes = probe_names(corner.netlist)
     path = folder / "channel.sp"
     figures["solver_retries"] = 0
     for options in (CHANNEL_OPTIONS, RETRY_OPTIONS):
         deck = deck_text(corner, arrivals.trigger_source(times), periodic_clock(first_edge), code,
                          title=f"twirlq channel, {bits} bit periods", options=options)
-        deck += batch_control(stop + 10e-9, vectors, 0.2e-9)
+        deck += batch_control(stop + 10e-9, vectors, 0.2e-9, probes=probes)
         path.write_text(deck)
         try:
             run_batch(path, folder)
@@ -167,7 +183,7 @@ def channel_run(corner, folder, bits, seed, code=8, with_power=False):
             if "timestep too small" not in str(error).lower() or options == RETRY_OPTIONS:
                 raise
             figures["solver_retries"] += 1
-    waves = load_waves(folder / "waves.txt", vectors)
+    waves = load_waves(folder / "waves.txt", vectors, probes)
 
     # avalanches against toggles
     onsets = checks.avalanche_onsets(waves.time, waves["state"])

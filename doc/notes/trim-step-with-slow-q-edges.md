@@ -1,7 +1,9 @@
 # Trim step over 15 ps with the slower q edges
 
-**Seen.** In the sign-off run on commit bd7faac the largest skew step between adjacent codes was 17.5 to 17.7 ps in the first tt mismatch samples, against the specification's 15 ps, while the residual after trim (3.2 and 6.0 ps) and the range margin (82 and 102 ps) were well inside their limits.
+**Seen.** In the sign-off run on commit bd7faac the largest skew step between adjacent codes was 15.3 to 22.6 ps against the specification's 15 ps, at every corner and sample, while the residual after trim and the range margin were inside their limits.
 
-**Cause.** The latch's eta step is 0.009 to 0.014 per code (latch_eta), which the plan sized for 300 ps q edges, about 7.5 ps of skew per 0.01 of eta. With the track-and-hold, the q stage drives 56 fF more and q's edges are 550 to 720 ps, so the same eta step is worth about twice the skew.
+**Cause.** A threshold step moves tau_r up and tau_f down by the same amount, so the skew step is twice the threshold step over q's mid-rail slope. The latch's eta step (0.009 to 0.014 a code) was sized for 300 ps q edges, and with the track-and-hold the q stage drives 56 fF more, so its 550 to 720 ps edges make each eta step worth about twice the skew.
 
-**Fix to try.** Either halve the eta step (larger base caps on na and nb, which also halves the range, still over 40 ps each side with these edges) or make q's edges faster again (more q-stage current). Both move the code-8 skew balance, so the core trim bench has to be rerun at every corner afterwards. Not done yet; the row stands in `signoff/pending` with its figures.
+**Fix.** The base caps on na and nb went from 5u by 5u (39 fF) to 8.4u by 8.4u (about 110 fF), which scales every step and the range by about 0.7. Faster q edges were tried too: 59 q-stage units in place of 42 moved the code-8 skew by -21 to -27 ps at ff_hot and ss_cold but left the largest step at 18.6 ps at ss_cold, so they were not kept. With the new base caps the trim bench at nominal gave a largest step of 10.6 ps (tt), 11.5 ps (ss_cold), 11.0 ps (ff_hot), 10.8 ps (sf) and 9.8 ps (fs), and the latch alone at tt gives an eta range of 0.045 and a largest eta step of 0.0076.
+
+**Runs.** The trim bench on the schematic core at the five corners, nominal, through the bench's own command with the corner's models (base caps 5u, 7.2u and 8.4u, and 59 q-stage units), and latch_eta at tt through `signoff sim`.
