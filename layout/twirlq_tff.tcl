@@ -56,9 +56,12 @@ proc mkcell {type w l nf side} {
     select clear
     load $top
     set pitch [expr {($cx2 - $cx1 - 0.16) / $nf}]
+    set py [expr {($py1 + $py2) / 2.0}]
+    # the bar keeps 0.18 from the strips, which matters on dogbone devices
+    set inner [expr {max(abs($py) - 0.08, ($side > 0 ? $cy2 : -$cy1) + 0.18)}]
+    set outer [expr {max(abs($py) + 0.22, $inner + 0.3)}]
     set info [dict create name $name w $w l $l nf $nf side $side pitch $pitch \
-        s0 [expr {$cx1 + 0.08}] sy1 $cy1 sy2 $cy2 \
-        py [expr {($py1 + $py2) / 2.0}] \
+        s0 [expr {$cx1 + 0.08}] sy1 $cy1 sy2 $cy2 py $py inner $inner outer $outer \
         hw [expr {($px2 - $px1 - ($nf - 1) * $pitch) / 2.0 + 0.05}]]
     set cells($key) $info
     return $info
@@ -72,7 +75,7 @@ proc rail_offset {w} {
 }
 
 proc bar_reach {info} {
-    return [expr {[rail_offset [dict get $info w]] + abs([dict get $info py]) + 0.22}]
+    return [expr {[rail_offset [dict get $info w]] + [dict get $info outer]}]
 }
 
 # Place a cell on a band; returns strip and gate positions in leaf coordinates
@@ -165,34 +168,36 @@ proc to_track {info k net} {
     set y1 [dict get $info sy1]
     set y2 [dict get $info sy2]
     if {$side > 0} {
-        set lo [expr {min($y1, $y2 - 0.3)}]
-        set hi [expr {$lo + 0.3}]
+        set lo [expr {min($y1, $y2 - 0.36)}]
+        set hi [expr {$lo + 0.36}]
     } else {
-        set hi [expr {max($y2, $y1 + 0.3)}]
-        set lo [expr {$hi - 0.3}]
+        set hi [expr {max($y2, $y1 + 0.36)}]
+        set lo [expr {$hi - 0.36}]
     }
     rect m1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $hi
     stub [dict get $info band] $net $x [expr {($lo + $hi) / 2.0}]
 }
 
 # M1 gate bar over the pads of gates g1..g2, widened away from the diffusion,
-# optionally stretched to cover x
+# optionally stretched to cover x; the stretched part carries the vias
 proc bar {info g1 g2 args} {
     set gates [dict get $info gates]
     set hw [dict get $info hw]
     set xa [expr {[lindex $gates $g1] - $hw}]
     set xb [expr {[lindex $gates $g2] + $hw}]
+    set py [dict get $info py]
+    set side [dict get $info side]
+    rect m1 $xa [expr {$py - $side * 0.08}] $xb [expr {$py + $side * 0.22}]
     foreach x $args {
         set xa [expr {min($xa, $x - 0.15)}]
         set xb [expr {max($xb, $x + 0.15)}]
     }
-    set py [dict get $info py]
-    set side [dict get $info side]
-    rect m1 $xa [expr {$py - $side * 0.08}] $xb [expr {$py + $side * 0.22}]
+    set yi [expr {[dict get $info yc] + $side * [dict get $info inner]}]
+    rect m1 $xa $yi $xb [expr {$yi + $side * 0.3}]
 }
 
 proc bar_y {info} {
-    return [expr {[dict get $info py] + [dict get $info side] * 0.07}]
+    return [expr {[dict get $info yc] + [dict get $info side] * ([dict get $info inner] + 0.15)}]
 }
 
 # Gates g1..g2 to a track through a via on the bar at x
@@ -487,14 +492,14 @@ to_rail $mp3 0
 gate_to $mp3 0 0 [lindex [dict get $mp3 strips] 0] clkt
 link $mp3 1 $mpk 0
 to_track $mp3 1 b
-gate_to $mpk 0 0 [lindex [dict get $mpk strips] 1] state
+gate_to $mpk 0 0 [lindex [dict get $mn4 strips] 1] state
 to_rail $mpk 1
 # MP4: VDD | b | state, MP7: state | stateb | VDD
 to_rail $mp4 0
 gate_to $mp4 0 0 [lindex [dict get $mp4 strips] 0] b
 to_track $mp4 1 state
 link $mp4 1 $mp7 0
-gate_to $mp7 0 0 [lindex [dict get $mp7 strips] 1] stateb
+gate_to $mp7 0 0 [lindex [dict get $mn6 strips] 1] stateb
 to_rail $mp7 1
 # MP6, two fingers: VDD | state | stateb | state | VDD
 to_rail $mp6 0
@@ -569,8 +574,8 @@ foreach band $band_order {
     set yr [dict get $bands($band) rail]
     foreach strap [list $strap_l $strap_r] {
         set xm [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]
-        cut via1 [expr {$xm - 0.2}] $yr
-        cut via1 [expr {$xm + 0.2}] $yr
+        cut via1 [expr {$xm - 0.22}] $yr
+        cut via1 [expr {$xm + 0.22}] $yr
     }
 }
 set y_vss_top [expr {[dict get $bands(nq1) rail] + 0.3}]
@@ -593,8 +598,8 @@ foreach {band} {nb0 pb} {
     }
     foreach strap [list $strap_l $strap_r] {
         set xm [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]
-        cut via2 [expr {$xm - 0.2}] $yr
-        cut via2 [expr {$xm + 0.2}] $yr
+        cut via2 [expr {$xm - 0.22}] $yr
+        cut via2 [expr {$xm + 0.22}] $yr
     }
 }
 
@@ -645,8 +650,9 @@ for {set i 0} {$i < $n} {incr i} {
     lassign [lindex $stubs $i] xi ai bi neti
     for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
         lassign [lindex $stubs $j] xj aj bj netj
-        if {$neti eq $netj} continue
-        if {abs($xi - $xj) < 0.41 && $ai - 0.15 < $bj + 0.36 && $aj - 0.15 < $bi + 0.36} {
+        set dx [expr {abs($xi - $xj)}]
+        if {$neti eq $netj && ($dx < 0.001 || $dx >= 0.41)} continue
+        if {$dx < 0.41 && $ai - 0.15 < $bj + 0.36 && $aj - 0.15 < $bi + 0.36} {
             puts "STUB CLASH $neti at $xi ($ai..$bi) and $netj at $xj ($aj..$bj)"
         }
     }
