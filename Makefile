@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all deps channel build test sim pending check clean
+.PHONY: all deps channel build test sim pending check clean layout
 
 all: channel
 
@@ -36,6 +36,15 @@ check: test
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# Leaf layouts, drawn by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+layout: build/layout/twirlq_tff.gds
+
+build/layout/twirlq_tff.gds: layout/twirlq_tff.tcl
+	mkdir -p build/layout && cd build/layout && $(MAGIC) ../../layout/twirlq_tff.tcl
 
 clean:
 	rm -rf build

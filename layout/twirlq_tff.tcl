@@ -371,31 +371,29 @@ proc rail {band x1 x2 tx1 tx2} {
 
 set q_labels [assign $copies $refs $nmos_rows]
 set p_labels [assign $copies $refs $pmos_rows]
-set bias_labels [assign 4 4 2]
+set bias_labels [assign 4 4 1]
 
 set nmos_q_w 0.25
 set nmos_q_l 1
 set pmos_q_w 0.8
 set pmos_q_l 0.4
 
-set band_order {nb0 nb1 nq0 nq1 pq pb}
-set band_tracks(nb0) {mbias pbias}
-set band_tracks(nb1) {mbias pbias nbias}
+set band_order {nb nq0 nq1 pq pb}
+set band_tracks(nb) {mbias pbias nbias}
 set band_tracks(nq0) {xn nbias}
 set band_tracks(nq1) {xn nbias b clkt a stateb state pbias xp}
 set band_tracks(pq) {}
 set band_tracks(pb) {pbias mbias nbias ibq}
 
 # widest bar reach of each band, from the cells it holds
-set band_cells(nb0) {{sg13_lv_nmos 0.5 4 6}}
-set band_cells(nb1) {{sg13_lv_nmos 0.5 4 6} {sg13_lv_nmos 4 4 1}}
+set band_cells(nb) {{sg13_lv_nmos 0.5 4 10} {sg13_lv_nmos 2 4 2}}
 set band_cells(nq0) {{sg13_lv_nmos 0.25 1 26}}
 set band_cells(nq1) {{sg13_lv_nmos 0.25 1 26} {sg13_lv_nmos 1 0.13 1} {sg13_lv_nmos 1.1 0.13 1}
     {sg13_lv_nmos 0.45 0.13 1} {sg13_lv_nmos 0.15 0.5 1} {sg13_lv_nmos 2 0.13 2}}
 set band_cells(pq) {{sg13_lv_pmos 0.8 0.4 48} {sg13_lv_pmos 0.5 0.13 1} {sg13_lv_pmos 0.4 0.13 1}
     {sg13_lv_pmos 0.6 0.13 1} {sg13_lv_pmos 0.15 0.5 1} {sg13_lv_pmos 1.5 0.13 1}
     {sg13_lv_pmos 2 0.13 2}}
-set band_cells(pb) {{sg13_lv_pmos 1 1 12} {sg13_lv_pmos 4 4 1}}
+set band_cells(pb) {{sg13_lv_pmos 1 1 12} {sg13_lv_pmos 2 4 2}}
 
 set y [expr {$port_h / 2.0}]
 set prev_top 0
@@ -409,7 +407,7 @@ foreach band $band_order {
     }
     set ntracks [llength $band_tracks($band)]
     if {$side > 0} {
-        if {$band ne "nb0"} { set y [expr {$prev_top + $row_gap + $rail_half}] }
+        if {$band ne [lindex $band_order 0]} { set y [expr {$prev_top + $row_gap + $rail_half}] }
         set base [expr {$y + $reachmax + $row_gap + 0.15}]
         set prev_top [expr {$base + ($ntracks - 1) * $track_pitch + 0.15}]
     } else {
@@ -541,25 +539,23 @@ foreach {d src} [list $mnw xn $mpw xp] {
 }
 set x_col(xn) [on_grid [expr {[lindex [dict get $mnw strips] 0] - 0.6}]]
 
-# Bias NMOS: MNM (mbias) and MNB (pbias) cross-coupled in two rows, then MCN
+# Bias NMOS: MNM (mbias) inside MNB (pbias), then MCN in two fingers
 set nb_nets [dict create R mbias C pbias]
-set nb0 [matched_row sg13_lv_nmos 0.5 4 [lindex $bias_labels 0] $x_bias nb0 $nb_nets mbias]
-set nb1 [matched_row sg13_lv_nmos 0.5 4 [lindex $bias_labels 1] $x_bias nb1 $nb_nets mbias]
-set mcn [place sg13_lv_nmos 4 4 1 [expr {[lindex [dict get $nb1 strips] end] + 1.0}] nb1]
-to_rail $mcn 0
-to_rail $mcn 1
-gate_to $mcn 0 0 [lindex [dict get $mcn gates] 0] nbias
+set nb [matched_row sg13_lv_nmos 0.5 4 [lindex $bias_labels 0] $x_bias nb $nb_nets mbias]
+set mcn [place sg13_lv_nmos 2 4 2 [expr {[lindex [dict get $nb strips] end] + 1.0}] nb]
+foreach k {0 1 2} { to_rail $mcn $k }
+gate_to $mcn 0 1 [lindex [dict get $mcn strips] 1] nbias
 
-# Bias PMOS: MPB (nbias), MPB2 (mbias) and the ibq diode MPD in one row, then MCI and MCP
+# Bias PMOS: MPB (nbias), MPB2 (mbias) and the ibq diode MPD in one row, then
+# MCI and MCP in two fingers each
 set pb_nets [dict create B nbias M mbias D ibq]
 set pb [matched_row sg13_lv_pmos 1 1 {B M D M B} $x_bias pb $pb_nets ibq]
 set x [expr {[lindex [dict get $pb strips] end] + 1.0}]
-set mci [place sg13_lv_pmos 4 4 1 $x pb]
-set mcp [place sg13_lv_pmos 4 4 1 [expr {[lindex [dict get $mci strips] end] + 1.0}] pb]
+set mci [place sg13_lv_pmos 2 4 2 $x pb]
+set mcp [place sg13_lv_pmos 2 4 2 [expr {[lindex [dict get $mci strips] end] + 1.0}] pb]
 foreach {d net} [list $mci ibq $mcp pbias] {
-    to_rail $d 0
-    to_rail $d 1
-    gate_to $d 0 0 [lindex [dict get $d gates] 0] $net
+    foreach k {0 1 2} { to_rail $d $k }
+    gate_to $d 0 1 [lindex [dict get $d strips] 1] $net
 }
 
 # Leaf extent
@@ -589,7 +585,7 @@ foreach strap [list $strap_l $strap_r] {
 # Supply ports: M3 bands along the bottom and top edges, stitched to the outer rails
 rect m3 0 0 $width $port_h
 rect m3 0 [expr {$height - $port_h}] $width $height
-foreach {band} {nb0 pb} {
+foreach {band} {nb pb} {
     set yr [dict get $bands($band) rail]
     for {set xv [expr {[lindex $strap_l 1] + 0.6}]} {$xv < [lindex $strap_r 0] - 0.6} {set xv [expr {$xv + 1.5}]} {
         rect m2 [expr {$xv - 0.2}] [expr {$yr - 0.2}] [expr {$xv + 0.2}] [expr {$yr + 0.2}]
@@ -619,9 +615,9 @@ proc column {net x bandlist} {
     rect m4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
         [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
 }
-column nbias $x_col(nbias) {nb1 nq0 nq1 pb}
-column pbias $x_col(pbias) {nb0 nb1 nq1 pb}
-column mbias $x_col(mbias) {nb0 nb1 pb}
+column nbias $x_col(nbias) {nb nq0 nq1 pb}
+column pbias $x_col(pbias) {nb nq1 pb}
+column mbias $x_col(mbias) {nb pb}
 column xn $x_col(xn) {nq0 nq1}
 
 # Signal ports on M3 at the leaf edges
