@@ -111,14 +111,14 @@ proc place {type w l nf x band} {
 array set reach {}
 set stubs {}
 
-# The PMOS q band routes on the channel tracks; q runs on the track of a,
-# clear of the TSPC
+# The PMOS q band routes on the channel tracks; q runs over the TSPC on the
+# track that nbias uses under the arrays
 proc tb {band} { return [expr {$band eq "pq" ? "nq1" : $band}] }
 
 proc track_y {band net} {
     global bands track_pitch
     set band [tb $band]
-    if {$net eq "q"} { set net a }
+    if {$net eq "q"} { set net nbias }
     set side [dict get $bands($band) side]
     set index [lsearch -exact [dict get $bands($band) tracks] $net]
     if {$index < 0} { error "no track $net in band $band" }
@@ -373,6 +373,10 @@ set q_labels [assign $copies $refs $nmos_rows]
 set p_labels [assign $copies $refs $pmos_rows]
 set bias_labels [assign 4 4 1]
 
+puts "NMOS q-stage rows: $q_labels"
+puts "PMOS q-stage rows: $p_labels"
+puts "bias NMOS row: $bias_labels"
+
 set nmos_q_w 0.25
 set nmos_q_l 1
 set pmos_q_w 0.8
@@ -427,13 +431,45 @@ foreach band $band_order {
 }
 set channel_top [expr {[track_y nq1 xp] + 0.15}]
 
-# Columns
-set x_tspc 2.0
-set x_bias 2.0
+# Columns, left to right: M4 ties for the bias nets, q-stage arrays, switches, TSPC.
+# The TSPC sits by the switches to keep stateb short; clkt comes across from the left.
 set x_taps 0.4
+set x_bias 2.0
+set x_col(nbias) 2.0
+set x_col(pbias) 2.6
+set x_col(mbias) 3.2
+set x_array 4.0
+
+# q-stage arrays
+set n_nets [dict create C xn R nbias]
+set p_nets [dict create C xp R pbias]
+set nq_rows {}
+set r 0
+foreach labels $q_labels {
+    set band [expr {$r == 0 ? "nq0" : "nq1"}]
+    if {$r > 1} { error "the NMOS q-stage array is drawn in at most two rows" }
+    lappend nq_rows [matched_row sg13_lv_nmos $nmos_q_w $nmos_q_l $labels $x_array $band $n_nets nbias]
+    incr r
+}
+set pq_row [matched_row sg13_lv_pmos $pmos_q_w $pmos_q_l [lindex $p_labels 0] $x_array pq $p_nets pbias]
+if {[llength $p_labels] > 1} { error "the PMOS q-stage array is drawn in one row" }
+set x_array_end [expr {max([lindex [dict get [lindex $nq_rows end] strips] end], [lindex [dict get $pq_row strips] end])}]
+
+# Switches: source | stateb | q | stateb | source
+set x_sw [on_grid [expr {$x_array_end + 1.2}]]
+set mnw [place sg13_lv_nmos 2 0.13 2 $x_sw nq1]
+set mpw [place sg13_lv_pmos 2 0.13 2 $x_sw pq]
+foreach {d src} [list $mnw xn $mpw xp] {
+    to_track $d 0 $src
+    to_track $d 1 q
+    to_track $d 2 $src
+    gate_to $d 0 1 [expr {[lindex [dict get $d strips] 2] + 0.6}] stateb
+}
+set x_col(xn) [on_grid [expr {[lindex [dict get $mnw strips] 0] - 0.6}]]
 
 # TSPC NMOS, on the channel band
 set p 1.25
+set x_tspc [on_grid [expr {[lindex [dict get $mnw strips] end] + 1.6}]]
 set x [expr {$x_tspc + 0.4}]
 set mn1 [place sg13_lv_nmos 1 0.13 1 $x nq1]
 set mn2 [place sg13_lv_nmos 1 0.13 1 [expr {$x + $p}] nq1]
@@ -505,40 +541,6 @@ to_track $mp6 1 stateb
 to_rail $mp6 2
 gate_to $mp6 0 1 [lindex [dict get $mp6 strips] 0] state
 
-# Bias nets are tied across bands by M4 columns between the TSPC and the arrays
-set x_tspc_end [expr {max([lindex [dict get $mn6 strips] end], [lindex [dict get $mp6 strips] end])}]
-set x_col(nbias) [on_grid [expr {$x_tspc_end + 0.8}]]
-set x_col(pbias) [on_grid [expr {$x_col(nbias) + 0.6}]]
-set x_col(mbias) [on_grid [expr {$x_col(pbias) + 0.6}]]
-set x_array [on_grid [expr {$x_col(mbias) + 0.8}]]
-
-# q-stage arrays
-set n_nets [dict create C xn R nbias]
-set p_nets [dict create C xp R pbias]
-set nq_rows {}
-set r 0
-foreach labels $q_labels {
-    set band [expr {$r == 0 ? "nq0" : "nq1"}]
-    if {$r > 1} { error "the NMOS q-stage array is drawn in at most two rows" }
-    lappend nq_rows [matched_row sg13_lv_nmos $nmos_q_w $nmos_q_l $labels $x_array $band $n_nets nbias]
-    incr r
-}
-set pq_row [matched_row sg13_lv_pmos $pmos_q_w $pmos_q_l [lindex $p_labels 0] $x_array pq $p_nets pbias]
-if {[llength $p_labels] > 1} { error "the PMOS q-stage array is drawn in one row" }
-set x_array_end [expr {max([lindex [dict get [lindex $nq_rows end] strips] end], [lindex [dict get $pq_row strips] end])}]
-
-# Switches next to q: source | stateb | q | stateb | source
-set x_sw [on_grid [expr {$x_array_end + 1.2}]]
-set mnw [place sg13_lv_nmos 2 0.13 2 $x_sw nq1]
-set mpw [place sg13_lv_pmos 2 0.13 2 $x_sw pq]
-foreach {d src} [list $mnw xn $mpw xp] {
-    to_track $d 0 $src
-    to_track $d 1 q
-    to_track $d 2 $src
-    gate_to $d 0 1 [expr {[lindex [dict get $d strips] 2] + 0.6}] stateb
-}
-set x_col(xn) [on_grid [expr {[lindex [dict get $mnw strips] 0] - 0.6}]]
-
 # Bias NMOS: MNM (mbias) inside MNB (pbias), then MCN in two fingers
 set nb_nets [dict create R mbias C pbias]
 set nb [matched_row sg13_lv_nmos 0.5 4 [lindex $bias_labels 0] $x_bias nb $nb_nets mbias]
@@ -559,7 +561,8 @@ foreach {d net} [list $mci ibq $mcp pbias] {
 }
 
 # Leaf extent
-set width [on_grid [expr {[lindex [dict get $mpw strips] end] + 1.0 + $strap_w + 0.6}]]
+set x_tspc_end [expr {max([lindex [dict get $mn6 strips] end], [lindex [dict get $mp6 strips] end])}]
+set width [on_grid [expr {$x_tspc_end + 1.0 + $strap_w + 0.6}]]
 set height [on_grid [expr {[dict get $bands(pb) rail] + $port_h / 2.0}]]
 
 # Rails and straps: M2 straps at both ends join the rails of each well
@@ -657,6 +660,7 @@ for {set i 0} {$i < $n} {incr i} {
 # Port labels
 proc pin {name layer x1 y1 x2 y2 index} {
     rect $layer $x1 $y1 $x2 $y2
+    puts [format "port %-5s %s %.3f %.3f %.3f %.3f" $name $layer $x1 $y1 $x2 $y2]
     label $name FreeSans 0.3 0 0 0 c $layer
     port make $index
 }
