@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all deps channel build test sim pending check clean
+.PHONY: all deps channel build test sim pending check clean layout
 
 all: channel
 
@@ -30,6 +30,18 @@ sim: build
 pending:
 	@echo "Open items, from signoff/pending:"
 	@cat signoff/pending
+
+# Leaf layouts, drawn by Magic scripts in build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC_RUN := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+layout: build/layout/twirlq_latch.gds
+
+build/layout/twirlq_trim.gds: layout/twirlq_trim.tcl
+	mkdir -p build/layout && cd build/layout && $(MAGIC_RUN) ../../layout/twirlq_trim.tcl
+
+build/layout/twirlq_latch.gds: layout/twirlq_latch.tcl build/layout/twirlq_trim.gds
+	mkdir -p build/layout && cd build/layout && $(MAGIC_RUN) ../../layout/twirlq_latch.tcl
 
 check: test
 	@status=0; \
