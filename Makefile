@@ -31,17 +31,15 @@ pending:
 	@echo "Open items, from signoff/pending:"
 	@cat signoff/pending
 
-# Leaf layouts, drawn by Magic scripts in build/layout
+# Leaf layouts: Magic draws each in build/layout, then the resistor implants
+# that Magic leaves out are added to the GDS (twirlq_latch.tcl draws twirlq_trim too)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-MAGIC_RUN := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 layout: build/layout/twirlq_latch.gds
 
-build/layout/twirlq_trim.gds: layout/twirlq_trim.tcl
-	mkdir -p build/layout && cd build/layout && $(MAGIC_RUN) ../../layout/twirlq_trim.tcl
-
-build/layout/twirlq_latch.gds: layout/twirlq_latch.tcl build/layout/twirlq_trim.gds
-	mkdir -p build/layout && cd build/layout && $(MAGIC_RUN) ../../layout/twirlq_latch.tcl
+build/layout/twirlq_latch.gds: layout/twirlq_latch.tcl layout/twirlq_trim.tcl layout/fix_resistors.py
+	mkdir -p build/layout && cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/twirlq_latch.tcl </dev/null >twirlq_latch.log 2>&1
+	$(PYTHON) layout/fix_resistors.py $@
 
 check: test
 	@status=0; \

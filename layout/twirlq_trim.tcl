@@ -1,10 +1,14 @@
 # twirlq_trim: 4-bit cap_cmim trim array with its switches
-# Run from build/layout with the kit's magicrc; writes twirlq_trim.mag and .gds.
+# Run from build/layout with the kit's magicrc (twirlq_latch.tcl sources it);
+# writes twirlq_trim.mag and .gds.
 
+# The latch sets base_cap before sourcing this script. The central slot that
+# holds XCA and XCB, and the row pitch that stacks them, follow it.
+if {![info exists base_cap]} {set base_cap 5.0}
 set unit_cap 2.0
 set col_pitch 3.6
-set row_pitch 3.6
-set base_slot 6.6
+set row_pitch [expr {max(3.6, (2.0 * ($base_cap + 1.2) + 0.4 - 3.2) / 3.0)}]
+set base_slot [expr {$base_cap + 1.6}]
 set dev_pitch 1.3
 set track_pitch 0.6
 
@@ -310,10 +314,10 @@ stub XMSb3 D ns botb3
 # Gate nets between channels; TRIMk and CLK run on to the bottom edge
 set spine_x [expr {$centre_x - 2.1}]
 foreach k {0 1 2 3} {
-    spine TRIM$k [expr {$spine_x + $k * 0.6}] {ng pg} 0.15
-    spine trimb$k [expr {$spine_x + 2.4 + $k * 0.6}] {ng ns ps pg}
+    spine TRIM$k [expr {$spine_x + $k}] {ng pg} 0.15
+    spine trimb$k [expr {$spine_x + 4 + $k}] {ng ns ps pg}
 }
-spine CLK [expr {$spine_x + 4.8}] {pg} 0.15
+spine CLK [expr {$spine_x + 8}] {pg} 0.15
 
 # Unit caps, by column from the bottom row; "-" is an empty slot
 set columns {
@@ -350,8 +354,8 @@ foreach {c units} $columns {
 # array; one lane of each net runs on down to the switch channels
 set nb_bus_y1 39.3
 set nb_bus_y2 41.0
-set na_bus_y1 56.8
-set na_bus_y2 58.5
+set na_bus_y1 [expr {[row_y 3] + 2.5}]
+set na_bus_y2 [expr {$na_bus_y1 + 1.7}]
 array set main_lane {}
 foreach {c bits} $lane_bits {
     foreach u $bits off [dict get $lane_offset $c] {
@@ -434,14 +438,14 @@ draw_vias
 
 # Ports
 foreach k {0 1 2 3} {
-    set x [expr {$spine_x + $k * 0.6}]
+    set x [expr {$spine_x + $k}]
     box [expr {$x - 0.15}]um 0 [expr {$x + 0.15}]um 0.3um
     label TRIM$k c m3
     select area label
     port make
     select clear
 }
-set x [expr {$spine_x + 4.8}]
+set x [expr {$spine_x + 8}]
 box [expr {$x - 0.15}]um 0 [expr {$x + 0.15}]um 0.3um
 label CLK c m3
 select area label
@@ -462,4 +466,4 @@ select top cell
 puts "twirlq_trim bbox [box values]"
 writeall force
 gds write twirlq_trim
-quit -noprompt
+if {![info exists in_latch]} {quit -noprompt}

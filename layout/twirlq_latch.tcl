@@ -1,0 +1,581 @@
+# twirlq_latch: track-and-hold, StrongARM latch, VREF divider and trim array
+# Run from build/layout; draws twirlq_trim first and writes both cells' .mag and .gds.
+
+# Cap and resistor sizes
+set base_cap 5.0
+set hold_cap 6.0
+set lift_cap 3.0
+set ref_cap 18.0
+set res_width 2.0
+set res_length 220.0
+set res_segments 8
+set res_pitch 3.0
+
+# Pitches
+set track_pitch 0.6
+set dev_gap 0.5
+set spine_pitch 0.6
+
+# Trim array first, as its own cell, with the base-cap slot sized here
+set in_latch 1
+source [file join [file dirname [file normalize [info script]]] twirlq_trim.tcl]
+set trim_top $na_bus_y2
+set trim_na_y [expr {($na_bus_y1 + $na_bus_y2) / 2.0}]
+set trim_nb_y [expr {($nb_bus_y1 + $nb_bus_y2) / 2.0}]
+set trim_centre_x $centre_x
+set trim_spine_x0 $spine_x
+set trim_array_y [expr {[row_y 0] + 1.5 * $row_pitch}]
+set trim_stack_x [expr {$bus_x2 + 1.75}]
+set trim_row_x2 $row_x2
+unset -nocomplain row_x1 row_x2 spine_x rows
+
+cellname create twirlq_latch
+load twirlq_latch
+snap internal
+set vias {}
+foreach name {tracks reach strip spine_x} {
+    array unset $name
+    array set $name {}
+}
+
+# Drawing helpers
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via {type x y {size 0.2}} {
+    set h [expr {$size / 2.0}]
+    lappend ::vias [list $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+proc pad {layer x y {size 0.3}} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc device {type name x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type tmp_$name {*}$args
+    set def [instance list celldef tmp_$name]
+    select cell tmp_$name
+    delete
+    getcell $def child 0 0 parent ${x}um ${y}um
+    identify $name
+    return $def
+}
+
+proc pin {inst p} {
+    findlabel $inst/$p
+    set b [box values]
+    return [list [lindex $b 0] [lindex $b 1]]
+}
+
+# MOS with its gate contact below the channel, centred at gate_y
+proc mos {type name x gate_y w l} {
+    set def [device $type $name $x 0 w $w l $l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+    set dy [expr {$gate_y - [lindex [pin $name G] 1]}]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent ${x}um ${dy}um
+    identify $name
+}
+
+proc track {chan net y} {
+    set ::tracks($chan,$net) $y
+}
+
+proc reach {chan net x} {
+    lappend ::reach($chan,$net) $x
+}
+
+# Metal1 from a device pin to its net's Metal2 track in a channel
+proc stub {inst p chan net} {
+    lassign [pin $inst $p] x y
+    set ty $::tracks($chan,$net)
+    rect m1 [expr {$x - 0.1}] [expr {min($y, $ty)}] [expr {$x + 0.1}] [expr {max($y, $ty)}]
+    if {[info exists ::strip($chan,$net)]} {
+        return
+    }
+    pad m1 $x $ty
+    via via1 $x $ty
+    reach $chan $net $x
+}
+
+# Drain, gate and source of a row device; "-" leaves a pin for a bridge
+proc wire {inst dnet gnet snet} {
+    set row $::row_of($inst)
+    if {$dnet ne "-"} {stub $inst D d$row $dnet}
+    stub $inst G g$row $gnet
+    if {$snet ne "-"} {stub $inst S d$row $snet}
+}
+
+# Metal1 jumper between two neighbouring pins, above the row
+proc bridge {inst1 p1 inst2 p2} {
+    set y $::bridge_y($::row_of($inst1))
+    lassign [pin $inst1 $p1] x1 y1
+    lassign [pin $inst2 $p2] x2 y2
+    rect m1 [expr {$x1 - 0.1}] $y1 [expr {$x1 + 0.1}] $y
+    rect m1 [expr {$x2 - 0.1}] $y2 [expr {$x2 + 0.1}] $y
+    rect m1 [expr {$x1 - 0.1}] [expr {$y - 0.2}] [expr {$x2 + 0.1}] $y
+}
+
+# Vertical Metal3 joining a net's tracks; extra ys get a Metal4 landing
+proc spine {net x chans {landings {}} {y_end {}}} {
+    set ys {}
+    foreach chan $chans {
+        set ty $::tracks($chan,$net)
+        lappend ys $ty
+        pad m2 $x $ty
+        via via2 $x $ty
+        reach $chan $net $x
+    }
+    foreach y $landings {
+        lappend ys $y
+        pad m4 $x $y 0.4
+        via via3 $x $y
+    }
+    if {$y_end ne {}} {lappend ys $y_end}
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    if {$y_end ne {} && $y_end <= $y1 + 0.15} {set y1 $y_end}
+    rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    set ::spine_x($net) $x
+}
+
+# Wide supply spine with via2 pairs onto each rail or track
+proc supply_spine {net x1 x2 y1 y2 chans rails} {
+    rect m3 $x1 $y1 $x2 $y2
+    foreach chan $chans {
+        set ty $::tracks($chan,$net)
+        reach $chan $net $x1
+        reach $chan $net $x2
+        foreach dx {0.4 1.0 1.6} {via via2 [expr {$x1 + $dx}] $ty}
+    }
+    foreach ty $rails {
+        rect m2 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
+        foreach dx {0.4 1.0 1.6} {via via2 [expr {$x1 + $dx}] $ty}
+    }
+}
+
+# Metal4 run from x1 to a spine at height y
+proc link {net x1 y} {
+    set x2 $::spine_x($net)
+    rect m4 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+}
+
+# Via arrays between Metal3 and Metal5 on a square
+proc via_block {types x y n} {
+    foreach type $types {
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j 0} {$j < $n} {incr j} {
+                via $type [expr {$x + ($i - ($n - 1) / 2.0) * 0.5}] [expr {$y + ($j - ($n - 1) / 2.0) * 0.5}]
+            }
+        }
+    }
+}
+
+# TopMetal1 down to Metal4 on a Metal5 island next to a cap
+proc top_stack {x y} {
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect m4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    via via5 $x $y 0.62
+    via_block via4 $x $y 2
+}
+
+proc draw_tracks {} {
+    foreach key [array names ::reach] {
+        set xs $::reach($key)
+        set y $::tracks($key)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    }
+}
+
+proc draw_vias {} {
+    foreach v $::vias {
+        lassign $v type x1 y1 x2 y2
+        rect $type $x1 $y1 $x2 $y2
+    }
+}
+
+# Tap strip under a supply rail: Metal1 over the contacts, Metal2 on top
+proc tap_strip {kind x1 x2 y} {
+    if {$kind eq "n"} {
+        set diff nsd
+        set cont nsc
+    } else {
+        set diff psd
+        set cont psc
+    }
+    rect $diff $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    rect m1 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    rect $cont [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
+    rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.3} {set x [expr {$x + 1.0}]} {
+        via via1 $x $y
+    }
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Trim array at the lower left, its base-cap slot in the middle
+getcell twirlq_trim child 0 0 parent 1.6um 0um
+identify XTRIM
+set trim_dx 1.6
+set slot_x [expr {$trim_centre_x + $trim_dx}]
+set trim_vss_y $vss_y
+set trim_vdd_y $vdd_y
+set trim_spine_x [expr {$trim_spine_x0 + $trim_dx}]
+set trim_clk_x [expr {$trim_spine_x + 8.0}]
+set trim_stack_x [expr {$trim_stack_x + $trim_dx}]
+set trim_right [expr {$trim_stack_x + 1.25}]
+set trim_row_x2 [expr {$trim_row_x2 + $trim_dx}]
+
+# Supply spines and the signal spine field, left of the rows
+set supply_x(VSS) [expr {$trim_right + 2.0}]
+set supply_x(VDD) [expr {$supply_x(VSS) + 2.6}]
+set spine_nets {q ibq CLK BIT na nb qs vs clki tail tailb nbias xa xb ya yb bitb clkb vref}
+set spine_x0 [expr {$supply_x(VDD) + 2.7}]
+foreach net $spine_nets {
+    set sx($net) [expr {$spine_x0 + [lsearch $spine_nets $net] * $spine_pitch}]
+}
+set rows_x0 [expr {$spine_x0 + ([llength $spine_nets] - 1) * $spine_pitch + 1.1}]
+
+# Heights above the trim array: hold caps, lift caps, left-edge ports, divider
+set cs_half [expr {$hold_cap / 2.0 + 0.6}]
+set cb_half [expr {$lift_cap / 2.0 + 0.6}]
+set cs_y [expr {$trim_top + 2.0 + $cs_half}]
+set hold_link_y [expr {$cs_y + $hold_cap / 2.0 + 2.5}]
+set cb_y [expr {$hold_link_y + 2.5 + $lift_cap / 2.0}]
+set qs_link_y [expr {$cs_y + 1.6}]
+set vs_link_y [expr {$hold_link_y + 0.8}]
+set q_y [expr {$cb_y + $cb_half + 1.4}]
+set ibq_y [expr {$q_y + 1.0}]
+set res_chan_y [expr {$ibq_y + 1.5}]
+set res_bottom [expr {$res_chan_y + 5 * $track_pitch + 0.4}]
+set vref_link_y [expr {$res_bottom + 2.1}]
+
+# Rows, bottom to top: gate channel, devices, drain and source channel
+set rows {
+    1 nmos {VSS nbias} {tailb nbias} VSS
+    2 nmos {VSS clki qs vs} {na nb tail tailb} VSS
+    3 nmos {VSS xa xb clkb CLK BIT ya yb bitb} {xa xb na nb q qs vref vs clkb clki ya yb bitb BIT} VSS
+    4 pmos {VDD xa xb clki BIT ya bitb yb CLK clkb ibq} {xa xb na nb tail ya yb bitb BIT clkb clki nbias} VDD
+    5 pmos {VDD CLK clki} {q qs vref vs} VDD
+}
+set row_devices {
+    1 {XDB1 2 1 XMNT0 2 1 XMNT1 2 1 XMNT2 2 1 XMNT3 2 1 XMNT4 2 1 XMNT5 2 1 XMNT6 2 1 XMNB 2 1
+       XMNT7 2 1 XMNT8 2 1 XMNT9 2 1 XMNT10 2 1 XMNT11 2 1 XMNT12 2 1 XMNT13 2 1 XDB2 2 1}
+    2 {XDN1 10 0.5 XMN1 10 0.5 XMN2 10 0.5 XDN2 10 0.5 XMTS 16 0.13}
+    3 {XDR1 2 0.25 XMN3 2 0.25 XMN4 2 0.25 XDR2 2 0.25 XDT1 2 0.13 XTN1 2 0.13 XTN2 2 0.13 XDT2 2 0.13
+       XMK1 1 0.13 XMK2 2 0.13 XMA1 0.5 0.13 XMB1 0.5 0.13 XMS2 0.5 0.13 XMS1 0.5 0.13 XMR1 0.5 0.13 XMR2 0.5 0.13}
+    4 {XDP1 2 0.13 XMP3 2 0.13 XMP4 2 0.13 XDP2 2 0.13 XMP5 1 0.13 XMP6 1 0.13 XMP7 1 0.13 XMP8 1 0.13
+       XMP9 0.5 0.13 XPA1 1 0.13 XPB1 1 0.13 XPS2 1 0.13 XPS1 1 0.13 XPR2 1 0.13 XPR1 1 0.13
+       XPK1 2 0.13 XPK2 4 0.13 XMPB 2 1}
+    5 {XDS1 4.5 0.13 XTP1 4.5 0.13 XTP3 1.5 0.13 XTP4 1.5 0.13 XTP2 4.5 0.13 XDS2 4.5 0.13}
+}
+
+set y 0.5
+foreach {row kind gnets dnets supply} $rows {
+    foreach net $gnets {
+        track g$row $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set gate_y [expr {$y - $track_pitch + 0.65}]
+    set wmax 0
+    set x $rows_x0
+    set last_hw 0
+    foreach {name w l} [dict get $row_devices $row] {
+        set hw [expr {$l / 2.0 + 0.37}]
+        if {$last_hw > 0} {set x [expr {$x + $last_hw + $dev_gap + $hw}]}
+        mos sg13_lv_$kind $name $x $gate_y $w $l
+        set row_of($name) $row
+        set last_hw $hw
+        set wmax [expr {max($wmax, $w)}]
+    }
+    set row_x2($row) [expr {$x + $last_hw + 0.3}]
+    set top [expr {$gate_y + 0.15 + $wmax}]
+    set bridge_y($row) [expr {$top + 0.35}]
+    set y [expr {$top + 0.8}]
+    foreach net $dnets {
+        track d$row $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set strip_y($row) [expr {$y + 0.1}]
+    track d$row $supply $strip_y($row)
+    set strip(d$row,$supply) 1
+    if {$kind eq "pmos"} {
+        rect nwell [expr {$rows_x0 - 1.0}] [expr {$gate_y - 0.6}] [expr {$row_x2($row) + 0.6}] [expr {$strip_y($row) + 0.6}]
+        tap_strip n [expr {$rows_x0 - 0.6}] $row_x2($row) $strip_y($row)
+    } else {
+        tap_strip p [expr {$rows_x0 - 0.6}] $row_x2($row) $strip_y($row)
+    }
+    set y [expr {$strip_y($row) + 0.9}]
+}
+set rows_top [expr {$y - 0.9 + 0.6}]
+
+# Dummies: every pin on the row's supply
+foreach name {XDB1 XDB2 XDN1 XDN2 XDR1 XDR2 XDT1 XDT2} {
+    wire $name VSS VSS VSS
+}
+foreach name {XDP1 XDP2 XDS1 XDS2} {
+    wire $name VDD VDD VDD
+}
+
+# Tail bias: XMNB in the middle of its 14 copies
+wire XMNB nbias nbias VSS
+for {set i 0} {$i < 14} {incr i} {
+    wire XMNT$i tailb nbias VSS
+}
+wire XMPB nbias ibq VDD
+
+# Input pair and tail switch
+wire XMN1 na qs tail
+wire XMN2 nb vs tail
+wire XMTS tail clki tailb
+
+# Regeneration and precharge
+wire XMN3 xa xb na
+wire XMN4 xb xa nb
+wire XMP3 xa xb VDD
+wire XMP4 xb xa VDD
+wire XMP5 xa clki VDD
+wire XMP6 xb clki VDD
+wire XMP7 na clki VDD
+wire XMP8 nb clki VDD
+wire XMP9 tail clki VDD
+
+# Track and hold switches
+wire XTN1 q clkb qs
+wire XTN2 vref clkb vs
+wire XTP1 q CLK qs
+wire XTP3 q clki qs
+wire XTP4 vref clki vs
+wire XTP2 vref CLK vs
+
+# Clock buffer
+wire XMK1 clkb CLK VSS
+wire XPK1 clkb CLK VDD
+wire XMK2 clki clkb VSS
+wire XPK2 clki clkb VDD
+
+# Load inverters and SR latch
+wire XMA1 ya xa VSS
+wire XPA1 ya xa VDD
+wire XMB1 yb xb VSS
+wire XPB1 yb xb VDD
+wire XMS1 bitb ya VSS
+wire XMS2 bitb BIT VSS
+wire XPS1 - ya VDD
+wire XPS2 bitb BIT -
+bridge XPS2 S XPS1 D
+wire XMR1 BIT yb VSS
+wire XMR2 BIT bitb VSS
+wire XPR1 - yb VDD
+wire XPR2 BIT bitb -
+bridge XPR2 S XPR1 D
+
+# Hold and lift caps above the trim array, qs side on the left
+set cap_x(1) 9.0
+set cap_x(2) 26.0
+foreach side {1 2} {
+    device cap_cmim XCS$side $cap_x($side) $cs_y w $hold_cap l $hold_cap
+    device cap_cmim XCB$side $cap_x($side) $cb_y w $lift_cap l $lift_cap
+}
+foreach side {1 2} {
+    set x $cap_x($side)
+    # lift cap plate reaches down to the hold cap's top plate
+    rect m5 [expr {$x - $cb_half}] [expr {$hold_link_y - 0.7}] [expr {$x + $cb_half}] [expr {$cb_y - $cb_half}]
+    rect m6 [expr {$x - 0.82}] $cs_y [expr {$x + 0.82}] [expr {$hold_link_y + 0.7}]
+    via via5 $x $hold_link_y 0.62
+}
+# hold cap bottoms share one plate strip
+rect m5 $cap_x(1) [expr {$cs_y - $cs_half}] $cap_x(2) [expr {$cs_y - $cs_half + 2.0}]
+
+# Spines
+spine q $sx(q) {d3 d5} [list $q_y]
+spine ibq $sx(ibq) {g4} [list $ibq_y]
+spine CLK $sx(CLK) {g3 g4 g5} {0.6}
+spine BIT $sx(BIT) {g3 d3 g4 d4} {} 0
+spine na $sx(na) {d2 d3 d4} [list $trim_na_y]
+spine nb $sx(nb) {d2 d3 d4} [list $trim_nb_y]
+spine qs $sx(qs) {g2 d3 d5} [list $qs_link_y]
+spine vs $sx(vs) {g2 d3 d5} [list $vs_link_y]
+spine clki $sx(clki) {g2 d3 g4 d4 g5} [list $cb_y]
+spine tail $sx(tail) {d2 d4}
+spine tailb $sx(tailb) {d1 d2}
+spine nbias $sx(nbias) {g1 d1 d4}
+foreach net {xa xb ya yb bitb clkb} {
+    spine $net $sx($net) {g3 d3 g4 d4}
+}
+
+# Metal4 runs to the spine field
+link CLK $trim_clk_x 0.6
+pad m3 $trim_clk_x 0.6 0.4
+via via3 $trim_clk_x 0.6
+link na $trim_stack_x $trim_na_y
+link nb $trim_stack_x $trim_nb_y
+
+# qs runs under XCS2's grounded plate, vs straight out
+set qs_x [expr {$cap_x(1) + 1.6}]
+rect m4 [expr {$qs_x - 0.2}] $qs_link_y [expr {$qs_x + 0.2}] $hold_link_y
+via via4 $qs_x [expr {$hold_link_y - 0.3}]
+link qs $qs_x $qs_link_y
+set vs_x [expr {$cap_x(2) + 1.6}]
+rect m4 [expr {$vs_x - 0.2}] [expr {$hold_link_y - 0.5}] [expr {$vs_x + 0.2}] $vs_link_y
+via via4 $vs_x [expr {$hold_link_y - 0.3}]
+link vs $vs_x $vs_link_y
+
+# Lift cap tops joined in TopMetal1 and taken down on the right
+set clki_x [expr {$cap_x(2) + $cb_half + 1.5}]
+rect m6 $cap_x(1) [expr {$cb_y - $lift_cap / 2.0 + 0.2}] $clki_x [expr {$cb_y + $lift_cap / 2.0 - 0.2}]
+top_stack $clki_x $cb_y
+link clki $clki_x $cb_y
+
+# Base caps in the trim array's central slot
+set base_plate [expr {$base_cap / 2.0 + 0.6}]
+set xca_y [expr {$trim_array_y + $base_plate + 0.1}]
+set xcb_y [expr {$trim_array_y - $base_plate - 0.1}]
+device cap_cmim XCA $slot_x $xca_y w $base_cap l $base_cap
+device cap_cmim XCB $slot_x $xcb_y w $base_cap l $base_cap
+rect m5 [expr {$slot_x - $base_plate}] [expr {$xcb_y + $base_plate}] [expr {$slot_x + $base_plate}] [expr {$xca_y - $base_plate}]
+rect m6 [expr {$slot_x - 1.0}] $xca_y [expr {$slot_x + 1.0}] $trim_top
+rect m6 [expr {$slot_x - 1.0}] $nb_bus_y1 [expr {$slot_x + 1.0}] $xcb_y
+
+# Base cap bottoms down to the trim's ground rail
+set base_gnd_x [expr {$slot_x - $base_plate + 0.2}]
+foreach y [list $xca_y $xcb_y] {
+    via via4 $base_gnd_x $y
+}
+rect m4 [expr {$base_gnd_x - 0.2}] [expr {$trim_vss_y - 0.2}] [expr {$base_gnd_x + 0.2}] [expr {$xca_y + 0.2}]
+pad m3 $base_gnd_x $trim_vss_y 0.4
+via via3 $base_gnd_x $trim_vss_y
+via via2 $base_gnd_x $trim_vss_y
+
+# VREF divider: segments interleaved T B B T, a dummy at each end
+set seg_length [expr {$res_length / $res_segments}]
+set res_x0 2.0
+set res_pattern {D T B B T T B B T T B B T T B B T D}
+set i 0
+foreach kind $res_pattern {
+    set name XR$kind$i
+    set x [expr {$res_x0 + $i * $res_pitch + $res_width / 2.0}]
+    set def [device rhigh $name $x 0 w $res_width l $seg_length bar 0 guard 0 vias 0]
+    select cell $name
+    set dy [expr {$res_bottom - [lindex [box values] 1]}]
+    delete
+    getcell $def child 0 0 parent ${x}um ${dy}um
+    identify $name
+    lappend seg($kind) $name
+    incr i
+}
+set res_top [expr {[lindex [pin XRD0 R1] 1] + 0.5}]
+foreach {net k} {linkT 0 linkB 1 VDD 2 vref 3 VSS 4} {
+    track rb $net [expr {$res_chan_y + $k * $track_pitch}]
+}
+foreach {net k} {linkT 0 linkB 1 VSS 2} {
+    track rt $net [expr {$res_top + $k * $track_pitch}]
+}
+
+# Chains: each link is its own short Metal2 piece on the shared track
+proc res_link {chan a pa b pb net} {
+    stub $a $pa $chan $net
+    stub $b $pb $chan $net
+    lassign [pin $a $pa] x1
+    lassign [pin $b $pb] x2
+    set y $::tracks($chan,$net)
+    rect m2 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+}
+foreach kind {T B} chan_net {linkT linkB} {
+    set chain $seg($kind)
+    for {set j 0} {$j < [llength $chain] - 1} {incr j} {
+        set a [lindex $chain $j]
+        set b [lindex $chain [expr {$j + 1}]]
+        if {$j % 2 == 0} {
+            res_link rt $a R1 $b R1 $chan_net
+        } else {
+            res_link rb $a R2 $b R2 $chan_net
+        }
+    }
+}
+array unset reach rt,link*
+array unset reach rb,link*
+stub [lindex $seg(T) 0] R2 rb VDD
+stub [lindex $seg(T) end] R2 rb vref
+stub [lindex $seg(B) 0] R2 rb vref
+stub [lindex $seg(B) end] R2 rb VSS
+foreach name $seg(D) {
+    stub $name R1 rt VSS
+    stub $name R2 rb VSS
+}
+spine vref $sx(vref) {d3 d5 rb} [list $vref_link_y]
+
+# Reference cap to the right of the divider
+set xcr_half [expr {$ref_cap / 2.0 + 0.6}]
+set xcr_x [expr {$sx(vref) + 4.3 + $xcr_half}]
+set xcr_y [expr {$res_bottom + $xcr_half + 2.5}]
+device cap_cmim XCR $xcr_x $xcr_y w $ref_cap l $ref_cap
+set vref_stack_x [expr {$xcr_x - $xcr_half - 1.5}]
+rect m6 $vref_stack_x [expr {$xcr_y - 0.82}] $xcr_x [expr {$xcr_y + 0.82}]
+top_stack $vref_stack_x $xcr_y
+rect m4 [expr {$vref_stack_x - 0.2}] $vref_link_y [expr {$vref_stack_x + 0.2}] $xcr_y
+link vref $vref_stack_x $vref_link_y
+set xcr_gnd_y [expr {$xcr_y + $xcr_half - 3.0}]
+set xcr_gnd_x [expr {$xcr_x - $xcr_half + 2.0}]
+via_block via4 $xcr_gnd_x $xcr_gnd_y 2
+
+# Supplies
+set top_y [expr {$res_top + 3 * $track_pitch}]
+supply_spine VSS $supply_x(VSS) [expr {$supply_x(VSS) + 2.0}] 0 $top_y \
+    {g1 g2 g3 rb rt} [list $trim_vss_y $strip_y(1) $strip_y(2) $strip_y(3)]
+supply_spine VDD $supply_x(VDD) [expr {$supply_x(VDD) + 2.0}] 0 [expr {$res_chan_y + 2 * $track_pitch + 0.3}] \
+    {g4 g5 rb} [list $trim_vdd_y $strip_y(4) $strip_y(5)]
+foreach row {1 2 3 4 5} {
+    rect m2 [expr {$supply_x(VSS)}] [expr {$strip_y($row) - 0.2}] [expr {$rows_x0 - 0.6}] [expr {$strip_y($row) + 0.2}]
+}
+rect m2 $trim_row_x2 [expr {$trim_vss_y - 0.2}] [expr {$supply_x(VSS) + 2.0}] [expr {$trim_vss_y + 0.2}]
+rect m2 $trim_row_x2 [expr {$trim_vdd_y - 0.2}] [expr {$supply_x(VDD) + 2.0}] [expr {$trim_vdd_y + 0.2}]
+
+# Ground runs from the hold caps and the reference cap
+set gnd_hold_y [expr {$cs_y - $cs_half + 1.0}]
+via_block via4 [expr {$cap_x(2) + 2.0}] $gnd_hold_y 2
+rect m4 [expr {$cap_x(2) + 1.5}] [expr {$gnd_hold_y - 0.5}] [expr {$supply_x(VSS) + 2.0}] [expr {$gnd_hold_y + 0.5}]
+via_block via3 [expr {$supply_x(VSS) + 1.0}] $gnd_hold_y 2
+rect m4 [expr {$supply_x(VSS)}] [expr {$xcr_gnd_y - 0.5}] [expr {$xcr_gnd_x + 0.5}] [expr {$xcr_gnd_y + 0.5}]
+via_block via3 [expr {$supply_x(VSS) + 1.0}] $xcr_gnd_y 2
+
+draw_tracks
+
+# Ports: q and ibq on the left edge, the rest on the bottom edge
+foreach {net y} [list q $q_y ibq $ibq_y] {
+    port_label $net m3 0 [expr {$y - 0.25}] 1.0 [expr {$y + 0.25}]
+    pad m4 0.5 $y 0.4
+    via via3 0.5 $y
+    rect m4 0.3 [expr {$y - 0.2}] $sx($net) [expr {$y + 0.2}]
+}
+port_label BIT m3 [expr {$sx(BIT) - 0.15}] 0 [expr {$sx(BIT) + 0.35}] 0.5
+foreach k {0 1 2 3} {
+    set x [expr {$trim_spine_x + $k}]
+    port_label TRIM$k m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
+}
+port_label CLK m3 [expr {$trim_clk_x - 0.25}] 0 [expr {$trim_clk_x + 0.25}] 0.5
+port_label VSS m3 $supply_x(VSS) 0 [expr {$supply_x(VSS) + 2.0}] 2.0
+port_label VDD m3 $supply_x(VDD) 0 [expr {$supply_x(VDD) + 2.0}] 2.0
+
+draw_vias
+
+select top cell
+puts "twirlq_latch bbox [box values]"
+writeall force
+gds write twirlq_latch
+quit -noprompt
