@@ -8,7 +8,7 @@ set lift_cap 3.0
 set ref_cap 18.0
 set res_width 2.0
 set res_length 220.0
-set res_segments 8
+set res_segments 14
 set res_pitch 3.0
 
 # Pitches
@@ -263,7 +263,6 @@ set q_y [expr {$cb_y + $cb_half + 1.4}]
 set ibq_y [expr {$q_y + 1.0}]
 set res_chan_y [expr {$ibq_y + 1.5}]
 set res_bottom [expr {$res_chan_y + 5 * $track_pitch + 0.4}]
-set vref_link_y [expr {$res_bottom + 2.1}]
 
 # Rows, bottom to top: gate channel, devices, drain and source channel
 set rows {
@@ -465,7 +464,9 @@ via via2 $base_gnd_x $trim_vss_y
 # VREF divider: segments interleaved T B B T, a dummy at each end
 set seg_length [expr {$res_length / $res_segments}]
 set res_x0 2.0
-set res_pattern {D T B B T T B B T T B B T T B B T D}
+set res_pattern {D}
+for {set i 0} {$i < $res_segments / 2} {incr i} {lappend res_pattern T B B T}
+lappend res_pattern D
 set i 0
 foreach kind $res_pattern {
     set name XR$kind$i
@@ -518,21 +519,31 @@ foreach name $seg(D) {
     stub $name R1 rt VSS
     stub $name R2 rb VSS
 }
-spine vref $sx(vref) {d3 d5 rb} [list $vref_link_y]
-
-# Reference cap to the right of the divider
+# Reference cap in the free space right of the input pair
 set xcr_half [expr {$ref_cap / 2.0 + 0.6}]
-set xcr_x [expr {$sx(vref) + 4.3 + $xcr_half}]
-set xcr_y [expr {$res_bottom + $xcr_half + 2.5}]
+set xcr_x [expr {$row_x2(2) + 2.5 + $xcr_half}]
+set xcr_y [expr {$strip_y(1) + 1.5 + $xcr_half}]
 device cap_cmim XCR $xcr_x $xcr_y w $ref_cap l $ref_cap
+
+# top plate: TopMetal1 out to the left, then Metal4 under the gate channel
+set vref_bar_y [expr {$xcr_y - $ref_cap / 2.0 + 0.2 + 0.82}]
 set vref_stack_x [expr {$xcr_x - $xcr_half - 1.5}]
-rect m6 $vref_stack_x [expr {$xcr_y - 0.82}] $xcr_x [expr {$xcr_y + 0.82}]
-top_stack $vref_stack_x $xcr_y
-rect m4 [expr {$vref_stack_x - 0.2}] $vref_link_y [expr {$vref_stack_x + 0.2}] $xcr_y
+set vref_link_y [expr {$strip_y(1) + 0.8}]
+rect m6 $vref_stack_x [expr {$vref_bar_y - 0.82}] $xcr_x [expr {$vref_bar_y + 0.82}]
+top_stack $vref_stack_x $vref_bar_y
+rect m4 [expr {$vref_stack_x - 0.2}] $vref_link_y [expr {$vref_stack_x + 0.2}] $vref_bar_y
+spine vref $sx(vref) {d3 d5 rb} [list $vref_link_y]
 link vref $vref_stack_x $vref_link_y
-set xcr_gnd_y [expr {$xcr_y + $xcr_half - 3.0}]
-set xcr_gnd_x [expr {$xcr_x - $xcr_half + 2.0}]
-via_block via4 $xcr_gnd_x $xcr_gnd_y 2
+
+# bottom plate straight down to the bias row's ground rail
+set xcr_gnd_x [expr {$xcr_x + 0.5}]
+via_block via4 $xcr_gnd_x [expr {$xcr_y - $xcr_half + 0.6}] 2
+rect m4 [expr {$xcr_gnd_x - 0.5}] [expr {$strip_y(1) - 0.3}] [expr {$xcr_gnd_x + 0.5}] [expr {$xcr_y - $xcr_half + 1.1}]
+rect m3 [expr {$xcr_gnd_x - 0.5}] [expr {$strip_y(1) - 0.3}] [expr {$xcr_gnd_x + 0.5}] [expr {$strip_y(1) + 0.3}]
+foreach dx {-0.25 0.25} {
+    via via3 [expr {$xcr_gnd_x + $dx}] $strip_y(1)
+    via via2 [expr {$xcr_gnd_x + $dx}] $strip_y(1)
+}
 
 # Supplies
 set top_y [expr {$res_top + 3 * $track_pitch}]
@@ -546,13 +557,11 @@ foreach row {1 2 3 4 5} {
 rect m2 $trim_row_x2 [expr {$trim_vss_y - 0.2}] [expr {$supply_x(VSS) + 2.0}] [expr {$trim_vss_y + 0.2}]
 rect m2 $trim_row_x2 [expr {$trim_vdd_y - 0.2}] [expr {$supply_x(VDD) + 2.0}] [expr {$trim_vdd_y + 0.2}]
 
-# Ground runs from the hold caps and the reference cap
+# Ground run from the hold caps
 set gnd_hold_y [expr {$cs_y - $cs_half + 1.0}]
 via_block via4 [expr {$cap_x(2) + 2.0}] $gnd_hold_y 2
 rect m4 [expr {$cap_x(2) + 1.5}] [expr {$gnd_hold_y - 0.5}] [expr {$supply_x(VSS) + 2.0}] [expr {$gnd_hold_y + 0.5}]
 via_block via3 [expr {$supply_x(VSS) + 1.0}] $gnd_hold_y 2
-rect m4 [expr {$supply_x(VSS)}] [expr {$xcr_gnd_y - 0.5}] [expr {$xcr_gnd_x + 0.5}] [expr {$xcr_gnd_y + 0.5}]
-via_block via3 [expr {$supply_x(VSS) + 1.0}] $xcr_gnd_y 2
 
 draw_tracks
 
