@@ -25,8 +25,12 @@ set trim_nb_y [expr {($nb_bus_y1 + $nb_bus_y2) / 2.0}]
 set trim_centre_x $centre_x
 set trim_spine_x0 $spine_x
 set trim_array_y [expr {[row_y 0] + 1.5 * $row_pitch}]
-set trim_stack_x [expr {$bus_x2 + 1.75}]
-set trim_row_x2 $row_x2
+set trim_dx [expr {-$bus_x1}]
+set trim_stack_x [expr {$bus_x2 + 1.75 + $trim_dx}]
+set trim_right [expr {$trim_stack_x + 1.25}]
+set trim_row_x2 [expr {$row_x2 + $trim_dx}]
+
+# The trim script leaves scalars behind whose names are arrays here
 unset -nocomplain row_x1 row_x2 spine_x rows
 
 cellname create twirlq_latch
@@ -229,17 +233,13 @@ proc port_label {name layer x1 y1 x2 y2} {
 }
 
 # Trim array at the lower left, its base-cap slot in the middle
-getcell twirlq_trim child 0 0 parent 1.6um 0um
+getcell twirlq_trim child 0 0 parent ${trim_dx}um 0um
 identify XTRIM
-set trim_dx 1.6
 set slot_x [expr {$trim_centre_x + $trim_dx}]
 set trim_vss_y $vss_y
 set trim_vdd_y $vdd_y
 set trim_spine_x [expr {$trim_spine_x0 + $trim_dx}]
 set trim_clk_x [expr {$trim_spine_x + 8.0}]
-set trim_stack_x [expr {$trim_stack_x + $trim_dx}]
-set trim_right [expr {$trim_stack_x + 1.25}]
-set trim_row_x2 [expr {$trim_row_x2 + $trim_dx}]
 
 # Supply spines and the signal spine field, left of the rows
 set supply_x(VSS) [expr {$trim_right + 2.0}]
@@ -321,7 +321,6 @@ foreach {row kind gnets dnets supply} $rows {
     }
     set y [expr {$strip_y($row) + 0.9}]
 }
-set rows_top [expr {$y - 0.9 + 0.6}]
 
 # Dummies: every pin on the row's supply
 foreach name {XDB1 XDB2 XDN1 XDN2 XDR1 XDR2 XDT1 XDT2} {
