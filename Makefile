@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all deps channel build test sim pending check clean
+.PHONY: all deps channel build test sim pending check clean layout
 
 all: channel
 
@@ -26,6 +26,23 @@ test: deps build
 sim: build
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [SAMPLES=0]" >&2; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# Leaf layouts: Magic draws each from layout/CELL.tcl in a fresh folder, then the
+# resistor implants that Magic leaves out are added to its GDS.
+PYTHON_EXE ?= $(PYTHON)
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := twirlq_frontend twirlq_shifter
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/leaf_route.tcl layout/fix_resistors.py
+	rm -rf build/magic/$* && mkdir -p build/magic/$* build/gds
+	cd build/magic/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 \
+		|| { tail -20 magic.log >&2; exit 1; }
+	@test -s build/magic/$*/$*.gds || { tail -20 build/magic/$*/magic.log >&2; echo "layout: Magic wrote no $*.gds" >&2; exit 1; }
+	$(PYTHON_EXE) layout/fix_resistors.py build/magic/$*/$*.gds -o $@
 
 pending:
 	@echo "Open items, from signoff/pending:"
