@@ -9,13 +9,13 @@ leaf::reset
 
 # rows and channels, bottom to top
 set rail_vss 0.5
-set channel_a {1.0 6.4}
-set row_n 6.8
-set channel_b {11.9 17.3}
-set row_p 17.6
-set channel_c {21.6 26.4}
-set rail_vddhv 26.9
-set well_top 27.9
+set channel_a {1.0 3.5}
+set row_n 3.9
+set channel_b {9.0 11.4}
+set row_p 11.8
+set channel_c {15.7 18.1}
+set rail_vddhv 18.6
+set well_top 19.6
 
 set hv_n {sg13_hv_nmos topc 1 botc 0 guard 0}
 set hv_p {sg13_hv_pmos topc 0 botc 1 guard 0}
@@ -138,10 +138,10 @@ pmos rgate XPG.D
 # caps over the empty space above the nmos row: the timer cap beside the pmos row,
 # the bias caps over the mirror
 set plate [leaf::cap XCT [expr {[lindex [leaf::bbox XPT] 2] + 1.0}] $row_p 3.6 3.6]
-leaf::connect timer [list m4 {*}[leaf::cap_top $plate n] C]
+leaf::connect timer [list m4 {*}[leaf::cap_top $plate w] C]
 leaf::connect VSS [list m4 {*}[leaf::cap_bottom $plate sw] A]
 
-set cap_y [expr {[lindex $channel_b 0] + 0.6}]
+set cap_y $row_n
 set plate [leaf::cap XCB [lindex [leaf::bbox XNB_a] 0] $cap_y 6 6]
 leaf::connect IBIAS [list m4 {*}[leaf::cap_top $plate n] B]
 leaf::connect VSS [list m4 {*}[leaf::cap_bottom $plate se] A]
