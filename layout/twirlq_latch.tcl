@@ -1,8 +1,8 @@
 # twirlq_latch: track-and-hold, StrongARM latch, VREF divider and trim array
-# Run from build/layout; draws twirlq_trim first and writes both cells' .mag and .gds.
+# Run by make from a fresh folder under build/magic; draws twirlq_trim first and writes both cells.
 
 # Cap and resistor sizes
-set base_cap 5.0
+set base_cap 8.4
 set hold_cap 6.0
 set lift_cap 3.0
 set ref_cap 18.0

@@ -1,5 +1,5 @@
 # twirlq_trim: 4-bit cap_cmim trim array with its switches
-# Run from build/layout with the kit's magicrc (twirlq_latch.tcl sources it);
+# Run with the kit's magicrc (twirlq_latch.tcl sources it);
 # writes twirlq_trim.mag and .gds.
 
 # The latch sets base_cap before sourcing this script. The central slot that
