@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all deps channel build test sim pending check clean layout
+.PHONY: all deps channel build test sim pending check clean layout layout-png
 
 all: channel
 
@@ -27,51 +27,40 @@ sim: build
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [SAMPLES=0]" >&2; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
-# Leaf layouts: Magic draws each from layout/CELL.tcl in a fresh folder, then the
-# resistor implants that Magic leaves out are added to its GDS.
+# Layouts: Magic draws each cell from layout/CELL.tcl in a fresh folder under
+# build/magic, then fix_resistors.py adds the resistor implants that Magic leaves
+# out. The core reads the leaves' .mag files from their folders.
 PYTHON_EXE ?= $(PYTHON)
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := twirlq_frontend twirlq_shifter
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES := twirlq_frontend twirlq_shifter twirlq_tff twirlq_latch
 
-layout: $(LAYOUTS:%=build/gds/%.gds)
+layout: build/gds/twirlq_core.gds
 
-build/gds/%.gds: layout/%.tcl layout/leaf_route.tcl layout/fix_resistors.py
+build/gds/twirlq_core.gds: $(LEAVES:%=build/gds/%.gds)
+build/gds/twirlq_latch.gds: layout/twirlq_trim.tcl
+build/gds/twirlq_frontend.gds build/gds/twirlq_shifter.gds: $(wildcard layout/leaf_route.tcl)
+
+build/gds/%.gds: layout/%.tcl layout/fix_resistors.py
 	rm -rf build/magic/$* && mkdir -p build/magic/$* build/gds
 	cd build/magic/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 \
-		|| { tail -20 magic.log >&2; exit 1; }
-	@test -s build/magic/$*/$*.gds || { tail -20 build/magic/$*/magic.log >&2; echo "layout: Magic wrote no $*.gds" >&2; exit 1; }
+		&& test -s $*.gds && ! grep -q "^Error parsing" magic.log \
+		|| { tail -20 magic.log >&2; echo "layout: Magic failed on $* or wrote no $*.gds (build/magic/$*/magic.log)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/fix_resistors.py build/magic/$*/$*.gds -o $@
+
+layout-png: build/gds/twirlq_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< -o doc/twirlq_core_layout.png
 
 pending:
 	@echo "Open items, from signoff/pending:"
 	@cat signoff/pending
-
-# Leaf layouts: Magic draws each in build/layout, then the resistor implants
-# that Magic leaves out are added to the GDS (twirlq_latch.tcl draws twirlq_trim too)
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-layout: build/layout/twirlq_latch.gds
-
-build/layout/twirlq_latch.gds: layout/twirlq_latch.tcl layout/twirlq_trim.tcl layout/fix_resistors.py
-	mkdir -p build/layout && cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/twirlq_latch.tcl </dev/null >twirlq_latch.log 2>&1
-	$(PYTHON) layout/fix_resistors.py $@
 
 check: test
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
-
-# Leaf layouts, drawn by Magic from the kit's device generators
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-
-layout: build/layout/twirlq_tff.gds
-
-build/layout/twirlq_tff.gds: layout/twirlq_tff.tcl
-	mkdir -p build/layout && cd build/layout && $(MAGIC) ../../layout/twirlq_tff.tcl
 
 clean:
 	rm -rf build
