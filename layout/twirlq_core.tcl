@@ -109,7 +109,6 @@ proc port_box {id name} {
 }
 
 proc mid_y {b} {return [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]}
-proc mid_x {b} {return [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]}
 
 # Measure each leaf at the origin
 set lined_up {xfe det xls {det clkt} xtff {clkt q} xlat q}
@@ -152,14 +151,13 @@ foreach {id cell} $leaves {
     set size($id) [bbox $id]
     puts "place $id $cell at $x($id) $y($id), bbox $size($id)"
 }
-set top [lindex $size(xlat) 3]
 
 # Signal ports at the left and bottom edges
 set index 1
 foreach name {ANODE IBIAS} {
     lassign [port_box xfe $name] x1 y1 x2 y2
     set yc [mid_y [list 0 $y1 0 $y2]]
-    rect m3 0 [expr {$yc - 0.18}] [expr {$x2 - 0.05}] [expr {$yc + 0.18}]
+    rect m3 0 [expr {$yc - 0.18}] [expr {$x2 + 0.3}] [expr {$yc + 0.18}]
     label_on $name m3 0 [expr {$yc - 0.18}] $margin [expr {$yc + 0.18}] $index
     incr index
 }
@@ -217,15 +215,6 @@ set ls_right [lindex [port_box xls clkt] 2]
 rect m1 [expr {$ls_right - 0.3}] [expr {$ls_rail - 0.3}] $cx2 [expr {$ls_rail + 0.3}]
 stack $cx1 [expr {$ls_rail - 0.3}] $cx2 [expr {$ls_rail + 0.3}]
 
-# VDDHV: up from the front end's rail to the top edge. The rail stops short of
-# the cell's sides, so this column leaves over the front end's top margin.
-lassign [port_box xfe VDDHV] x1 y1 x2 y2
-set rail [mid_y [list 0 $y1 0 $y2]]
-stack $x1 [expr {$rail - 0.3}] [expr {$x1 + 0.6}] [expr {$rail + 0.3}]
-set cx [expr {$x1 + 0.3}]
-set vddhv [list [expr {$cx - $supply_w / 2.0}] [expr {$rail - 0.3}] [expr {$cx + $supply_w / 2.0}] $top]
-rect m4 {*}$vddhv
-
 # Timed signals, each straight across its channel
 foreach {net from to half} {det xfe xls 0.18 clkt xls xtff 0.18 q xtff xlat 0.25} {
     set a [port_box $from $net]
@@ -236,9 +225,10 @@ foreach {net from to half} {det xfe xls 0.18 clkt xls xtff 0.18 q xtff xlat 0.25
     label_on $net m3 {*}$wire
 }
 
-# ibq: up channel A, over the shifter and flip-flop, down channels B and C
+# ibq: up channel A, above the shifter and flip-flop, down channels B and C
 set ibq_y [expr {max([lindex $size(xls) 3], [lindex $size(xtff) 3]) + $gap + 0.2}]
 set run [list [lindex $ibq_a 0] [expr {$ibq_y - 0.2}] [lindex $ibq_c 1] [expr {$ibq_y + 0.2}]]
+set top [on_grid [expr {max([lindex $size(xlat) 3], [lindex $run 3] + $margin)}]]
 rect m3 {*}$run
 label_on ibq m3 {*}$run
 
@@ -267,6 +257,15 @@ set column [list [lindex $ibq_c 0] [expr {$yc - 0.2}] [lindex $ibq_c 1] [lindex 
 rect m4 {*}$column
 rect m4 [lindex $ibq_c 0] [expr {$yc - 0.2}] [lindex $b 2] [expr {$yc + 0.2}]
 via_on via3 $run $column
+
+# VDDHV: up from the front end's rail to the top edge. The rail stops short of
+# the cell's sides, so this column leaves over the front end's top margin.
+lassign [port_box xfe VDDHV] x1 y1 x2 y2
+set rail [mid_y [list 0 $y1 0 $y2]]
+stack $x1 [expr {$rail - 0.3}] [expr {$x1 + 0.6}] [expr {$rail + 0.3}]
+set cx [expr {$x1 + 0.3}]
+set vddhv [list [expr {$cx - $supply_w / 2.0}] [expr {$rail - 0.3}] [expr {$cx + $supply_w / 2.0}] $top]
+rect m4 {*}$vddhv
 
 # Supply ports
 label_on VDDHV m4 [lindex $vddhv 0] [expr {$top - $margin}] [lindex $vddhv 2] $top 9
