@@ -1,104 +1,130 @@
-# twirlq_shifter: det (VDDHV swing) to clkt on VDD
+# twirlq_shifter: det on the VDDHV swing to clkt on VDD
 # Run by make from a fresh folder under build/, with the kit's magicrc.
-
-source [file join [file dirname [file normalize [info script]]] leaf_route.tcl]
 
 drc off
 load twirlq_shifter -silent
-leaf::reset
 
-# rows and channels, bottom to top
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Vias go in last, because metal painted over a contact can replace it.
+set vias {}
+proc via {layer x y} {
+    lappend ::vias [list $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
+}
+
+proc place {x y} {
+    box values $x $y $x $y
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+set width 11.2
+set height 11.0
+
+# rows: nmos gate contacts on one line, pmos gate contacts on another
+set gate_n 3.6
+set gate_p 5.8
+set track [expr {($gate_n + $gate_p) / 2}]
+set drain_n [expr {$gate_n - 0.55}]
+set drain_p [expr {$gate_p + 0.6}]
 set rail_vss 0.5
-set channel_a {1.0 3.4}
-set row_n 3.8
-set channel_b {6.6 9.0}
-set row_p 9.6
-set channel_c {13.7 16.1}
-set rail_vdd 16.6
-set well_top 17.6
+set rail_vdd 10.1
 
 set n_opts {topc 1 botc 0 guard 0}
 set p_opts {topc 0 botc 1 guard 0}
 
-# thick-oxide input inverter at the left, where det comes in
-leaf::device MN1 sg13_hv_nmos 1.2 $row_n w 1 l 0.45 {*}$n_opts
-set pmos_half 1.16
-set x_gate [lindex [leaf::pin MN1 G] 0]
-leaf::device MP1_a sg13_hv_pmos [expr {$x_gate - $pmos_half}] $row_p w 2.5 l 0.4 {*}$p_opts
-set right [leaf::device MP1_b sg13_hv_pmos [expr {$x_gate - $pmos_half + 2.0}] $row_p w 2.5 l 0.4 {*}$p_opts]
+# Gate x of each stage. The thin-oxide stages keep 1.6 um clear of the input
+# stage's thick oxide.
+set g1 1.46
+set g2 5.405
+set g3 7.415
+set g4 9.425
 
-# thin-oxide buffer, clear of the thick oxide
-set x [expr {$right + 1.6}]
-foreach {name w} {MN2 1 MN3 1 MN4 2} {
-    set x [expr {[leaf::device $name sg13_lv_nmos $x $row_n w $w l 0.13 {*}$n_opts] + 1.2}]
-}
-set x_end [expr {$x - 1.2 + 1.2}]
+# input inverter, thick oxide, the pmos as two fingers
+place [expr {$g1 - 0.565}] [expr {$gate_n + 0.15 - 1.55}]
+magic::gencell sg13g2::sg13_hv_nmos MN1 w 1 l 0.45 {*}$n_opts
+place [expr {$g1 - 1.16}] [expr {$gate_p - 0.4}]
+magic::gencell sg13g2::sg13_hv_pmos MP1 w 2.5 l 0.4 nf 2 {*}$p_opts
 
-set lv_half 0.715
-foreach {name w partner} {MP2 0.5 MN2 MP3 1.6 MN3 MP4 3.2 MN4} {
-    set x_gate [lindex [leaf::pin $partner G] 0]
-    set extra [expr {$w < 0.6 ? {gate_to_polycont 0.4} : {}}]
-    leaf::device $name sg13_lv_pmos [expr {$x_gate - $lv_half}] $row_p w $w l 0.13 {*}$p_opts {*}$extra
-}
-set x_end [expr {max($x_end, [lindex [leaf::bbox MP4] 2] + 1.0)}]
-
-set ::leaf::xmin 0
-set ::leaf::xmax [leaf::snap $x_end]
-
-# taps: ptap rail along the bottom, ntap rail on VDD in the well along the top
-leaf::rect psd 0 [expr {$rail_vss - 0.3}] $::leaf::xmax [expr {$rail_vss + 0.3}]
-leaf::rect psc 0.3 [expr {$rail_vss - 0.15}] [expr {$::leaf::xmax - 0.3}] [expr {$rail_vss + 0.15}]
-leaf::rect m1 0 [expr {$rail_vss - 0.3}] $::leaf::xmax [expr {$rail_vss + 0.3}]
-
-leaf::rect nwell 0 $row_p $::leaf::xmax $well_top
-leaf::rect nsd 0.7 [expr {$rail_vdd - 0.3}] [expr {$::leaf::xmax - 0.7}] [expr {$rail_vdd + 0.3}]
-leaf::rect nsc 1.0 [expr {$rail_vdd - 0.15}] [expr {$::leaf::xmax - 1.0}] [expr {$rail_vdd + 0.15}]
-leaf::rect m1 0 [expr {$rail_vdd - 0.3}] $::leaf::xmax [expr {$rail_vdd + 0.3}]
-
-# routing
-leaf::channel A {*}$channel_a bottom
-leaf::channel B {*}$channel_b bottom
-leaf::channel C {*}$channel_c top
-leaf::rail VSS A $rail_vss
-leaf::rail VDD C $rail_vdd
-
-proc nmos {net args} {
-    foreach item $args {
-        lassign [split $item .] inst label
-        set channel [expr {$label eq "G" ? "B" : "A"}]
-        leaf::connect $net [list pin $inst $label $channel]
-    }
-}
-proc pmos {net args} {
-    foreach item $args {
-        lassign [split $item .] inst label
-        set channel [expr {$label eq "G" ? "B" : "C"}]
-        leaf::connect $net [list pin $inst $label $channel]
-    }
+# clock buffer, thin oxide
+foreach {nmos pmos gate wn wp} [list MN2 MP2 $g2 1 0.5  MN3 MP3 $g3 1 1.6  MN4 MP4 $g4 2 3.2] {
+    place [expr {$gate - 0.405}] [expr {$gate_n + 0.15 - $wn - 0.55}]
+    magic::gencell sg13g2::sg13_lv_nmos $nmos w $wn l 0.13 {*}$n_opts
+    set extra [expr {$wp < 0.6 ? {gate_to_polycont 0.4} : {}}]
+    place [expr {$gate - 0.715}] [expr {$gate_p - 0.15}]
+    magic::gencell sg13g2::sg13_lv_pmos $pmos w $wp l 0.13 {*}$p_opts {*}$extra
 }
 
-nmos VSS MN1.S MN2.S MN3.S MN4.S
-leaf::connect VSS {edge left A}
-pmos VDD MP1_a.S MP1_b.S MP2.S MP3.S MP4.S
-leaf::connect VDD {edge left C}
+# ptap rail on VSS, ntap rail on VDD in one well over the pmos row
+rect psd 0 [expr {$rail_vss - 0.3}] $width [expr {$rail_vss + 0.3}]
+rect psc 0.3 [expr {$rail_vss - 0.15}] [expr {$width - 0.3}] [expr {$rail_vss + 0.15}]
+rect m1 0 [expr {$rail_vss - 0.3}] $width [expr {$rail_vss + 0.3}]
+rect nwell 0 [expr {$gate_p - 0.4}] $width $height
+rect nsd 0.7 [expr {$rail_vdd - 0.3}] [expr {$width - 0.7}] [expr {$rail_vdd + 0.3}]
+rect nsc 1.0 [expr {$rail_vdd - 0.15}] [expr {$width - 1.0}] [expr {$rail_vdd + 0.15}]
+rect m1 0 [expr {$rail_vdd - 0.3}] $width [expr {$rail_vdd + 0.3}]
 
-nmos det MN1.G
-pmos det MP1_a.G MP1_b.G
-leaf::connect det {edge left B}
-nmos detb MN1.D MN2.G
-pmos detb MP1_a.D MP1_b.D MP2.G
-nmos clkb1 MN2.D MN3.G
-pmos clkb1 MP2.D MP3.G
-nmos clkb2 MN3.D MN4.G
-pmos clkb2 MP3.D MP4.G
-nmos clkt MN4.D
-pmos clkt MP4.D
-leaf::connect clkt {edge right B}
+# sources to the rails, with Metal3 over each Metal1 rail for the ports
+set sources_n [list [expr {$g1 - 0.415}] [expr {$g2 - 0.255}] [expr {$g3 - 0.255}] [expr {$g4 - 0.255}]]
+foreach x $sources_n {
+    rect m2 [expr {$x - 0.1}] [expr {$rail_vss - 0.15}] [expr {$x + 0.1}] [expr {$drain_n - 0.2}]
+    via via1 $x $rail_vss
+    via via2 $x $rail_vss
+}
+set sources_p [list [expr {$g1 - 0.39}] [expr {$g1 + 1.17}] [expr {$g2 - 0.255}] [expr {$g3 - 0.255}] [expr {$g4 - 0.255}]]
+foreach x $sources_p {
+    rect m2 [expr {$x - 0.1}] [expr {$drain_p + 0.2}] [expr {$x + 0.1}] [expr {$rail_vdd + 0.15}]
+    via via1 $x $rail_vdd
+    via via2 $x $rail_vdd
+}
+pin VSS 4 m3 0 0 $width [expr {$rail_vss + 0.5}]
+pin VDD 3 m3 0 [expr {$rail_vdd - 0.3}] $width $height
 
-leaf::route
-leaf::paint_vias
-leaf::make_ports {det clkt VDD VSS}
+# gates: nmos contact up to pmos contact, and a Metal2 jog to the left for the
+# via to Metal3, which keeps that via clear of the stage's own drain column
+foreach gate [list $g1 $g2 $g3 $g4] {
+    rect m2 [expr {$gate - 0.1}] $gate_n [expr {$gate + 0.1}] $gate_p
+    rect m2 [expr {$gate - 0.645}] [expr {$track - 0.13}] $gate [expr {$track + 0.13}]
+    via via2 [expr {$gate - 0.5}] $track
+}
+rect m2 [expr {$g1 - 0.13}] [expr {$gate_p - 0.145}] [expr {$g1 + 0.91}] [expr {$gate_p + 0.145}]
+
+# drains: one Metal3 column per stage from the nmos drain to the pmos drain
+set x [expr {$g1 + 0.4}]
+rect m3 [expr {$x - 0.11}] [expr {$drain_n - 0.145}] [expr {$x + 0.115}] [expr {$drain_p + 0.145}]
+via via2 [expr {$g1 + 0.415}] $drain_n
+via via2 [expr {$g1 + 0.39}] $drain_p
+foreach gate [list $g2 $g3 $g4] {
+    set x [expr {$gate + 0.255}]
+    rect m3 [expr {$x - 0.1}] [expr {$drain_n - 0.145}] [expr {$x + 0.1}] [expr {$drain_p + 0.145}]
+    via via2 $x $drain_n
+    via via2 $x $drain_p
+}
+
+# the narrow pmos has too little Metal2 on its drain
+rect m2 [expr {$g2 + 0.155}] $drain_p [expr {$g2 + 0.355}] [expr {$drain_p + 0.6}]
+
+# stage to stage along the track
+pin det 1 m3 0 [expr {$track - 0.25}] [expr {$g1 - 0.355}] [expr {$track + 0.25}]
+rect m3 [expr {$g1 + 0.29}] [expr {$track - 0.1}] [expr {$g2 - 0.355}] [expr {$track + 0.1}]
+rect m3 [expr {$g2 + 0.155}] [expr {$track - 0.1}] [expr {$g3 - 0.355}] [expr {$track + 0.1}]
+rect m3 [expr {$g3 + 0.155}] [expr {$track - 0.1}] [expr {$g4 - 0.355}] [expr {$track + 0.1}]
+rect m3 [expr {$g4 + 0.155}] [expr {$track - 0.1}] $width [expr {$track + 0.1}]
+pin clkt 2 m3 [expr {$width - 0.6}] [expr {$track - 0.25}] $width [expr {$track + 0.25}]
+
+foreach item $vias {
+    rect {*}$item
+}
 
 save twirlq_shifter
 writeall force
 gds write twirlq_shifter.gds
+quit -noprompt
