@@ -37,7 +37,7 @@ LAYOUTS := twirlq_frontend twirlq_shifter
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/leaf_route.tcl layout/fix_resistors.py
+build/gds/%.gds: layout/%.tcl layout/fix_resistors.py
 	rm -rf build/magic/$* && mkdir -p build/magic/$* build/gds
 	cd build/magic/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 \
 		|| { tail -20 magic.log >&2; exit 1; }
