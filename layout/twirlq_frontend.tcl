@@ -39,7 +39,8 @@ set track_ibq 2.1
 set track_ibias 2.7
 set track_qbias 3.3
 set track_low 4.6
-set track_mid 5.2
+set track_mid 4.6
+set track_timer 6.0
 set gate_n 8.6
 set drain_n [expr {$gate_n - 0.55}]
 set bus [expr {$gate_n + 0.45}]
@@ -239,17 +240,18 @@ pin det 4 m3 [expr {$width - 0.6}] [expr {$track_det - 0.25}] $width [expr {$tra
 rect m2 [expr {$strip(XPD2,det_mid) - 0.1}] [expr {$drain_p - 0.15}] [expr {$strip(XPD1,det_mid) + 0.1}] [expr {$drain_p + 0.15}]
 
 # Hold-off timer. Every wire on the timer node adds to the hold-off, so the node
-# stays inside the cluster: XNF and XNT in the row below XPT and XPE, XCT over
-# XNF and XNT. Metal3 joins the nmos drains low in the row, the gate column
-# drops through XNE to it, and a short Metal3 run in the gate channel takes XPT's drain.
+# stays inside the cluster: XNF and XNT in the row below XPT and XPE, XCT just
+# under them. Metal3 joins the nmos drains in the row, the gate column drops
+# through XNE to it, and a short Metal3 run in the gate channel takes XPT's drain.
+# The mid track runs 1.4 um below, clear of the timer track.
 set xd $strip(XNF,timer)
-rect m2 [expr {$xd - 0.1}] [expr {$track_low - 0.15}] [expr {$xd + 0.1}] $drain_n
+rect m2 [expr {$xd - 0.1}] [expr {$track_timer - 0.15}] [expr {$xd + 0.1}] $drain_n
 set xd $strip(XNF,mid)
 rect m2 [expr {$xd - 0.1}] [expr {$track_mid - 0.15}] [expr {$xd + 0.1}] $drain_n
-rect m2 [expr {$gate(XNE) - 0.1}] [expr {$track_low - 0.15}] [expr {$gate(XNE) + 0.1}] $gate_n
-rect m3 [expr {$gate(XNE) - 0.145}] [expr {$track_low - 0.1}] [expr {$strip(XNT_b,timer) + 0.145}] [expr {$track_low + 0.1}]
+rect m2 [expr {$gate(XNE) - 0.1}] [expr {$track_timer - 0.15}] [expr {$gate(XNE) + 0.1}] $gate_n
+rect m3 [expr {$gate(XNE) - 0.145}] [expr {$track_timer - 0.1}] [expr {$strip(XNT_b,timer) + 0.145}] [expr {$track_timer + 0.1}]
 foreach xd [list $gate(XNE) $strip(XNF,timer) $strip(XNT_a,timer) $strip(XNT_b,timer)] {
-    via via2 $xd $track_low
+    via via2 $xd $track_timer
 }
 set xp $strip(XPT,timer)
 rect m2 [expr {$xp - 0.1}] $drain_p [expr {$xp + 0.1}] [expr {$drain_p + 0.6}]
@@ -311,24 +313,22 @@ proc cap {name x y size} {
     magic::gencell sg13g2::cap_cmim $name w $size l $size
 }
 
-# XCT over XNF and XNT, island to the west on the timer track
+# XCT under the timer nmos, on the VSS rail, island to the north on the timer track
 set plate [expr {3.6 + 1.2}]
-set cx [expr {$strip(XNF,timer) + 0.15}]
-set cy [expr {$track_low - $plate / 2}]
+set ccx [expr {($strip(XNF,timer) + $strip(XNT_a,timer)) / 2}]
+set cx [expr {$ccx - $plate / 2}]
+set cy [expr {$track_timer - 1.2 - $plate}]
 cap XCT $cx $cy 3.6
-set ccx [expr {$cx + $plate / 2}]
-rect m6 [expr {$cx - 3.0}] [expr {$track_low - 0.82}] $ccx [expr {$track_low + 0.82}]
-rect m5 [expr {$cx - 2.8}] [expr {$track_low - 0.6}] [expr {$cx - 0.8}] [expr {$track_low + 0.6}]
-via via5 [expr {$cx - 2.2}] $track_low 0.31
-set xs [expr {$cx - 1.2}]
-rect m4 [expr {$xs - 0.15}] [expr {$track_low - 0.25}] [expr {$xs + 0.15}] [expr {$track_low + 0.25}]
-via via4 $xs $track_low
-via via3 $xs $track_low
-set xv [expr {$cx + $plate - 0.3}]
-set yv [expr {$cy + 0.3}]
-rect m4 [expr {$xv - 0.1}] [expr {$rail_vss - 0.25}] [expr {$xv + 0.1}] [expr {$yv + 0.15}]
-via via4 $xv $yv
-via via3 $xv $rail_vss
+rect m6 [expr {$ccx - 0.82}] [expr {$cy + $plate / 2}] [expr {$ccx + 0.82}] [expr {$cy + $plate + 3.0}]
+rect m5 [expr {$ccx - 0.6}] [expr {$cy + $plate + 0.8}] [expr {$ccx + 0.6}] [expr {$cy + $plate + 2.8}]
+via via5 $ccx [expr {$cy + $plate + 2.2}] 0.31
+rect m4 [expr {$ccx - 0.15}] [expr {$track_timer - 0.25}] [expr {$ccx + 0.15}] [expr {$track_timer + 0.25}]
+via via4 $ccx $track_timer
+via via3 $ccx $track_timer
+set xv [expr {$cx + 0.3}]
+rect m4 [expr {$xv - 0.15}] [expr {$cy + 0.1}] [expr {$xv + 0.15}] [expr {$rail_vss + 0.25}]
+via via4 $xv [expr {$cy + 0.3}]
+via via3 $xv [expr {$rail_vss + 0.05}]
 
 # XCB over the diode pair, island to the south on the IBIAS track
 set plate [expr {6 + 1.2}]
