@@ -30,7 +30,7 @@ proc pin {name index layer x1 y1 x2 y2} {
 }
 
 set width 60.4
-set height 18.3
+set height 18.4
 
 # rails, tracks and rows, bottom to top
 set rail_vss 0.5
@@ -109,8 +109,10 @@ foreach {index x1 x2 y} [list 0 0.25 1.23 $res_top  1 1.23 2.21 $res_bottom  2 2
 
 # substrate ties on VSS along the bottom, well ties on VDDHV along the top of the well
 set ties_x 4.6
-rect hvpsd $ties_x [expr {$rail_vss - 0.3}] $width [expr {$rail_vss + 0.3}]
-rect hvpsc [expr {$ties_x + 0.3}] [expr {$rail_vss - 0.15}] [expr {$width - 0.3}] [expr {$rail_vss + 0.15}]
+# The thick oxide drawn around the tie diffusion reaches 0.27 um past it, so the
+# diffusion stays that far inside the cell.
+rect hvpsd $ties_x [expr {$rail_vss - 0.23}] [expr {$width - 0.3}] [expr {$rail_vss + 0.23}]
+rect hvpsc [expr {$ties_x + 0.3}] [expr {$rail_vss - 0.15}] [expr {$width - 0.6}] [expr {$rail_vss + 0.15}]
 rect m1 $ties_x [expr {$rail_vss - 0.3}] $width [expr {$rail_vss + 0.3}]
 
 set well_x1 [expr {$gate(XNG) - 1.36}]

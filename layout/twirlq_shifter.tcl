@@ -64,7 +64,7 @@ foreach {nmos pmos gate wn wp} [list MN2 MP2 $g2 1 0.5  MN3 MP3 $g3 1 1.6  MN4 M
 }
 
 # ptap rail on VSS, ntap rail on VDD in one well over the pmos row
-rect psd 0 [expr {$rail_vss - 0.3}] $width [expr {$rail_vss + 0.3}]
+rect psd 0.05 [expr {$rail_vss - 0.3}] [expr {$width - 0.05}] [expr {$rail_vss + 0.3}]
 rect psc 0.3 [expr {$rail_vss - 0.15}] [expr {$width - 0.3}] [expr {$rail_vss + 0.15}]
 rect m1 0 [expr {$rail_vss - 0.3}] $width [expr {$rail_vss + 0.3}]
 rect nwell 0 [expr {$gate_p - 0.4}] $width $height
