@@ -40,7 +40,6 @@ layout: build/gds/twirlq_core.gds
 
 build/gds/twirlq_core.gds: $(LEAVES:%=build/gds/%.gds)
 build/gds/twirlq_latch.gds: layout/twirlq_trim.tcl
-build/gds/twirlq_frontend.gds build/gds/twirlq_shifter.gds: $(wildcard layout/leaf_route.tcl)
 
 build/gds/%.gds: layout/%.tcl layout/fix_resistors.py
 	rm -rf build/magic/$* && mkdir -p build/magic/$* build/gds
