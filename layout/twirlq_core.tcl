@@ -57,17 +57,6 @@ proc via_on {layer a b} {
     cut $layer $x1 $y1 $x2 $y2
 }
 
-# Metal1 rail end or label up to Metal4 through pads of the given box
-proc stack {x1 y1 x2 y2} {
-    rect m1 $x1 $y1 $x2 $y2
-    rect m2 $x1 $y1 $x2 $y2
-    rect m3 $x1 $y1 $x2 $y2
-    rect m4 $x1 $y1 $x2 $y2
-    foreach layer {via1 via2 via3} {
-        via_on $layer [list $x1 $y1 $x2 $y2] [list $x1 $y1 $x2 $y2]
-    }
-}
-
 proc label_on {name layer x1 y1 x2 y2 {index 0}} {
     box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
     label $name c $layer
@@ -106,6 +95,14 @@ proc port_box {id name} {
     set b [box values]
     if {[lindex $b 0] == -1000} {error "no label $name in $id"}
     return $b
+}
+
+# Metal3 strip over a leaf's rail port, from x1 to x2
+proc rail_stub {id name x1 x2} {
+    lassign [port_box $id $name] px1 y1 px2 y2
+    set stub [list $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]]
+    rect m3 {*}$stub
+    return $stub
 }
 
 proc mid_y {b} {return [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]}
@@ -181,17 +178,14 @@ foreach {pad bus} [list $vss_pad $vss_bus $vdd_pad $vdd_bus] {
     via_on via3 $pad $bus
 }
 
-# VSS: front-end and shifter rails in channel A, flip-flop band in channel B
+# VSS: front-end and shifter Metal3 rails into the column in channel A
 lassign $vss_a cx1 cx2
-set fe_rail [mid_y [port_box xfe VSS]]
-set ls_rail [mid_y [port_box xls VSS]]
-set fe_right [lindex [port_box xfe det] 2]
-set ls_left [lindex [port_box xls det] 0]
-rect m4 $cx1 $margin $cx2 [expr {$ls_rail + 0.3}]
-rect m1 [expr {$fe_right - 0.3}] [expr {$fe_rail - 0.3}] $cx2 [expr {$fe_rail + 0.3}]
-stack $cx1 [expr {$fe_rail - 0.3}] $cx2 [expr {$fe_rail + 0.3}]
-rect m1 $cx1 [expr {$ls_rail - 0.3}] [expr {$ls_left + 0.3}] [expr {$ls_rail + 0.3}]
-stack $cx1 [expr {$ls_rail - 0.3}] $cx2 [expr {$ls_rail + 0.3}]
+set column [list $cx1 $margin $cx2 [expr {[lindex [port_box xls VSS] 3] - 0.1}]]
+rect m4 {*}$column
+set fe_right [lindex $size(xfe) 2]
+set ls_left [lindex $size(xls) 0]
+via_on via3 [rail_stub xfe VSS [expr {$fe_right - 0.5}] $cx2] $column
+via_on via3 [rail_stub xls VSS $cx1 [expr {$ls_left + 0.5}]] $column
 
 set tff_left [lindex $size(xtff) 0]
 lassign $vss_b cx1 cx2
@@ -210,10 +204,8 @@ set column [list $cx1 [lindex $vdd_bus 1] $cx2 [lindex $stub 3]]
 rect m3 {*}$stub
 rect m4 {*}$column
 via_on via3 $stub $column
-set ls_rail [mid_y [port_box xls VDD]]
-set ls_right [lindex [port_box xls clkt] 2]
-rect m1 [expr {$ls_right - 0.3}] [expr {$ls_rail - 0.3}] $cx2 [expr {$ls_rail + 0.3}]
-stack $cx1 [expr {$ls_rail - 0.3}] $cx2 [expr {$ls_rail + 0.3}]
+set ls_right [lindex $size(xls) 2]
+via_on via3 [rail_stub xls VDD [expr {$ls_right - 0.5}] $cx2] $column
 
 # Timed signals, each straight across its channel
 foreach {net from to half} {det xfe xls 0.18 clkt xls xtff 0.18 q xtff xlat 0.25} {
@@ -258,14 +250,12 @@ rect m4 {*}$column
 rect m4 [lindex $ibq_c 0] [expr {$yc - 0.2}] [lindex $b 2] [expr {$yc + 0.2}]
 via_on via3 $run $column
 
-# VDDHV: up from the front end's rail to the top edge. The rail stops short of
-# the cell's sides, so this column leaves over the front end's top margin.
+# VDDHV: a Metal4 column from the front end's top rail to the top edge
 lassign [port_box xfe VDDHV] x1 y1 x2 y2
-set rail [mid_y [list 0 $y1 0 $y2]]
-stack $x1 [expr {$rail - 0.3}] [expr {$x1 + 0.6}] [expr {$rail + 0.3}]
-set cx [expr {$x1 + 0.3}]
-set vddhv [list [expr {$cx - $supply_w / 2.0}] [expr {$rail - 0.3}] [expr {$cx + $supply_w / 2.0}] $top]
+set rail [list $x1 $y1 [expr {$x1 + $supply_w}] $y2]
+set vddhv [list $x1 $y1 [expr {$x1 + $supply_w}] $top]
 rect m4 {*}$vddhv
+via_on via3 $rail $vddhv
 
 # Supply ports
 label_on VDDHV m4 [lindex $vddhv 0] [expr {$top - $margin}] [lindex $vddhv 2] $top 9
