@@ -244,7 +244,9 @@ set trim_clk_x [expr {$trim_spine_x + 8.0}]
 # Supply spines and the signal spine field, left of the rows
 set supply_x(VSS) [expr {$trim_right + 2.0}]
 set supply_x(VDD) [expr {$supply_x(VSS) + 2.6}]
-set spine_nets {q ibq CLK BIT na nb qs vs clki tail tailb nbias xa xb ya yb bitb clkb vref}
+# ibq runs between two grounded shields, so that neither q nor CLK kicks the
+# latch's bias. q keeps the place beside the VDD spine.
+set spine_nets {q shield_q ibq shield_clk CLK BIT na nb qs vs clki tail tailb nbias xa xb ya yb bitb clkb vref}
 set spine_x0 [expr {$supply_x(VDD) + 2.7}]
 foreach net $spine_nets {
     set sx($net) [expr {$spine_x0 + [lsearch $spine_nets $net] * $spine_pitch}]
@@ -260,16 +262,18 @@ set cb_y [expr {$hold_link_y + 2.5 + $lift_cap / 2.0}]
 set qs_link_y [expr {$cs_y + 1.6}]
 set vs_link_y [expr {$hold_link_y + 0.8}]
 set q_y [expr {$cb_y + $cb_half + 1.4}]
-set ibq_y [expr {$q_y + 1.0}]
-set res_chan_y [expr {$ibq_y + 1.5}]
+set res_chan_y [expr {$q_y + 2.5}]
 set res_bottom [expr {$res_chan_y + 5 * $track_pitch + 0.4}]
+# ibq enters well above q and runs in over the divider's VDD track
+set ibq_y [expr {$res_chan_y + 2 * $track_pitch}]
 
 # Rows, bottom to top: gate channel, devices, drain and source channel
+# ibq takes row 4's lowest gate track, between row 3's ground strip and VDD
 set rows {
     1 nmos {VSS nbias} {tailb nbias} VSS
     2 nmos {VSS clki qs vs} {na nb tail tailb} VSS
     3 nmos {VSS xa xb clkb CLK BIT ya yb bitb} {xa xb na nb q qs vref vs clkb clki ya yb bitb BIT} VSS
-    4 pmos {VDD xa xb clki BIT ya bitb yb CLK clkb ibq} {xa xb na nb tail ya yb bitb BIT clkb clki nbias} VDD
+    4 pmos {ibq VDD xa xb clki BIT ya bitb yb CLK clkb} {xa xb na nb tail ya yb bitb BIT clkb clki nbias} VDD
     5 pmos {VDD CLK clki} {q qs vref vs} VDD
 }
 set row_devices {
@@ -555,6 +559,19 @@ foreach row {1 2 3 4 5} {
 }
 rect m2 $trim_row_x2 [expr {$trim_vss_y - 0.2}] [expr {$supply_x(VSS) + 2.0}] [expr {$trim_vss_y + 0.2}]
 rect m2 $trim_row_x2 [expr {$trim_vdd_y - 0.2}] [expr {$supply_x(VDD) + 2.0}] [expr {$trim_vdd_y + 0.2}]
+
+# Shields on each side of ibq, grounded at both ends
+foreach name {shield_q shield_clk} {
+    set x $sx($name)
+    set y1 $strip_y(3)
+    set y2 $tracks(rb,VSS)
+    rect m3 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+    foreach y [list $y1 $y2] {
+        pad m2 $x $y
+        via via2 $x $y
+    }
+    reach rb VSS $x
+}
 
 # Ground run from the hold caps
 set gnd_hold_y [expr {$cs_y - $cs_half + 1.0}]
