@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all deps channel build test sim pending check clean
+.PHONY: all deps channel build test sim pending check clean layout layout-png
 
 all: channel
 
@@ -26,6 +26,30 @@ test: deps build
 sim: build
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [SAMPLES=0]" >&2; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# Layouts: Magic draws each cell from layout/CELL.tcl in a fresh folder under
+# build/magic, then fix_resistors.py adds the resistor implants that Magic leaves
+# out. The core reads the leaves' .mag files from their folders.
+PYTHON_EXE ?= $(PYTHON)
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES := twirlq_frontend twirlq_shifter twirlq_tff twirlq_latch
+
+layout: build/gds/twirlq_core.gds
+
+build/gds/twirlq_core.gds: $(LEAVES:%=build/gds/%.gds)
+build/gds/twirlq_latch.gds: layout/twirlq_trim.tcl
+
+build/gds/%.gds: layout/%.tcl layout/fix_resistors.py
+	rm -rf build/magic/$* && mkdir -p build/magic/$* build/gds
+	cd build/magic/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 \
+		&& test -s $*.gds && ! grep -q "^Error parsing" magic.log \
+		|| { tail -20 magic.log >&2; echo "layout: Magic failed on $* or wrote no $*.gds (build/magic/$*/magic.log)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/fix_resistors.py build/magic/$*/$*.gds -o $@
+
+layout-png: build/gds/twirlq_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< -o doc/twirlq_core_layout.png
 
 pending:
 	@echo "Open items, from signoff/pending:"
