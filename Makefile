@@ -1,4 +1,5 @@
-# twirlq: the main job is the whole channel at typical; `make check` is what CI runs.
+# twirlq: the main job is the whole channel at typical for 20 bit periods;
+# `make check` is what CI runs.
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/twirlq.toml
@@ -6,19 +7,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all deps channel build test sim pending check clean layout layout-png
+.PHONY: all deps channel build test sim pending check clean layout layout-png crossings
 
 all: channel
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# The sign-off run's channel bench (50 bit periods) takes about half an hour, so
+# the main job runs the 20-period capture bench on the same extracted core.
 channel: deps build
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(SIGNOFF) sim $(CONFIG) capture --corner tt
 
-# Python helpers are the only sources that compile so far
-build:
-	$(PYTHON) -m compileall -q twirlq benches tests
+build: layout
+	$(PYTHON) -m compileall -q twirlq benches tests layout
 
 test: deps build
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +28,12 @@ test: deps build
 sim: build
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [SAMPLES=0]" >&2; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI; doc/crossings.rst keeps the results.
+crossings: build
+	$(SIGNOFF) sim crossings/twirlq_crossings.toml dead_time latch_eta capture \
+		--corner slow_cold,fast_hot_low,ss_bcs,ff_wcs --out build/crossings
 
 # Layouts: Magic draws each cell from layout/CELL.tcl in a fresh folder under
 # build/magic, then fix_resistors.py adds the resistor implants that Magic leaves

@@ -210,3 +210,95 @@ independent review yet.
      - The timing capacitor is now more than half of the node, with twice the
        timer current.
      - The planted fault ``no_timing_cap`` fails ``dead_time``.
+
+Review of the track-and-hold latch and of the first cut
+-------------------------------------------------------
+
+The track-and-hold change was read by one reviewer who had no part in it (H1
+to H3). The first cut's own sign-off figures and a re-run of the trim bench
+at the five corners gave R10 to R14. The runs named here are on the
+schematic unless they say the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - H1
+     - serious
+     - The search keeps the better of the two codes either side of zero, so
+       the residual reaches half a step. A 22.6 ps step leaves 11.3 ps, and
+       12.3 ps with a 2 ps bracket, against 10 ps.
+     - The base caps on na and nb went from 39 fF to about 110 fF, which
+       brought the largest step at nominal to 9.8 to 11.5 ps over the five
+       corners.
+     - ``trim`` (``trim_step``, ``trim_residual``) at every corner and
+       sample. Still open at one sample, see the README's results.
+   * - H2
+     - serious
+     - Rescaling the array shrinks step and range by one factor, so the
+       0.66 that brings 22.6 ps to 15 ps leaves about 65 ps of reach below
+       the code-8 skew at ff_hot, against samples up to +60.8 ps.
+     - The untrimmed skew was reduced first (R11), then the base caps were
+       sized. Faster q edges (59 q-stage units) were tried and moved every
+       corner by about -25 ps without shrinking the spread, so they were not
+       kept (design notes).
+     - ``trim`` (``trim_range``) at every corner and sample. Still open at
+       one sample.
+   * - H3
+     - serious
+     - A model that takes eta from the latch alone with a static input
+       misses the hold instant and q's 0.37 V step, and comes out about 18 %
+       low in picoseconds per code.
+     - Not built yet: the model is to take tau_r and tau_f per code, or eta
+       with the hold instant, from the flip-flop and latch with real q edges
+       on the extracted core.
+     - Not built yet: listed in ``signoff/pending`` with the model.
+   * - R10
+     - serious
+     - trim_step failed at every sample, 15.3 to 22.6 ps.
+     - As H1 and H2.
+     - ``trim`` at every corner and sample.
+   * - R11
+     - serious
+     - The untrimmed skew spanned -81.6 to +60.8 ps. The q stage's mirror
+       references were single small devices, so all 42 copies carried their
+       error, and the code-8 skew drifted from -35.2 ps at ss_cold to
+       +33.6 ps at ff_hot.
+     - Each reference and the bias chain feeding it is four units
+       (references' threshold sigma halved). Recentring the corners with the
+       hold-switch split was tried and moved ss_cold by -46 ps for -9 ps at
+       ff_hot, so it was not kept.
+     - ``trim`` (``trim_untrimmed``, stretch) at every corner and sample.
+       Still open: the spread is about as wide as the trim's reach.
+   * - R12
+     - serious
+     - The trim bench stopped with "timestep too small" at sf nominal and at
+       fs and sf sample 3, so those samples gave no figure.
+     - The cause was not found (design notes). The trim bench repeats a
+       stopped transient with 0.5 ns and then 0.1 ns step limits, and a
+       channel run repeats once at tighter tolerances with a 10 pA/V gmin.
+       Both print their retries.
+     - ``trim``, ``capture`` and ``channel`` at every corner and sample
+       print all their figures.
+   * - R13
+     - serious
+     - CI took 77 of its 120 minutes on 8 cores, 85 % of it in the trim
+       bench, and the extracted core, the model and the faults would take it
+       past 120 minutes.
+     - The trim search spends one probe a run on each open search, starts
+       from q's mid-rail crossing and predicts most codes from the
+       single-bit weights (363 periods a run before, 103 to 144 after).
+       Capture and channel run at looser tolerances. The dead-time deck runs
+       at reltol 1e-3 with 0.5 ns steps.
+     - ``bench_cpu_s`` of every command bench, and CI's wall time, in the
+       README.
+   * - R14
+     - minor
+     - ``make`` ran the 50-bit channel for 26 minutes before printing.
+     - ``make`` runs the 20-bit capture bench at tt on the extracted core.
+     - ``make`` on a clean clone.
