@@ -25,8 +25,8 @@ PARKED = 30e-9
 CODE_CHANGE = 60e-9
 EDGE = 50e-12
 FIRST_LOOK = 2
-APERTURE_GUESS = 25e-12
-PRIOR_WIDTH = 30e-12
+APERTURE_GUESS = 100e-12
+PRIOR_WIDTH = 150e-12
 STEP_GUESS = 9e-12
 RESOLUTION = 2e-12
 BIT_CODES = (9, 10, 12, 0)
@@ -251,8 +251,8 @@ def search_all(runner):
     """tau of every code and direction, found on runner's transients."""
     # A first short run with the clock parked shows the flip-flop's start state,
     # so which periods carry a rising q, and when q crosses mid-rail on each edge.
-    # The latch turns about an aperture before that crossing, which centres the
-    # first brackets of midscale and the single-bit codes.
+    # The latch turns some tens of ps before that crossing on the schematic and a
+    # couple of hundred on the extracted core, so midscale's first bracket spans both.
     directions, _ = runner.run([skew.MIDSCALE] * FIRST_LOOK, [PARKED] * FIRST_LOOK)
     if sorted(set(directions)) != [-1, 1]:
         raise TrimBenchError("q did not alternate")
@@ -260,12 +260,18 @@ def search_all(runner):
     crossing = {d: float(np.mean([c for c, s in zip(runner.crossings, directions) if s == d]))
                 for d in (1, -1)}
     searches = {}
-    for code in (skew.MIDSCALE, skew.MIDSCALE + 1):
-        for d in (1, -1):
-            centre = crossing[d] - APERTURE_GUESS
-            width = STEP_GUESS * abs(code - skew.MIDSCALE) + PRIOR_WIDTH
-            searches[(code, d)] = skew.ThresholdSearch(
-                0 if d == 1 else 1, centre - width, centre + width, resolution=RESOLUTION)
+    for d in (1, -1):
+        centre = crossing[d] - APERTURE_GUESS
+        searches[(skew.MIDSCALE, d)] = skew.ThresholdSearch(
+            0 if d == 1 else 1, centre - PRIOR_WIDTH, centre + PRIOR_WIDTH, resolution=RESOLUTION)
+    searches = search_codes(runner, searches)
+
+    # code 9 next to midscale, within a guess of one step
+    for d in (1, -1):
+        base = searches[(skew.MIDSCALE, d)].threshold
+        width = STEP_GUESS + 2 * RESOLUTION
+        searches[(skew.MIDSCALE + 1, d)] = skew.ThresholdSearch(
+            0 if d == 1 else 1, base - width, base + width, resolution=RESOLUTION)
     searches = search_codes(runner, searches)
 
     # the other single-bit codes start from the least significant bit's weight,
