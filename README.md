@@ -43,18 +43,27 @@ Two commands do everything on a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: installs the Python packages, then runs the whole channel at typical for 50 bit periods and prints its figures |
-| `make check` | installs the Python packages, builds what compiles, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | the main job: installs the Python packages, draws the layout, and runs the whole channel on the extracted core at typical for 20 bit periods (the capture bench), printing its figures in about four minutes |
+| `make check` | installs the Python packages, draws the layout, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner while working, nominal only unless `SAMPLES=8` asks for mismatch samples.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner while working, nominal unless `SAMPLES=8` asks for mismatch samples |
+| `make layout` | draws every leaf and the core with Magic into `build/gds/`, then adds the resistor layers that Magic leaves out |
+| `make layout-png` | the picture of the core's layout in `doc/twirlq_core_layout.png` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`) |
 
 The project needs these tools on the machine:
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off. It runs every bench at every corner and mismatch sample and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list. |
+| `signoff` | the project's sign-off. It runs every bench at every corner and mismatch sample, runs DRC, LVS and extraction of the drawn core, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list. |
 | ngspice 45 | all simulation, one thread a run |
-| IHP SG13G2 kit under `$PDK_ROOT` | device models and the kit's standard cells for bench drivers and loads |
+| Magic 8.3 | draws the layout from the kit's device generators |
+| KLayout's Python module (`$PYTHON_EXE`) | adds the resistor layers to Magic's GDS and draws the layout picture |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models, Magic generators, DRC and LVS decks, and the kit's standard cells for bench drivers and loads |
 | Python 3 with NumPy and pytest | measurement code and tests (`requirements.txt`) |
 
 ## Open items
@@ -65,12 +74,20 @@ Everything of the specification that is not met or not built yet stands in `sign
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: `twirlq_frontend`, `twirlq_shifter`, `twirlq_tff`, `twirlq_latch` with `twirlq_trim`, and `twirlq_core`, which wires them with estimated wire loads |
+| `spice/` | one hand-written subcircuit a block: `twirlq_frontend`, `twirlq_shifter`, `twirlq_tff`, `twirlq_latch` with `twirlq_trim`, and `twirlq_core`, which wires them |
+| `layout/` | one Magic Tcl script a cell, the core's script that places and wires the four leaves, `fix_resistors.py` and `plot_layout.py` |
 | `benches/` | the SPAD bench model, the plain ngspice decks (`dead_time.sp`, `latch_eta.sp`) and the command benches (`channel.py` for capture and channel, `trim.py`) |
 | `twirlq/` | measurement code: seeded arrivals, waveform reading, toggle, dead-time and bit checks, the skew search, power, and the ngspice runner |
-| `tests/` | unit tests of the measurement code, and `tests/faults/` with the planted faults |
-| `signoff/` | `twirlq.toml`, the locked `twirlq.limits.toml` and `pending` |
-| `doc/` | `design_review.rst` and `notes/`, one note for each design failure met |
+| `tests/` | unit tests of the measurement code and layout scripts, and `tests/faults/` with the planted faults |
+| `signoff/` | `twirlq.toml` (kind models, every row), `twirlq_core.toml` (kind analog, the drawn core), their locked limits and `pending` |
+| `crossings/` | the configuration of the crossings runs, outside CI |
+| `doc/` | `design_review.rst`, `crossings.rst`, the layout picture and `notes/`, one note for each design failure met |
+
+## Layout
+
+twirlq_core is one top cell with the four leaves placed left to right as `xfe`, `xls`, `xtff` and `xlat` and wired by hand in the channels between them, 243 um by 114 um. Each leaf is drawn by its own Magic script from the kit's device generators, with the matched parts as the design needs them: the IBIAS diode beside its ibq copy and the timer mirror, the timer node kept inside its cluster so that XCT sets the hold-off, each q-stage reference in the middle of its copies with dummies, the input pair, switches and regeneration pairs side by side with dummies, the trim units and base caps in one array with each bit's groups about its centre, and the VREF resistors interleaved. `make layout` builds it in a few seconds, and the analog configuration checks it with the kit's DRC and LVS and extracts the netlist that every core bench simulates.
+
+![twirlq_core layout](doc/twirlq_core_layout.png)
 
 ## Benches
 
