@@ -246,7 +246,10 @@ set supply_x(VSS) [expr {$trim_right + 2.0}]
 set supply_x(VDD) [expr {$supply_x(VSS) + 2.6}]
 # ibq runs between two grounded shields, so that neither q nor CLK kicks the
 # latch's bias. q keeps the place beside the VDD spine.
-set spine_nets {q shield_q ibq shield_clk CLK BIT na nb qs vs clki tail tailb nbias xa xb ya yb bitb clkb vref}
+# The latch's own nodes come last, each between grounded shields, with BIT
+# and the SR latch at the far end from them.
+set spine_nets {q shield_q ibq shield_clk CLK BIT bitb ya yb clkb nbias tailb xa xb tail
+    shield_tail na shield_mid nb shield_nb qs shield_hold vs shield_vs clki vref}
 set spine_x0 [expr {$supply_x(VDD) + 2.7}]
 foreach net $spine_nets {
     set sx($net) [expr {$spine_x0 + [lsearch $spine_nets $net] * $spine_pitch}]
@@ -262,19 +265,17 @@ set cb_y [expr {$hold_link_y + 2.5 + $lift_cap / 2.0}]
 set qs_link_y [expr {$cs_y + 1.6}]
 set vs_link_y [expr {$hold_link_y + 0.8}]
 set q_y [expr {$cb_y + $cb_half + 1.4}]
-set res_chan_y [expr {$q_y + 2.5}]
-set res_bottom [expr {$res_chan_y + 5 * $track_pitch + 0.4}]
-# ibq enters well above q and runs in over the divider's VDD track
-set ibq_y [expr {$res_chan_y + 2 * $track_pitch}]
 
 # Rows, bottom to top: gate channel, devices, drain and source channel
 # ibq takes row 4's lowest gate track, between row 3's ground strip and VDD
+# Names starting with gnd are grounded shield tracks.
 set rows {
     1 nmos {VSS nbias} {tailb nbias} VSS
-    2 nmos {VSS clki qs vs} {na nb tail tailb} VSS
-    3 nmos {VSS xa xb clkb CLK BIT ya yb bitb} {xa xb na nb q qs vref vs clkb clki ya yb bitb BIT} VSS
-    4 pmos {ibq VDD xa xb clki BIT ya bitb yb CLK clkb} {xa xb na nb tail ya yb bitb BIT clkb clki nbias} VDD
-    5 pmos {VDD CLK clki} {q qs vref vs} VDD
+    2 nmos {VSS clki gnd1 qs gnd2 vs gnd3} {tail gnd1 na gnd2 nb gnd3 tailb} VSS
+    3 nmos {VSS xa xb clkb CLK BIT ya yb bitb}
+        {xa xb gnd1 na gnd2 nb gnd3 q gnd4 qs gnd5 vref gnd6 vs gnd7 clkb clki ya yb bitb BIT} VSS
+    4 pmos {ibq VDD xa xb clki BIT ya bitb yb CLK clkb} {xa xb gnd1 na gnd2 nb gnd3 tail ya yb bitb BIT clkb clki nbias} VDD
+    5 pmos {VDD CLK clki} {q gnd1 qs gnd2 vref gnd3 vs} VDD
 }
 set row_devices {
     1 {XDB1 2 1 XMNT0 2 1 XMNT1 2 1 XMNT2 2 1 XMNT3 2 1 XMNT4 2 1 XMNT5 2 1 XMNT6 2 1 XMNB 2 1
@@ -325,6 +326,12 @@ foreach {row kind gnets dnets supply} $rows {
     }
     set y [expr {$strip_y($row) + 0.9}]
 }
+
+# The divider's channel clears both the caps and the rows
+set res_chan_y [expr {max($q_y + 2.5, $strip_y(5) + 1.0)}]
+set res_bottom [expr {$res_chan_y + 5 * $track_pitch + 0.4}]
+# ibq enters well above q and runs in over the divider's VDD track
+set ibq_y [expr {$res_chan_y + 2 * $track_pitch}]
 
 # Dummies: every pin on the row's supply
 foreach name {XDB1 XDB2 XDN1 XDN2 XDR1 XDR2 XDT1 XDT2} {
@@ -560,6 +567,17 @@ foreach row {1 2 3 4 5} {
 rect m2 $trim_row_x2 [expr {$trim_vss_y - 0.2}] [expr {$supply_x(VSS) + 2.0}] [expr {$trim_vss_y + 0.2}]
 rect m2 $trim_row_x2 [expr {$trim_vdd_y - 0.2}] [expr {$supply_x(VDD) + 2.0}] [expr {$trim_vdd_y + 0.2}]
 
+# Shields in the spine field, grounded on the NMOS rows' rails
+set spine_top [expr {max($vs_link_y, $trim_na_y, $tracks(d5,vs))}]
+foreach name {shield_tail shield_mid shield_nb shield_hold shield_vs} {
+    set x $sx($name)
+    rect m3 [expr {$x - 0.15}] [expr {$strip_y(1) - 0.15}] [expr {$x + 0.15}] [expr {$spine_top + 0.15}]
+    foreach row {1 2 3} {
+        pad m2 $x $strip_y($row)
+        via via2 $x $strip_y($row)
+    }
+}
+
 # Shields on each side of ibq, grounded at both ends
 foreach name {shield_q shield_clk} {
     set x $sx($name)
@@ -578,6 +596,18 @@ set gnd_hold_y [expr {$cs_y - $cs_half + 1.0}]
 via_block via4 [expr {$cap_x(2) + 2.0}] $gnd_hold_y 2
 rect m4 [expr {$cap_x(2) + 1.5}] [expr {$gnd_hold_y - 0.5}] [expr {$supply_x(VSS) + 2.0}] [expr {$gnd_hold_y + 0.5}]
 via_block via3 [expr {$supply_x(VSS) + 1.0}] $gnd_hold_y 2
+
+# Shield tracks from the VSS spine to the far end of their channel
+foreach key [array names tracks *,gnd*] {
+    lassign [split $key ,] chan
+    set x2 $supply_x(VSS)
+    foreach other [array names reach $chan,*] {
+        set x2 [expr {max($x2, [tcl::mathfunc::max {*}$reach($other)])}]
+    }
+    reach $chan [lindex [split $key ,] 1] $supply_x(VSS)
+    reach $chan [lindex [split $key ,] 1] $x2
+    foreach dx {0.4 1.0 1.6} {via via2 [expr {$supply_x(VSS) + $dx}] $tracks($key)}
+}
 
 draw_tracks
 
