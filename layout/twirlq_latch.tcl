@@ -259,7 +259,7 @@ set rows_x0 [expr {$spine_x0 + ([llength $spine_nets] - 1) * $spine_pitch + 1.1}
 # Heights above the trim array: hold caps, lift caps, left-edge ports, divider
 set cs_half [expr {$hold_cap / 2.0 + 0.6}]
 set cb_half [expr {$lift_cap / 2.0 + 0.6}]
-set cs_y [expr {$trim_top + 2.0 + $cs_half}]
+set cs_y [expr {$trim_top + 4.5 + $cs_half}]
 set hold_link_y [expr {$cs_y + $hold_cap / 2.0 + 2.5}]
 set cb_y [expr {$hold_link_y + 2.5 + $lift_cap / 2.0}]
 set qs_link_y [expr {$cs_y + 1.6}]
@@ -348,7 +348,11 @@ for {set i 0} {$i < 14} {incr i} {
 }
 wire XMPB nbias ibq VDD
 
-# Input pair and tail switch
+# Input pair and tail switch. XMN2 is mirrored so that the pair's sources
+# meet in the middle and na and nb each sit between a dummy and tail.
+select cell XMN2
+sideways
+select clear
 wire XMN1 na qs tail
 wire XMN2 nb vs tail
 wire XMTS tail clki tailb
@@ -411,6 +415,16 @@ foreach side {1 2} {
 # hold cap bottoms share one plate strip
 rect m5 $cap_x(1) [expr {$cs_y - $cs_half}] $cap_x(2) [expr {$cs_y - $cs_half + 2.0}]
 
+# Grounded TopMetal1 strip between the na bus and the hold caps. Without it
+# na couples to qs and vs and nb, far below, to neither.
+set shield_y1 [expr {$trim_top + 1.64}]
+set shield_y2 [expr {$shield_y1 + 1.64}]
+rect m6 0 $shield_y1 $trim_right $shield_y2
+rect m5 $cap_x(1) $shield_y1 $cap_x(2) [expr {$cs_y - $cs_half}]
+foreach x [list $cap_x(1) $cap_x(2)] {
+    via via5 $x [expr {($shield_y1 + $shield_y2) / 2.0}] 0.62
+}
+
 # Spines
 spine q $sx(q) {d3 d5} [list $q_y]
 spine ibq $sx(ibq) {g4} [list $ibq_y]
@@ -445,10 +459,13 @@ rect m4 [expr {$vs_x - 0.2}] [expr {$hold_link_y - 0.5}] [expr {$vs_x + 0.2}] $v
 via via4 $vs_x [expr {$hold_link_y - 0.3}]
 link vs $vs_x $vs_link_y
 
-# Lift cap tops joined in TopMetal1 and taken down on the right
+# Lift cap tops joined in TopMetal1 and taken down on the right. The bar and
+# its via stack are repeated left of XCB1, so that clki sees qs and vs alike.
 set clki_x [expr {$cap_x(2) + $cb_half + 1.5}]
-rect m6 $cap_x(1) [expr {$cb_y - $lift_cap / 2.0 + 0.2}] $clki_x [expr {$cb_y + $lift_cap / 2.0 - 0.2}]
+set clki_mirror_x [expr {$cap_x(1) - $cb_half - 1.5}]
+rect m6 $clki_mirror_x [expr {$cb_y - $lift_cap / 2.0 + 0.2}] $clki_x [expr {$cb_y + $lift_cap / 2.0 - 0.2}]
 top_stack $clki_x $cb_y
+top_stack $clki_mirror_x $cb_y
 link clki $clki_x $cb_y
 
 # Base caps in the trim array's central slot
