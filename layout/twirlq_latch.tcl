@@ -248,7 +248,7 @@ set supply_x(VDD) [expr {$supply_x(VSS) + 2.6}]
 # latch's bias. q keeps the place beside the VDD spine.
 # The latch's own nodes come last, each between grounded shields, with BIT
 # and the SR latch at the far end from them.
-set spine_nets {q shield_q ibq shield_clk CLK BIT bitb ya yb clkb nbias tailb xa xb tail
+set spine_nets {q shield_q ibq shield_clk CLK BIT bitb ya yb nbias tailb xa xb clkb tail
     shield_tail na shield_mid nb shield_nb qs shield_hold vs shield_vs clki vref}
 set spine_x0 [expr {$supply_x(VDD) + 2.7}]
 foreach net $spine_nets {
