@@ -246,7 +246,10 @@ set supply_x(VSS) [expr {$trim_right + 2.0}]
 set supply_x(VDD) [expr {$supply_x(VSS) + 2.6}]
 # ibq runs between two grounded shields, so that neither q nor CLK kicks the
 # latch's bias. q keeps the place beside the VDD spine.
-set spine_nets {q shield_q ibq shield_clk CLK BIT na nb qs vs clki tail tailb nbias xa xb ya yb bitb clkb vref}
+# The latch's own nodes come last, each between grounded shields, with BIT
+# and the SR latch at the far end from them.
+set spine_nets {q shield_q ibq shield_clk CLK BIT bitb ya yb nbias tailb xa xb clkb tail
+    shield_tail na shield_mid nb shield_nb qs shield_hold vs shield_vs clki vref}
 set spine_x0 [expr {$supply_x(VDD) + 2.7}]
 foreach net $spine_nets {
     set sx($net) [expr {$spine_x0 + [lsearch $spine_nets $net] * $spine_pitch}]
@@ -256,25 +259,23 @@ set rows_x0 [expr {$spine_x0 + ([llength $spine_nets] - 1) * $spine_pitch + 1.1}
 # Heights above the trim array: hold caps, lift caps, left-edge ports, divider
 set cs_half [expr {$hold_cap / 2.0 + 0.6}]
 set cb_half [expr {$lift_cap / 2.0 + 0.6}]
-set cs_y [expr {$trim_top + 2.0 + $cs_half}]
+set cs_y [expr {$trim_top + 4.5 + $cs_half}]
 set hold_link_y [expr {$cs_y + $hold_cap / 2.0 + 2.5}]
 set cb_y [expr {$hold_link_y + 2.5 + $lift_cap / 2.0}]
 set qs_link_y [expr {$cs_y + 1.6}]
 set vs_link_y [expr {$hold_link_y + 0.8}]
 set q_y [expr {$cb_y + $cb_half + 1.4}]
-set res_chan_y [expr {$q_y + 2.5}]
-set res_bottom [expr {$res_chan_y + 5 * $track_pitch + 0.4}]
-# ibq enters well above q and runs in over the divider's VDD track
-set ibq_y [expr {$res_chan_y + 2 * $track_pitch}]
 
 # Rows, bottom to top: gate channel, devices, drain and source channel
 # ibq takes row 4's lowest gate track, between row 3's ground strip and VDD
+# Names starting with gnd are grounded shield tracks.
 set rows {
     1 nmos {VSS nbias} {tailb nbias} VSS
-    2 nmos {VSS clki qs vs} {na nb tail tailb} VSS
-    3 nmos {VSS xa xb clkb CLK BIT ya yb bitb} {xa xb na nb q qs vref vs clkb clki ya yb bitb BIT} VSS
-    4 pmos {ibq VDD xa xb clki BIT ya bitb yb CLK clkb} {xa xb na nb tail ya yb bitb BIT clkb clki nbias} VDD
-    5 pmos {VDD CLK clki} {q qs vref vs} VDD
+    2 nmos {VSS clki gnd1 qs gnd2 vs gnd3} {tail gnd1 na gnd2 nb gnd3 tailb} VSS
+    3 nmos {VSS xa xb clkb CLK BIT ya yb bitb}
+        {xa xb gnd1 na gnd2 nb gnd3 q gnd4 qs gnd5 vref gnd6 vs gnd7 clkb clki ya yb bitb BIT} VSS
+    4 pmos {ibq VDD xa xb clki BIT ya bitb yb CLK clkb} {xa xb gnd1 na gnd2 nb gnd3 tail ya yb bitb BIT clkb clki nbias} VDD
+    5 pmos {VDD CLK clki} {q gnd1 qs gnd2 vref gnd3 vs} VDD
 }
 set row_devices {
     1 {XDB1 2 1 XMNT0 2 1 XMNT1 2 1 XMNT2 2 1 XMNT3 2 1 XMNT4 2 1 XMNT5 2 1 XMNT6 2 1 XMNB 2 1
@@ -326,6 +327,12 @@ foreach {row kind gnets dnets supply} $rows {
     set y [expr {$strip_y($row) + 0.9}]
 }
 
+# The divider's channel clears both the caps and the rows
+set res_chan_y [expr {max($q_y + 2.5, $strip_y(5) + 1.0)}]
+set res_bottom [expr {$res_chan_y + 5 * $track_pitch + 0.4}]
+# ibq enters well above q and runs in over the divider's VDD track
+set ibq_y [expr {$res_chan_y + 2 * $track_pitch}]
+
 # Dummies: every pin on the row's supply
 foreach name {XDB1 XDB2 XDN1 XDN2 XDR1 XDR2 XDT1 XDT2} {
     wire $name VSS VSS VSS
@@ -341,7 +348,11 @@ for {set i 0} {$i < 14} {incr i} {
 }
 wire XMPB nbias ibq VDD
 
-# Input pair and tail switch
+# Input pair and tail switch. XMN2 is mirrored so that the pair's sources
+# meet in the middle and na and nb each sit between a dummy and tail.
+select cell XMN2
+sideways
+select clear
 wire XMN1 na qs tail
 wire XMN2 nb vs tail
 wire XMTS tail clki tailb
@@ -404,6 +415,16 @@ foreach side {1 2} {
 # hold cap bottoms share one plate strip
 rect m5 $cap_x(1) [expr {$cs_y - $cs_half}] $cap_x(2) [expr {$cs_y - $cs_half + 2.0}]
 
+# Grounded TopMetal1 strip between the na bus and the hold caps. Without it
+# na couples to qs and vs and nb, far below, to neither.
+set shield_y1 [expr {$trim_top + 1.64}]
+set shield_y2 [expr {$shield_y1 + 1.64}]
+rect m6 0 $shield_y1 $trim_right $shield_y2
+rect m5 $cap_x(1) $shield_y1 $cap_x(2) [expr {$cs_y - $cs_half}]
+foreach x [list $cap_x(1) $cap_x(2)] {
+    via via5 $x [expr {($shield_y1 + $shield_y2) / 2.0}] 0.62
+}
+
 # Spines
 spine q $sx(q) {d3 d5} [list $q_y]
 spine ibq $sx(ibq) {g4} [list $ibq_y]
@@ -438,10 +459,13 @@ rect m4 [expr {$vs_x - 0.2}] [expr {$hold_link_y - 0.5}] [expr {$vs_x + 0.2}] $v
 via via4 $vs_x [expr {$hold_link_y - 0.3}]
 link vs $vs_x $vs_link_y
 
-# Lift cap tops joined in TopMetal1 and taken down on the right
+# Lift cap tops joined in TopMetal1 and taken down on the right. The bar and
+# its via stack are repeated left of XCB1, so that clki sees qs and vs alike.
 set clki_x [expr {$cap_x(2) + $cb_half + 1.5}]
-rect m6 $cap_x(1) [expr {$cb_y - $lift_cap / 2.0 + 0.2}] $clki_x [expr {$cb_y + $lift_cap / 2.0 - 0.2}]
+set clki_mirror_x [expr {$cap_x(1) - $cb_half - 1.5}]
+rect m6 $clki_mirror_x [expr {$cb_y - $lift_cap / 2.0 + 0.2}] $clki_x [expr {$cb_y + $lift_cap / 2.0 - 0.2}]
 top_stack $clki_x $cb_y
+top_stack $clki_mirror_x $cb_y
 link clki $clki_x $cb_y
 
 # Base caps in the trim array's central slot
@@ -560,6 +584,17 @@ foreach row {1 2 3 4 5} {
 rect m2 $trim_row_x2 [expr {$trim_vss_y - 0.2}] [expr {$supply_x(VSS) + 2.0}] [expr {$trim_vss_y + 0.2}]
 rect m2 $trim_row_x2 [expr {$trim_vdd_y - 0.2}] [expr {$supply_x(VDD) + 2.0}] [expr {$trim_vdd_y + 0.2}]
 
+# Shields in the spine field, grounded on the NMOS rows' rails
+set spine_top [expr {max($vs_link_y, $trim_na_y, $tracks(d5,vs))}]
+foreach name {shield_tail shield_mid shield_nb shield_hold shield_vs} {
+    set x $sx($name)
+    rect m3 [expr {$x - 0.15}] [expr {$strip_y(1) - 0.15}] [expr {$x + 0.15}] [expr {$spine_top + 0.15}]
+    foreach row {1 2 3} {
+        pad m2 $x $strip_y($row)
+        via via2 $x $strip_y($row)
+    }
+}
+
 # Shields on each side of ibq, grounded at both ends
 foreach name {shield_q shield_clk} {
     set x $sx($name)
@@ -578,6 +613,18 @@ set gnd_hold_y [expr {$cs_y - $cs_half + 1.0}]
 via_block via4 [expr {$cap_x(2) + 2.0}] $gnd_hold_y 2
 rect m4 [expr {$cap_x(2) + 1.5}] [expr {$gnd_hold_y - 0.5}] [expr {$supply_x(VSS) + 2.0}] [expr {$gnd_hold_y + 0.5}]
 via_block via3 [expr {$supply_x(VSS) + 1.0}] $gnd_hold_y 2
+
+# Shield tracks from the VSS spine to the far end of their channel
+foreach key [array names tracks *,gnd*] {
+    lassign [split $key ,] chan
+    set x2 $supply_x(VSS)
+    foreach other [array names reach $chan,*] {
+        set x2 [expr {max($x2, [tcl::mathfunc::max {*}$reach($other)])}]
+    }
+    reach $chan [lindex [split $key ,] 1] $supply_x(VSS)
+    reach $chan [lindex [split $key ,] 1] $x2
+    foreach dx {0.4 1.0 1.6} {via via2 [expr {$supply_x(VSS) + $dx}] $tracks($key)}
+}
 
 draw_tracks
 
