@@ -8,8 +8,9 @@ how serious it is, what the design now does about it and which test or run
 shows it. No limit of the specification was eased to close any of them.
 
 Figures in the failing-case column are the reviewers' hand calculations.
-Figures in the other columns come from schematic simulations, with the run
-named beside them. Nothing here comes from an extracted layout or the model.
+Figures in the other columns come from simulations, with the run named beside
+them and the netlist (schematic or extracted layout) said where it is not the
+schematic. Nothing here comes from the model, which is not built yet.
 
 Status words: *fixed* means the fix is in the design and its run is in CI,
 *not built yet* means the part it concerns does not exist yet and the case is
@@ -124,10 +125,14 @@ Second review
      - The core is never drawn or extracted as one cell, so the wiring of q,
        clkt, CLK and ibq escapes every row. Coupling of 10 mV on q at the
        crossing moves each edge by 3 ps, 6 ps of skew against a 10 ps limit.
-     - twirlq_core is to be drawn as a top cell with its four leaves and
-       their wiring, and the dead-time, trim and model-parameter runs are to
-       use its extracted netlist.
-     - Not built yet: listed in ``signoff/pending``.
+     - twirlq_core is drawn as a top cell with its four leaves and their
+       wiring, checked by DRC and LVS, and every core bench (dead time,
+       capture, channel, trim) simulates its extracted netlist. The model is
+       to take its parameters from it too.
+     - Drawn. ``twirlq_core.toml`` (DRC, LVS, ``core_dead_time``) and every
+       row of ``twirlq.toml``. The extracted latch is slower and far more
+       skewed than the schematic, which leaves rows open (README results and
+       the latch design notes).
    * - S2
      - serious
      - The first avalanche of a trim run starts from rest, the second after a
