@@ -42,12 +42,6 @@ foreach name {tracks reach strip spine_x} {
     array set $name {}
 }
 
-# Drawing helpers
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
 proc via {type x y {size 0.2}} {
     set h [expr {$size / 2.0}]
     lappend ::vias [list $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
@@ -58,23 +52,6 @@ proc pad {layer x y {size 0.3}} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-proc device {type name x y args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$type tmp_$name {*}$args
-    set def [instance list celldef tmp_$name]
-    select cell tmp_$name
-    delete
-    getcell $def child 0 0 parent ${x}um ${y}um
-    identify $name
-    return $def
-}
-
-proc pin {inst p} {
-    findlabel $inst/$p
-    set b [box values]
-    return [list [lindex $b 0] [lindex $b 1]]
-}
-
 # MOS with its gate contact below the channel, centred at gate_y
 proc mos {type name x gate_y w l} {
     set def [device $type $name $x 0 w $w l $l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
@@ -83,27 +60,6 @@ proc mos {type name x gate_y w l} {
     delete
     getcell $def child 0 0 parent ${x}um ${dy}um
     identify $name
-}
-
-proc track {chan net y} {
-    set ::tracks($chan,$net) $y
-}
-
-proc reach {chan net x} {
-    lappend ::reach($chan,$net) $x
-}
-
-# Metal1 from a device pin to its net's Metal2 track in a channel
-proc stub {inst p chan net} {
-    lassign [pin $inst $p] x y
-    set ty $::tracks($chan,$net)
-    rect m1 [expr {$x - 0.1}] [expr {min($y, $ty)}] [expr {$x + 0.1}] [expr {max($y, $ty)}]
-    if {[info exists ::strip($chan,$net)]} {
-        return
-    }
-    pad m1 $x $ty
-    via via1 $x $ty
-    reach $chan $net $x
 }
 
 # Drain, gate and source of a row device; "-" leaves a pin for a bridge
@@ -186,50 +142,6 @@ proc top_stack {x y} {
     rect m4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
     via via5 $x $y 0.62
     via_block via4 $x $y 2
-}
-
-proc draw_tracks {} {
-    foreach key [array names ::reach] {
-        set xs $::reach($key)
-        set y $::tracks($key)
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-        rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    }
-}
-
-proc draw_vias {} {
-    foreach v $::vias {
-        lassign $v type x1 y1 x2 y2
-        rect $type $x1 $y1 $x2 $y2
-    }
-}
-
-# Tap strip under a supply rail: Metal1 over the contacts, Metal2 on top
-proc tap_strip {kind x1 x2 y} {
-    if {$kind eq "n"} {
-        set diff nsd
-        set cont nsc
-    } else {
-        set diff psd
-        set cont psc
-    }
-    rect $diff $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-    rect m1 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-    rect $cont [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
-    rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.3} {set x [expr {$x + 1.0}]} {
-        via via1 $x $y
-    }
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # Trim array at the lower left, its base-cap slot in the middle

@@ -106,7 +106,7 @@ The dead time runs from the avalanche onset (the arrival that starts it) to the 
 
 The capture and channel benches measure their own dead time first and set the arrival rate from it as lambda_A = lambda_D / (1 - lambda_D tau_d) for 80 Mc/s detected. Arrivals come from a seeded Poisson generator. Each avalanche of the SPAD model must toggle q exactly once, and no second toggle may fall before that avalanche's re-arm. Each latched bit is compared with q taken against VREF at the rising CLK edge. A sample whose edge lies within 250 ps of a q crossing is counted as ambiguous and not judged, but BIT must still hold a full logic level from 2 ns after the edge to the next one.
 
-The trim bench fires one avalanche per 200 ns clock period after a warm-up period, so every measured edge follows an identical period, as in steady operation. In each period the CLK edge sits at a probe delay after the avalanche. For each code it finds by search on that delay the point where the decision turns, tau_r for a rising q and tau_f for a falling one, within a 2 ps bracket, and the skew is tau_f - tau_r. All 16 codes are measured. A first run sweeps the delay for midscale, and every other code joins the search once midscale is bracketed within 12 ps. The binary search then picks the code from those values (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes and the range margin.
+The trim bench fires one avalanche per 200 ns clock period after a warm-up period, so every measured edge follows an identical period, as in steady operation. In each period the CLK edge sits at a probe delay after the avalanche, and the period's own trim code is set on the TRIM pins 60 ns before it. For each code the bench finds the delay at which the decision turns, tau_r for a rising q and tau_f for a falling one, within a 2 ps bracket, and the skew is tau_f - tau_r. Every period is one decision and costs about the same, so the search spends as few periods as it can. A first run with the clock parked shows when q crosses mid-rail on each edge, which centres midscale's first bracket. Each open search then gets one probe a run (plain bisection): midscale first, then code 9 within a step of it, then codes 10, 12 and 0 from code 9's weight, and every other code from the sum of its bits' weights, so a probe at the prediction and one 2 ps aside settle most of them. A transient that stops with "timestep too small" is repeated with shorter step limits. The binary search then picks the code from the 16 measured skews (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes, the range margin, its runs, periods and retries.
 
 ## Deviations from the plan
 
@@ -115,5 +115,8 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The q stage's pull-up sources are short PMOS mirrored from a second reference (pbias), which is itself fed from ibq through a long-channel NMOS pair. Sources gated straight on ibq with long channels dumped their channel charge into q. Both of the q stage's currents still follow the bench current.
 - The front end decouples its IBIAS diode with 55 fF and feeds the ibq copy through a 20 ns low-pass, because the hold-off timer kicks the diode node at every event.
 - The dead-time deck reports the worst of one isolated avalanche and a second arrival swept from re-arm through the end of recharge, as the second review asked.
-- The trim bench gives each clock period its own code on the TRIM pins, applied 60 ns before the avalanche while CLK is low, so one transient measures many codes. The array precharges every switched-off bottom plate to VDD in that phase, so the state at evaluation depends only on the current code. The search shares each transient's periods among all open searches and probes several delays at once, which is a many-point form of the plan's bisection. It stops at a 2 ps bracket rather than the plan's 1 ps. The benches run at reltol 1e-3, because at 1e-4 one trim run at tt took more than 30 CPU minutes (signoff sim, schematic), and at 1e-3 the decision boundary itself is blurred by 0.5 to 2 ps of solver noise, so a finer bracket adds no information. Decisions that contradict each other within 2 ps are taken as that noise, and a larger contradiction stops the bench.
-- The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew (first trim run on the assembled core at tt, schematic). The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps (flip-flop with the final latch over the five corners, schematic). Edge speed no longer sets the skew, but each code now moves the skew by about 18 ps, which puts the trim step over its 15 ps limit (see the design notes).
+- The trim bench gives each clock period its own code on the TRIM pins, applied 60 ns before the avalanche while CLK is low, so one transient measures many codes. The array precharges every switched-off bottom plate to VDD in that phase, so the state at evaluation depends only on the current code. It predicts most codes from the single-bit weights and checks each prediction with a bracketing pair of probes, in place of the plan's bisection of every code from its neighbour, and stops at a 2 ps bracket rather than the plan's 1 ps. The trim search runs at reltol 1e-3, because at 1e-4 one run at tt took more than 30 CPU minutes, and at 1e-3 the decision boundary itself is blurred by 0.5 to 2 ps of solver noise, so a finer bracket adds no information. Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
+- The dead-time deck instantiates twirlq_core, so the same deck serves the sign-off configuration and the drawn core's own, and it runs at reltol 1e-3 with 0.5 ns steps.
+- The q stage's references and the bias chain feeding them are four units each, which halves their threshold sigma for about 36 uW more bias power.
+- The base caps on na and nb are 8.4u by 8.4u (about 110 fF) rather than the first cut's 5u, which brings the largest trim step at nominal to 9.8 to 11.5 ps on the schematic.
+- The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew (first trim run on the assembled core at tt, schematic). The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps (flip-flop with the final latch over the five corners, schematic). Edge speed no longer sets the skew, but each code moved the skew by about 18 ps until the base caps grew (see the design notes).
