@@ -41,7 +41,7 @@ whole channel with the flip-flop, and ``latch_eta`` the latch alone.
 Results
 -------
 
-The run was made on commit 4c03fe2, on the extracted core and the extracted
+The run was made on commit fa192ab, on the extracted core and the extracted
 latch as they were drawn then, before the latch's matched nets were shielded.
 Failures are kept in the table.
 

@@ -68,7 +68,12 @@ The project needs these tools on the machine:
 
 ## Open items
 
-Everything of the specification that is not met or not built yet stands in `signoff/pending`, with its reason and best figure. CI prints that list after the sign-off run. The main items are the timed SystemVerilog model and its rows, the health tests with their flow, the drawn and extracted core, and the trim step, which is over its limit since the q edges slowed down (see the design notes).
+Everything of the specification that is not met or not built yet stands in `signoff/pending`, with its reason and best figure, and CI prints that list after the sign-off run. The main items are:
+
+- The drawn latch. On the extracted core it decides 2.5 to 4.5 ns after the CLK edge, against the 2 ns after which BIT must be valid, and its routing moves the untrimmed skew by tens of ps, so the capture, channel and trim rows that pass on the schematic fail there. It needs a compact, symmetric floorplan with short integrating nodes and clocks, and then its tail current and base caps set again on the extracted netlist (design notes on the latch's extracted skew and decision time).
+- The spread of the untrimmed skew, mostly from the flip-flop's mismatch, is about as wide as the trim's reach even on the schematic.
+- The timed SystemVerilog model and its rows, the health tests with their flow, their two planted faults, and the datasheet.
+- The simulation cost of the extracted core, over the plan's per-run budgets.
 
 ## Repository
 

@@ -4,6 +4,6 @@
 
 **Cause.** A threshold step moves tau_r up and tau_f down by the same amount, so the skew step is twice the threshold step over q's mid-rail slope. The latch's eta step (0.009 to 0.014 a code) was sized for 300 ps q edges, and with the track-and-hold the q stage drives 56 fF more, so its 550 to 720 ps edges make each eta step worth about twice the skew.
 
-**Fix.** The base caps on na and nb went from 5u by 5u (39 fF) to 8.4u by 8.4u (about 110 fF), which scales every step and the range by about 0.7. Faster q edges were tried too: 59 q-stage units in place of 42 moved the code-8 skew by -21 to -27 ps at ff_hot and ss_cold but left the largest step at 18.6 ps at ss_cold, so they were not kept. With the new base caps the trim bench at nominal gave a largest step of 10.6 ps (tt), 11.5 ps (ss_cold), 11.0 ps (ff_hot), 10.8 ps (sf) and 9.8 ps (fs), and the latch alone at tt gives an eta range of 0.045 and a largest eta step of 0.0076.
+**Fix.** The base caps on na and nb went from 5u by 5u (39 fF) to 8.4u by 8.4u (about 110 fF), which scales every step and the range by about 0.7. Faster q edges were tried too: 59 q-stage units in place of 42 moved the code-8 skew by -21 to -27 ps at ff_hot and ss_cold but left the largest step at 18.6 ps at ss_cold, so they were not kept. With the new base caps the trim bench at nominal gave a largest step of 10.6 ps (tt), 11.5 ps (ss_cold), 11.0 ps (ff_hot), 10.8 ps (sf) and 9.8 ps (fs), and the latch alone at tt gives an eta range of 0.045 and a largest eta step of 0.0076. Over the 40 mismatch samples the largest step was 9.7 to 15.6 ps, over 15 ps only at ss_cold sample 5. On the extracted core at ff_hot nominal the largest step was 12.1 ps with these caps and 16.7 ps with the 5u ones.
 
-**Runs.** The trim bench on the schematic core at the five corners, nominal, through the bench's own command with the corner's models (base caps 5u, 7.2u and 8.4u, and 59 q-stage units), and latch_eta at tt through `signoff sim`.
+**Runs.** The trim bench on the schematic core at the five corners, nominal, through the bench's own command with the corner's models (base caps 5u, 7.2u and 8.4u, and 59 q-stage units); the trim rows at every corner and sample through `signoff sim` on commit aba5341 (schematic); the trim bench at ff_hot nominal on the extracted core with both base caps; latch_eta at tt through `signoff sim`.
