@@ -242,7 +242,7 @@ schematic unless they say the extracted core.
        brought the largest step at nominal to 9.8 to 11.5 ps over the five
        corners.
      - ``trim`` (``trim_step``, ``trim_residual``) at every corner and
-       sample. Still open at one sample, see the README's results.
+       sample. Still open, see the README's results.
    * - H2
      - serious
      - Rescaling the array shrinks step and range by one factor, so the
@@ -252,8 +252,8 @@ schematic unless they say the extracted core.
        sized. Faster q edges (59 q-stage units) were tried and moved every
        corner by about -25 ps without shrinking the spread, so they were not
        kept (design notes).
-     - ``trim`` (``trim_range``) at every corner and sample. Still open at
-       one sample.
+     - ``trim`` (``trim_range``) at every corner and sample. Still open,
+       see the README's results.
    * - H3
      - serious
      - A model that takes eta from the latch alone with a static input
@@ -275,11 +275,15 @@ schematic unless they say the extracted core.
        error, and the code-8 skew drifted from -35.2 ps at ss_cold to
        +33.6 ps at ff_hot.
      - Each reference and the bias chain feeding it is four units
-       (references' threshold sigma halved). Recentring the corners with the
-       hold-switch split was tried and moved ss_cold by -46 ps for -9 ps at
-       ff_hot, so it was not kept.
+       (references' threshold sigma halved), which narrowed the spread only
+       to -70.7 to +58.4 ps (schematic, commit aba5341). Switching the
+       flip-flop's mismatch off moved the worst sample from -70.7 to
+       -30.0 ps, so the flip-flop's small devices set most of it. Recentring
+       the corners with the hold-switch split moved ss_cold by -46 ps for
+       -9 ps at ff_hot, and was not kept.
      - ``trim`` (``trim_untrimmed``, stretch) at every corner and sample.
-       Still open: the spread is about as wide as the trim's reach.
+       Still open: the spread is about as wide as the trim's reach, and the
+       drawn latch adds tens of ps of its own.
    * - R12
      - serious
      - The trim bench stopped with "timestep too small" at sf nominal and at
