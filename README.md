@@ -16,26 +16,30 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 
 ## Results
 
-All figures below come from transistor-level simulation of the schematics with junction areas and estimated wire loads. None comes from an extracted layout or from the model yet, because neither exists. They were made by the sign-off run (`make check`, that is `signoff run signoff/twirlq.toml`) on commit bd7faac in a fresh clone. The limits are the specification's.
+The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off runs on its extracted netlist. On that netlist the front end, the down-shifter and the flip-flop do their job at every corner, but the drawn latch is too slow and too skewed: it settles BIT later than 2 ns after the CLK edge, and its routing moves the untrimmed skew far outside the trim's reach. Those rows fail and stand in `signoff/pending`. The figures below come from the sign-off run (`make check`) on commit ca8515f in a fresh clone (91 minutes on 8 cores, 644 CPU minutes), unless the row names another run. The limits are the specification's.
 
-| Figure | Limit | Result | Where |
-|---|---|---|---|
-| Dead time, worst of an isolated avalanche and one just after re-arm | 4 to 8 ns | 6.23 to 6.38 ns (isolated avalanche 6.12 to 6.38 ns) | five corners |
-| Detected events that did not toggle q, extra toggles, toggles inside a dead time | 0 | 0, 0 and 0 at every corner (317 to 328 events) | capture, five corners |
-| Detected rate of the capture run | 70 to 90 Mc/s | 77.7 to 80.4 Mc/s | capture, five corners |
-| Latched bits wrong against q, ambiguous samples aside (of 20) | 0 | 0 at every corner (at most 1 ambiguous sample) | capture, five corners |
-| Latched bits wrong against q (of 50) | 0 | 0 of 50 (5 ambiguous samples), 795 events, 0 missed or extra toggles, 78.9 Mc/s | channel, tt |
-| Power from VDD and VDDHV at 80 Mc/s | 350 uW | 232.2 uW (VDD 60.5 uW, VDDHV 171.7 uW with the 10 uA bias branch) | channel, tt |
-| Residual skew after trim | 10 ps | 0.0 to 7.5 ps at the 38 samples measured; fs and sf sample 3 gave no figure (search stopped by the solver) | trim, five corners, 8 samples each |
-| Largest skew step between adjacent codes | 15 ps | 15.3 to 22.6 ps, over the limit at every sample (open) | trim, five corners, 8 samples each |
-| Range margin of the end codes | 0 ps or more | 36.5 to 111.8 ps | trim, five corners, 8 samples each |
-| Untrimmed skew at code 8 (reported) | none | -81.6 to +60.8 ps | trim, five corners, 8 samples each |
-| eta range about code 8, latch alone (own stretch row) | 0.053 or more | 0.070 to 0.081 | latch_eta, five corners |
-| Largest eta step, latch alone (own stretch row) | 0.016 | 0.011 to 0.014 | latch_eta, five corners |
-| Bias, lag-1 correlation, model rate and bits, linearity, model agreement | specification | not built yet | model |
-| Health tests, reset test, flow | specification | not built yet | health_tests |
+| Figure | Limit | Result | Netlist | Where |
+|---|---|---|---|---|
+| Dead time, worst of an isolated avalanche and one just after re-arm | 4 to 8 ns | 6.44 to 6.59 ns (isolated 5.96 to 6.22 ns) | extracted | dead_time, five corners |
+| Dead time on the drawn core's own configuration | 4 to 8 ns | 6.46 to 6.50 ns (isolated 5.95 to 6.22 ns), met | extracted | core_dead_time, tt, ss_cold, ff_hot |
+| Detected events that did not toggle q, extra toggles, toggles inside a dead time | 0 | 0, 0 and 0 at every corner (314 to 326 events) | extracted | capture, five corners |
+| Detected rate of the capture run | 70 to 90 Mc/s | 77.0 to 79.9 Mc/s | extracted | capture, five corners |
+| Latched bits wrong against q or not at a full level 2 ns after the edge (of 20) | 0 | 7 to 17, fails at every corner | extracted | capture, five corners |
+| Latched bits wrong (of 50) | 0 | 23, fails; 797 events, 0 missed or extra toggles, 79.1 Mc/s | extracted | channel, tt |
+| Power from VDD and VDDHV at 80 Mc/s | 350 uW | 299.0 uW (VDD 119.6 uW, VDDHV 179.5 uW) | extracted | channel, tt |
+| Residual skew after trim | 10 ps | 0.7 to 197.9 ps, over the limit at 32 of 40 samples (met at 8, all at ff_hot and fs) | extracted | trim, five corners, 8 samples each |
+| Largest skew step between adjacent codes | 15 ps | 8.5 to 16.0 ps, over the limit at 6 of 40 samples (tt, ff_hot, fs) | extracted | trim, five corners, 8 samples each |
+| Range margin of the end codes | 0 ps or more | -197.9 to +23.0 ps, below zero at 36 of 40 samples | extracted | trim, five corners, 8 samples each |
+| Untrimmed skew at code 8 (reported) | none | +24.3 to +248.4 ps (tt +65 to +119, ss_cold +139 to +248, ff_hot +42 to +78, sf +116 to +171, fs +24 to +76); schematic -70.7 to +58.4 ps | extracted | trim, five corners, 8 samples each |
+| eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.022 to 0.025 | extracted latch | latch_eta, five corners |
+| Largest eta step, latch alone (own stretch row) | 0.010 | 0.0057 to 0.0073 | extracted latch | latch_eta, five corners |
+| DRC and LVS of twirlq_core | 0 errors, match | 0 errors, match (170 devices, 11 ports), 29,181 um2, 1306 fF of wiring | layout | twirlq_core.toml |
+| Bias, lag-1 correlation, model rate and bits, linearity, model agreement | specification | not built yet | model | model |
+| Health tests, reset test, flow | specification | not built yet | | health_tests |
 
-The planted fault (the one-shot's timing capacitor left out) fails the dead_time row in the same run.
+The planted faults are caught in the same run: the one-shot's timing capacitor left out of the front end (schematic and layout) fails the dead_time row, and a trim switch's drain left open in the layout fails LVS.
+
+On the schematic the same design meets most of the trim rows. The trim rows through `signoff sim` on commit aba5341 (schematic, base caps as now) gave a residual of 0.0 to 6.4 ps at all 40 samples, a largest step of 9.7 to 15.6 ps (over 15 ps only at ss_cold sample 5), a range margin of -0.5 to 64.6 ps (below zero only at sf sample 5) and an untrimmed skew of -70.7 to +58.4 ps. The capture bench on the schematic at tt (`signoff sim` on the tree of commit f144b52) had no bit error.
 
 ## Set-up
 
@@ -90,7 +94,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 
 ## Layout
 
-twirlq_core is one top cell with the four leaves placed left to right as `xfe`, `xls`, `xtff` and `xlat` and wired by hand in the channels between them, 243 um by 114 um. Each leaf is drawn by its own Magic script from the kit's device generators, with the matched parts as the design needs them: the IBIAS diode beside its ibq copy and the timer mirror, the timer node kept inside its cluster so that XCT sets the hold-off, each q-stage reference in the middle of its copies with dummies, the input pair, switches and regeneration pairs side by side with dummies, the trim units and base caps in one array with each bit's groups about its centre, and the VREF resistors interleaved. `make layout` builds it in a few seconds, and the analog configuration checks it with the kit's DRC and LVS and extracts the netlist that every core bench simulates.
+twirlq_core is one top cell with the four leaves placed left to right as `xfe`, `xls`, `xtff` and `xlat` and wired by hand in the channels between them, about 246 um by 118 um. Each leaf is drawn by its own Magic script from the kit's device generators, with the matched parts as the design needs them: the IBIAS diode beside its ibq copy and the timer mirror, the timer node kept inside its cluster so that XCT sets the hold-off, each q-stage reference in the middle of its copies with dummies, the input pair, switches and regeneration pairs side by side with dummies, the trim units and base caps in one array with each bit's groups about its centre, and the VREF resistors interleaved. `make layout` builds it in a few seconds, and the analog configuration checks it with the kit's DRC and LVS and extracts the netlist that every core bench simulates.
 
 ![twirlq_core layout](doc/twirlq_core_layout.png)
 
@@ -98,14 +102,14 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 
 | Bench | Form | What it runs | Corners | Budget per run | Measured per run |
 |---|---|---|---|---|---|
-| dead_time | deck | front end loaded by the down-shifter on both rails, SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 10 s | about 15 s |
-| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 4 min | 619 to 662 s, ss_cold 662 s |
-| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 10 min | 1583 s |
-| latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | 61 to 86 s |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 100 s | 592 to 891 s, ss_cold 692 to 891 s |
+| dead_time | deck | twirlq_core with the SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 30 s | not printed by a deck; about 25 s at tt on a loaded machine |
+| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 240 s | 418 to 456 s, ff_hot 1022 s (one solver retry) |
+| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1019 s |
+| latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 462 to 1237 s (125 to 256 periods), ss_cold 795 to 1237 s |
 | model, model_sweep, health, health_reset, flow | command | not built yet | | | |
 
-The measured times are CPU seconds of one run, printed by each command bench as `bench_cpu_s`, from the sign-off run named under Results (latch_eta from its own runs at each corner). They are well over the plan's budgets, because each time point of the core costs about 9 ms with some 200 transistors and a single decision of the trim search needs a whole 200 ns clock period with its avalanche. In that run the spec check took 76 minutes of wall time on 8 cores.
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, from the sign-off run named under Results, with all eight cores busy, which makes each run's CPU seconds up to twice those on an idle machine. A trim run on the extracted core costs about 3 to 5 CPU s a period, because the extracted netlist has many more nodes, and it needs more periods than on the schematic (99 to 200 on commit aba5341), because its skews lie far from midscale and its steps are uneven, so the predictions from the bit weights miss more often. The whole run took 91 minutes of wall time and 644 CPU minutes against the 200 planned.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
