@@ -310,4 +310,6 @@ schematic unless they say the extracted core.
      - minor
      - ``make`` ran the 50-bit channel for 26 minutes before printing.
      - ``make`` runs the 20-bit capture bench at tt on the extracted core.
-     - ``make`` on a clean clone.
+     - ``make`` on a clean clone of commit ca1fdeb: 6 min 41 s on an idle
+       machine, still over 5 minutes on the extracted core, and listed in
+       ``signoff/pending``.

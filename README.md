@@ -47,7 +47,7 @@ Two commands do everything on a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: installs the Python packages, draws the layout, and runs the whole channel on the extracted core at typical for 20 bit periods (the capture bench), printing its figures in about four minutes |
+| `make` | the main job: installs the Python packages, draws the layout, and runs the whole channel on the extracted core at typical for 20 bit periods (the capture bench) and prints its figures; it took 6 min 41 s on an idle 8-core machine from a clean clone of commit ca1fdeb, and exits non-zero while a row it prints is missed (capture_bit_errors, now) |
 | `make check` | installs the Python packages, draws the layout, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Other targets:
@@ -102,7 +102,7 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 
 | Bench | Form | What it runs | Corners | Budget per run | Measured per run |
 |---|---|---|---|---|---|
-| dead_time | deck | twirlq_core with the SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 30 s | not printed by a deck; about 25 s at tt on a loaded machine |
+| dead_time | deck | twirlq_core with the SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 30 s | not printed by a deck; 24 s at tt for the schematic core on a loaded machine (`signoff sim`) |
 | capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 240 s | 418 to 456 s, ff_hot 1022 s (one solver retry) |
 | channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1019 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
