@@ -42,16 +42,6 @@ foreach name {tracks reach strip spine_x} {
     array set $name {}
 }
 
-proc via {type x y {size 0.2}} {
-    set h [expr {$size / 2.0}]
-    lappend ::vias [list $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
-}
-
-proc pad {layer x y {size 0.3}} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
 # MOS with its gate contact below the channel, centred at gate_y
 proc mos {type name x gate_y w l} {
     set def [device $type $name $x 0 w $w l $l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
