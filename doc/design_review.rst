@@ -240,7 +240,8 @@ schematic unless they say the extracted core.
        12.3 ps with a 2 ps bracket, against 10 ps.
      - The base caps on na and nb went from 39 fF to about 110 fF, which
        brought the largest step at nominal to 9.8 to 11.5 ps over the five
-       corners.
+       corners (trim bench's own command, schematic) and 8.5 to 16.0 ps over
+       the 40 samples on the extracted core (sign-off run on commit ca8515f).
      - ``trim`` (``trim_step``, ``trim_residual``) at every corner and
        sample. Still open, see the README's results.
    * - H2
@@ -301,7 +302,10 @@ schematic unless they say the extracted core.
        past 120 minutes.
      - The trim search spends one probe a run on each open search, starts
        from q's mid-rail crossing and predicts most codes from the
-       single-bit weights (363 periods a run before, 103 to 144 after).
+       single-bit weights (363 periods a run before, 99 to 200 after, in
+       the trim rows through ``signoff sim`` on commit aba5341, schematic;
+       125 to 256 on the extracted core in the sign-off run on commit
+       ca8515f).
        Capture and channel run at looser tolerances. The dead-time deck runs
        at reltol 1e-3 with 0.5 ns steps.
      - ``bench_cpu_s`` of every command bench, and CI's wall time, in the

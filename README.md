@@ -94,7 +94,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 
 ## Layout
 
-twirlq_core is one top cell with the four leaves placed left to right as `xfe`, `xls`, `xtff` and `xlat` and wired by hand in the channels between them, about 246 um by 118 um. Each leaf is drawn by its own Magic script from the kit's device generators, with the matched parts as the design needs them: the IBIAS diode beside its ibq copy and the timer mirror, the timer node kept inside its cluster so that XCT sets the hold-off, each q-stage reference in the middle of its copies with dummies, the input pair, switches and regeneration pairs side by side with dummies, the trim units and base caps in one array with each bit's groups about its centre, and the VREF resistors interleaved. `make layout` builds it in a few seconds, and the analog configuration checks it with the kit's DRC and LVS and extracts the netlist that every core bench simulates.
+twirlq_core is one top cell with the four leaves placed left to right as `xfe`, `xls`, `xtff` and `xlat` and wired by hand in the channels between them, about 246 um by 118 um (29,181 um2 in the sign-off run on commit ca8515f). Each leaf is drawn by its own Magic script from the kit's device generators, with the matched parts as the design needs them: the IBIAS diode beside its ibq copy and the timer mirror, the timer node kept inside its cluster so that XCT sets the hold-off, each q-stage reference in the middle of its copies with dummies, the input pair, switches and regeneration pairs side by side with dummies, the trim units and base caps in one array with each bit's groups about its centre, and the VREF resistors interleaved. `make layout` builds it in a few seconds, and the analog configuration checks it with the kit's DRC and LVS and extracts the netlist that every core bench simulates.
 
 ![twirlq_core layout](doc/twirlq_core_layout.png)
 
@@ -109,7 +109,7 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 462 to 1237 s (125 to 256 periods), ss_cold 795 to 1237 s |
 | model, model_sweep, health, health_reset, flow | command | not built yet | | | |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, from the sign-off run named under Results, with all eight cores busy, which makes each run's CPU seconds up to twice those on an idle machine. A trim run on the extracted core costs about 3 to 5 CPU s a period, because the extracted netlist has many more nodes, and it needs more periods than on the schematic (99 to 200 on commit aba5341), because its skews lie far from midscale and its steps are uneven, so the predictions from the bit weights miss more often. The whole run took 91 minutes of wall time and 644 CPU minutes against the 200 planned.
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, from the sign-off run named under Results, with all eight cores busy, which makes each run's CPU seconds up to twice those on an idle machine. A trim run on the extracted core costs about 3 to 5 CPU s a period, because the extracted netlist has many more nodes, and it needs more periods than on the schematic (99 to 200 on commit aba5341), because its skews lie far from midscale and its steps are uneven, so the predictions from the bit weights miss more often. The whole run took 91 minutes of wall time on 8 cores and 644 CPU minutes, against a budget of about 200 CPU minutes (45 minutes on 8 cores).
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
@@ -127,5 +127,5 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The trim bench gives each clock period its own code on the TRIM pins, applied 60 ns before the avalanche while CLK is low, so one transient measures many codes. The array precharges every switched-off bottom plate to VDD in that phase, so the state at evaluation depends only on the current code. It predicts most codes from the single-bit weights and checks each prediction with a bracketing pair of probes, in place of the plan's bisection of every code from its neighbour, and stops at a 2 ps bracket rather than the plan's 1 ps. The trim search runs at reltol 1e-3, because at 1e-4 one run at tt took more than 30 CPU minutes, and at 1e-3 the decision boundary itself is blurred by 0.5 to 2 ps of solver noise, so a finer bracket adds no information. Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
 - The dead-time deck instantiates twirlq_core, so the same deck serves the sign-off configuration and the drawn core's own, and it runs at reltol 1e-3 with 0.5 ns steps.
 - The q stage's references and the bias chain feeding them are four units each, which halves their threshold sigma for about 36 uW more bias power.
-- The base caps on na and nb are 8.4u by 8.4u (about 110 fF) rather than the first cut's 5u, which brings the largest trim step at nominal to 9.8 to 11.5 ps on the schematic.
+- The base caps on na and nb are 8.4u by 8.4u (about 110 fF) rather than the first cut's 5u, which brings the largest trim step at nominal to 9.8 to 11.5 ps on the schematic (the trim bench's own command at the five corners; 8.5 to 16.0 ps on the extracted core in the sign-off run).
 - The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew (first trim run on the assembled core at tt, schematic). The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps (flip-flop with the final latch over the five corners, schematic). Edge speed no longer sets the skew, but each code moved the skew by about 18 ps until the base caps grew (see the design notes).
