@@ -1,7 +1,10 @@
 # twirlq_latch: track-and-hold, StrongARM latch, VREF divider and trim array
 # Run by make from a fresh folder under build/magic; draws twirlq_trim first and writes both cells.
 
-# Cap and resistor sizes
+# The comparator is drawn once and mirrored about a horizontal axis level with
+# the middle of the trim array: the na, xa, qs, q half above, the nb, xb, vs,
+# vref half below. Every wire of one half has its image in the other.
+
 set base_cap 8.4
 set hold_cap 6.0
 set lift_cap 3.0
@@ -10,109 +13,136 @@ set res_width 2.0
 set res_length 220.0
 set res_segments 14
 set res_pitch 3.0
-
-# Pitches
 set track_pitch 0.6
-set dev_gap 0.5
-set spine_pitch 0.6
 
 # Trim array first, as its own cell, with the base-cap slot sized here
 set in_latch 1
 source [file join [file dirname [file normalize [info script]]] twirlq_trim.tcl]
-set trim_top $na_bus_y2
-set trim_na_y [expr {($na_bus_y1 + $na_bus_y2) / 2.0}]
-set trim_nb_y [expr {($nb_bus_y1 + $nb_bus_y2) / 2.0}]
-set trim_centre_x $centre_x
-set trim_spine_x0 $spine_x
-set trim_array_y [expr {[row_y 0] + 1.5 * $row_pitch}]
+set trim_dy 23.0
+set trim_na_y [expr {($na_bus_y1 + $na_bus_y2) / 2.0 + $trim_dy}]
+set trim_nb_y [expr {($nb_bus_y1 + $nb_bus_y2) / 2.0 + $trim_dy}]
+set trim_top [expr {$na_bus_y2 + $trim_dy}]
+set trim_nb_bottom [expr {$nb_bus_y1 + $trim_dy}]
+set trim_array_y [expr {[row_y 0] + 1.5 * $row_pitch + $trim_dy}]
 set trim_dx [expr {-$bus_x1}]
-set trim_stack_x [expr {$bus_x2 + 1.75 + $trim_dx}]
-set trim_right [expr {$trim_stack_x + 1.25}]
+set trim_right [expr {$bus_x2 + 3.0 + $trim_dx}]
 set trim_row_x2 [expr {$row_x2 + $trim_dx}]
-
-# The trim script leaves scalars behind whose names are arrays here
+set slot_x [expr {$centre_x + $trim_dx}]
+set trim_spine_x [expr {$spine_x + $trim_dx}]
+set trim_clk_x [expr {$trim_spine_x + 8.0}]
+set trim_vss_y [expr {$vss_y + $trim_dy}]
+set trim_vdd_y [expr {$vdd_y + $trim_dy}]
+set axis_y [expr {($trim_na_y + $trim_nb_y) / 2.0}]
+set bus_d [expr {($trim_na_y - $trim_nb_y) / 2.0}]
 unset -nocomplain row_x1 row_x2 spine_x rows
 
 cellname create twirlq_latch
 load twirlq_latch
 snap internal
 set vias {}
-foreach name {tracks reach strip spine_x} {
+foreach name {tracks reach strip} {
     array unset $name
     array set $name {}
 }
 
-# MOS with its gate contact below the channel, centred at gate_y
-proc mos {type name x gate_y w l} {
-    set def [device $type $name $x 0 w $w l $l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
-    set dy [expr {$gate_y - [lindex [pin $name G] 1]}]
+getcell twirlq_trim child 0 0 parent ${trim_dx}um ${trim_dy}um
+identify XTRIM
+
+# Mirrored drawing: d is the distance from the axis, side is 1 above and -1 below
+set side 1
+proc yd {d} {return [expr {$::axis_y + $::side * $d}]}
+
+proc mrect {layer x1 d1 x2 d2} {
+    set y1 [yd $d1]
+    set y2 [yd $d2]
+    rect $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+}
+
+# Names of the lower half
+set lower_names {
+    na nb nb na xa xb xb xa ya yb yb ya bitb BIT BIT bitb set1 reset1 qs vs q vref
+    XMN1 XMN2 XMN3 XMN4 XMP3 XMP4 XMP5 XMP6 XMP7 XMP8 XMA1 XMB1 XPA1 XPB1
+    XMS1 XMR1 XMS2 XMR2 XPS1 XPR1 XPS2 XPR2 XTN1 XTN2 XTP1 XTP2 XTP3 XTP4
+    XCS1 XCS2 XCB1 XCB2 XMP9 XDP9
+}
+proc n {name} {
+    if {$::side > 0} {return $name}
+    if {[dict exists $::lower_names $name]} {return [dict get $::lower_names $name]}
+    if {[regexp {^XD[NRTSP]} $name]} {return ${name}b}
+    return $name
+}
+
+# MOS with its gate contact toward the axis (in) or away from it (out),
+# the gate pin at distance gate_d
+proc mdev {type name x gate_d w l toward {flip 0}} {
+    set name [n $name]
+    set top [expr {($toward eq "out") == ($::side > 0)}]
+    set def [device sg13_lv_$type $name $x 0 w $w l $l nf 1 topc $top botc [expr {!$top}] \
+        viasrc 0 viadrn 0 viagate 0]
+    set dy [expr {[yd $gate_d] - [lindex [pin $name G] 1]}]
     select cell $name
     delete
     getcell $def child 0 0 parent ${x}um ${dy}um
     identify $name
-}
-
-# Drain, gate and source of a row device; "-" leaves a pin for a bridge
-proc wire {inst dnet gnet snet} {
-    set row $::row_of($inst)
-    if {$dnet ne "-"} {stub $inst D d$row $dnet}
-    stub $inst G g$row $gnet
-    if {$snet ne "-"} {stub $inst S d$row $snet}
-}
-
-# Metal1 jumper between two neighbouring pins, above the row
-proc bridge {inst1 p1 inst2 p2} {
-    set y $::bridge_y($::row_of($inst1))
-    lassign [pin $inst1 $p1] x1 y1
-    lassign [pin $inst2 $p2] x2 y2
-    rect m1 [expr {$x1 - 0.1}] $y1 [expr {$x1 + 0.1}] $y
-    rect m1 [expr {$x2 - 0.1}] $y2 [expr {$x2 + 0.1}] $y
-    rect m1 [expr {$x1 - 0.1}] [expr {$y - 0.2}] [expr {$x2 + 0.1}] $y
-}
-
-# Vertical Metal3 joining a net's tracks; extra ys get a Metal4 landing
-proc spine {net x chans {landings {}} {y_end {}}} {
-    set ys {}
-    foreach chan $chans {
-        set ty $::tracks($chan,$net)
-        lappend ys $ty
-        pad m2 $x $ty
-        via via2 $x $ty
-        reach $chan $net $x
-    }
-    foreach y $landings {
-        lappend ys $y
-        pad m4 $x $y 0.4
-        via via3 $x $y
-    }
-    if {$y_end ne {}} {lappend ys $y_end}
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
-    if {$y_end ne {} && $y_end <= $y1 + 0.15} {set y1 $y_end}
-    rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-    set ::spine_x($net) $x
-}
-
-# Wide supply spine with via2 pairs onto each rail or track
-proc supply_spine {net x1 x2 y1 y2 chans rails} {
-    rect m3 $x1 $y1 $x2 $y2
-    foreach chan $chans {
-        set ty $::tracks($chan,$net)
-        reach $chan $net $x1
-        reach $chan $net $x2
-        foreach dx {0.4 1.0 1.6} {via via2 [expr {$x1 + $dx}] $ty}
-    }
-    foreach ty $rails {
-        rect m2 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
-        foreach dx {0.4 1.0 1.6} {via via2 [expr {$x1 + $dx}] $ty}
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
     }
 }
 
-# Metal4 run from x1 to a spine at height y
-proc link {net x1 y} {
-    set x2 $::spine_x($net)
-    rect m4 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+proc ptrack {chan net d} {track $chan$::side [n $net] [yd $d]}
+
+# Source or drain stub to a track of this half
+proc sd {inst p chan net} {stub [n $inst] $p $chan$::side [n $net]}
+
+# Gate pin down or up to a landing with a via stack to Metal3
+proc land {inst d {top m3}} {
+    lassign [pin [n $inst] G] x y
+    set y2 [yd $d]
+    rect m1 [expr {$x - 0.1}] [expr {min($y, $y2)}] [expr {$x + 0.1}] [expr {max($y, $y2)}]
+    stack $x $y2 m1 $top
+    return $x
 }
+
+# Via stack between two metals at a point
+proc stack {x y from to} {
+    set layers {m1 m2 m3 m4 m5}
+    set i1 [lsearch $layers $from]
+    set i2 [lsearch $layers $to]
+    for {set i $i1} {$i <= $i2} {incr i} {
+        pad [lindex $layers $i] $x $y [expr {$i >= 1 ? 0.4 : 0.3}]
+        if {$i < $i2} {via via[expr {$i + 1}] $x $y}
+    }
+}
+
+# Gate pin to a Metal2 gate track of this half
+proc gtrack {inst chan net} {stub [n $inst] G $chan$::side [n $net]}
+
+# Gate tied to the tap strip at distance d
+proc gtie {inst d} {
+    lassign [pin [n $inst] G] x y
+    set y2 [yd $d]
+    rect m1 [expr {$x - 0.1}] [expr {min($y, $y2)}] [expr {$x + 0.1}] [expr {max($y, $y2)}]
+}
+
+# Via from a source or drain column to Metal2 at distance d
+proc colvia {inst p d {top m2}} {
+    lassign [pin [n $inst] $p] x
+    stack $x [yd $d] m1 $top
+    return $x
+}
+
+proc vcol {layer x d1 d2 {hw 0.15}} {
+    mrect $layer [expr {$x - $hw}] $d1 [expr {$x + $hw}] $d2
+}
+
+proc hbar {layer x1 x2 d {hw 0.15}} {
+    mrect $layer $x1 [expr {$d - $hw}] $x2 [expr {$d + $hw}]
+}
+
+# Tap strip of this half
+proc mtap {kind x1 x2 d} {tap_strip $kind $x1 $x2 [yd $d]}
 
 # Via arrays between Metal3 and Metal5 on a square
 proc via_block {types x y n} {
@@ -125,7 +155,7 @@ proc via_block {types x y n} {
     }
 }
 
-# TopMetal1 down to Metal4 on a Metal5 island next to a cap
+# TopMetal1 down to Metal4 on a Metal5 island
 proc top_stack {x y} {
     rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
     rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
@@ -134,263 +164,460 @@ proc top_stack {x y} {
     via_block via4 $x $y 2
 }
 
-# Trim array at the lower left, its base-cap slot in the middle
-getcell twirlq_trim child 0 0 parent ${trim_dx}um 0um
-identify XTRIM
-set slot_x [expr {$trim_centre_x + $trim_dx}]
-set trim_vss_y $vss_y
-set trim_vdd_y $vdd_y
-set trim_spine_x [expr {$trim_spine_x0 + $trim_dx}]
-set trim_clk_x [expr {$trim_spine_x + 8.0}]
-
-# Supply spines and the signal spine field, left of the rows
-set supply_x(VSS) [expr {$trim_right + 2.0}]
-set supply_x(VDD) [expr {$supply_x(VSS) + 2.6}]
-# ibq runs between two grounded shields, so that neither q nor CLK kicks the
-# latch's bias. q keeps the place beside the VDD spine.
-# The latch's own nodes come last, each between grounded shields, with BIT
-# and the SR latch at the far end from them.
-set spine_nets {q shield_q ibq shield_clk CLK BIT bitb ya yb nbias tailb xa xb clkb tail
-    shield_tail na shield_mid nb shield_nb qs shield_hold vs shield_vs clki vref}
-set spine_x0 [expr {$supply_x(VDD) + 2.7}]
-foreach net $spine_nets {
-    set sx($net) [expr {$spine_x0 + [lsearch $spine_nets $net] * $spine_pitch}]
+# Columns, left to right
+set vss_x [expr {$trim_right + 2.0}]
+set vdd_x [expr {$vss_x + 2.6}]
+set clk_x [expr {$vdd_x + 2.7}]
+set bias_x0 [expr {$clk_x + 2.7}]
+set bias_pitch 2.24
+set clkb_x [expr {$bias_x0 + 9 * $bias_pitch + 1.4}]
+set tailb_x [expr {$clkb_x + 1.0}]
+set clki_x [expr {$clkb_x + 1.6}]
+set xmts_x [expr {$clki_x + 0.9}]
+set pair_pitch 1.74
+set dn_l_x [expr {$xmts_x + 0.435 + 0.5 + 0.62}]
+set pair_x [expr {$dn_l_x + $pair_pitch}]
+set dn_r_x [expr {$pair_x + $pair_pitch}]
+set tail_x [expr {$dn_l_x + 0.87}]
+set col_pitch 1.5
+set col_x0 [expr {$dn_r_x + 0.62 + 0.5 + 1.0}]
+foreach c {A0 A B C D E F} {
+    set col($c) [expr {$col_x0 + [lsearch {A0 A B C D E F} $c] * $col_pitch}]
 }
-set rows_x0 [expr {$spine_x0 + ([llength $spine_nets] - 1) * $spine_pitch + 1.1}]
+set bit_x [expr {$col(F) + 1.4}]
+set rvss_x [expr {$bit_x + 1.0}]
+set rvdd_x [expr {$rvss_x + 2.6}]
+set cross 0.7
 
-# Heights above the trim array: hold caps, lift caps, left-edge ports, divider
-set cs_half [expr {$hold_cap / 2.0 + 0.6}]
-set cb_half [expr {$lift_cap / 2.0 + 0.6}]
-set cs_y [expr {$trim_top + 4.5 + $cs_half}]
-set hold_link_y [expr {$cs_y + $hold_cap / 2.0 + 2.5}]
-set cb_y [expr {$hold_link_y + 2.5 + $lift_cap / 2.0}]
-set qs_link_y [expr {$cs_y + 1.6}]
-set vs_link_y [expr {$hold_link_y + 0.8}]
-set q_y [expr {$cb_y + $cb_half + 1.4}]
+# Heights from the axis
+set gate_in 1.2
+set land_in 0.75
+set mid_tracks {VSS na xa ya bitb VDD tail}
+set mid_d0 4.1
+set pmos_gate 10.2
+set pmos_land 10.65
+set clki_d 11.25
+set vdd_tap 11.9
+set bridge_d 7.5
 
-# Rows, bottom to top: gate channel, devices, drain and source channel
-# ibq takes row 4's lowest gate track, between row 3's ground strip and VDD
-# Names starting with gnd are grounded shield tracks.
-set rows {
-    1 nmos {VSS nbias} {tailb nbias} VSS
-    2 nmos {VSS clki gnd1 qs gnd2 vs gnd3} {tail gnd1 na gnd2 nb gnd3 tailb} VSS
-    3 nmos {VSS xa xb clkb CLK BIT ya yb bitb}
-        {xa xb gnd1 na gnd2 nb gnd3 q gnd4 qs gnd5 vref gnd6 vs gnd7 clkb clki ya yb bitb BIT} VSS
-    4 pmos {ibq VDD xa xb clki BIT ya bitb yb CLK clkb} {xa xb gnd1 na gnd2 nb gnd3 tail ya yb bitb BIT clkb clki nbias} VDD
-    5 pmos {VDD CLK clki} {q gnd1 qs gnd2 vref gnd3 vs} VDD
-}
-set row_devices {
-    1 {XDB1 2 1 XMNT0 2 1 XMNT1 2 1 XMNT2 2 1 XMNT3 2 1 XMNT4 2 1 XMNT5 2 1 XMNT6 2 1 XMNB 2 1
-       XMNT7 2 1 XMNT8 2 1 XMNT9 2 1 XMNT10 2 1 XMNT11 2 1 XMNT12 2 1 XMNT13 2 1 XDB2 2 1}
-    2 {XDN1 10 0.5 XMN1 10 0.5 XMN2 10 0.5 XDN2 10 0.5 XMTS 16 0.13}
-    3 {XDR1 2 0.25 XMN3 2 0.25 XMN4 2 0.25 XDR2 2 0.25 XDT1 2 0.13 XTN1 2 0.13 XTN2 2 0.13 XDT2 2 0.13
-       XMK1 1.5 0.13 XMK2 4 0.13 XMA1 1 0.13 XMB1 1 0.13 XMS2 1 0.13 XMS1 1 0.13 XMR1 1 0.13 XMR2 1 0.13}
-    4 {XDP1 2 0.13 XMP3 2 0.13 XMP4 2 0.13 XDP2 2 0.13 XMP5 1 0.13 XMP6 1 0.13 XMP7 1 0.13 XMP8 1 0.13
-       XMP9 0.5 0.13 XPA1 2 0.13 XPB1 2 0.13 XPS2 2 0.13 XPS1 2 0.13 XPR2 2 0.13 XPR1 2 0.13
-       XPK1 3 0.13 XPK2 8 0.13 XMPB 2 1}
-    5 {XDS1 4.5 0.13 XTP1 4.5 0.13 XTP3 1.5 0.13 XTP4 1.5 0.13 XTP2 4.5 0.13 XDS2 4.5 0.13}
-}
+set th_tap 13.3
+set th_land 14.0
+set th_gate 14.45
+set th_tracks {VSS q qs VDD}
+set th_d0 17.4
+set th_pgate 24.8
+set clk_d 25.25
+set clki_th_d 25.85
+set clkb_d 23.7
+set buf_vss_d 23.1
+set buf_vdd_d 24.4
+set th_vdd_tap 26.5
 
-set y 0.5
-foreach {row kind gnets dnets supply} $rows {
-    foreach net $gnets {
-        track g$row $net $y
-        set y [expr {$y + $track_pitch}]
-    }
-    set gate_y [expr {$y - $track_pitch + 0.65}]
-    set wmax 0
-    set x $rows_x0
-    set last_hw 0
-    foreach {name w l} [dict get $row_devices $row] {
-        set hw [expr {$l / 2.0 + 0.37}]
-        if {$last_hw > 0} {set x [expr {$x + $last_hw + $dev_gap + $hw}]}
-        mos sg13_lv_$kind $name $x $gate_y $w $l
-        set row_of($name) $row
-        set last_hw $hw
-        set wmax [expr {max($wmax, $w)}]
-    }
-    set row_x2($row) [expr {$x + $last_hw + 0.3}]
-    set top [expr {$gate_y + 0.15 + $wmax}]
-    set bridge_y($row) [expr {$top + 0.35}]
-    set y [expr {$top + 0.8}]
-    foreach net $dnets {
-        track d$row $net $y
-        set y [expr {$y + $track_pitch}]
-    }
-    set strip_y($row) [expr {$y + 0.1}]
-    track d$row $supply $strip_y($row)
-    set strip(d$row,$supply) 1
-    if {$kind eq "pmos"} {
-        rect nwell [expr {$rows_x0 - 1.0}] [expr {$gate_y - 0.6}] [expr {$row_x2($row) + 0.6}] [expr {$strip_y($row) + 0.6}]
-        tap_strip n [expr {$rows_x0 - 0.6}] $row_x2($row) $strip_y($row)
-    } else {
-        tap_strip p [expr {$rows_x0 - 0.6}] $row_x2($row) $strip_y($row)
-    }
-    set y [expr {$strip_y($row) + 0.9}]
-}
+set cap_x [expr {$clkb_x - 3.0}]
+set cs_d [expr {$th_tap + 0.5 + $hold_cap / 2.0 + 0.6}]
+set link_d [expr {$cs_d + $hold_cap / 2.0 + 2.5}]
+set cb_d [expr {$link_d + 2.5 + $lift_cap / 2.0}]
+set hold_stack_x [expr {$clki_x + 0.9}]
 
-# The divider's channel clears both the caps and the rows
-set res_chan_y [expr {max($q_y + 2.5, $strip_y(5) + 1.0)}]
-set res_bottom [expr {$res_chan_y + 5 * $track_pitch + 0.4}]
-# ibq enters well above q and runs in over the divider's VDD track
-set ibq_y [expr {$res_chan_y + 2 * $track_pitch}]
-
-# Dummies: every pin on the row's supply
-foreach name {XDB1 XDB2 XDN1 XDN2 XDR1 XDR2 XDT1 XDT2} {
-    wire $name VSS VSS VSS
-}
-foreach name {XDP1 XDP2 XDS1 XDS2} {
-    wire $name VDD VDD VDD
-}
-
-# Tail bias: XMNB in the middle of its 14 copies
-wire XMNB nbias nbias VSS
-for {set i 0} {$i < 14} {incr i} {
-    wire XMNT$i tailb nbias VSS
-}
-wire XMPB nbias ibq VDD
-
-# Input pair and tail switch. XMN2 is mirrored so that the pair's sources
-# meet in the middle and na and nb each sit between a dummy and tail.
-select cell XMN2
+# Tail switch centred on the axis, gate contacts at both ends
+set def [device sg13_lv_nmos XMTS $xmts_x $axis_y w 16 l 0.13 nf 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
+select cell XMTS
 sideways
 select clear
-wire XMN1 na qs tail
-wire XMN2 nb vs tail
-wire XMTS tail clki tailb
+set xmts_land 8.9
 
-# Regeneration and precharge
-wire XMN3 xa xb na
-wire XMN4 xb xa nb
-wire XMP3 xa xb VDD
-wire XMP4 xb xa VDD
-wire XMP5 xa clki VDD
-wire XMP6 xb clki VDD
-wire XMP7 na clki VDD
-wire XMP8 nb clki VDD
-wire XMP9 tail clki VDD
+# Both halves
+foreach side {1 -1} {
 
-# Track and hold switches
-wire XTN1 q clkb qs
-wire XTN2 vref clkb vs
-wire XTP1 q CLK qs
-wire XTP3 q clki qs
-wire XTP4 vref clki vs
-wire XTP2 vref CLK vs
+    # Comparator rows
+    mdev nmos XDN1 $dn_l_x $gate_in 10 0.5 in
+    mdev nmos XMN1 $pair_x $gate_in 10 0.5 in 1
+    mdev nmos XDN2 $dn_r_x $gate_in 10 0.5 in
+    set nrow {A XDR1 2 0.25 0 B XMN3 2 0.25 0 C XDR2 2 0.25 0 D XMA1 1 0.13 0 E XMS1 1 0.13 1 F XMS2 1 0.13 1}
+    set prow {A XMP7 1 0.13 0 B XMP3 2 0.13 0 C XMP5 1 0.13 0 D XPA1 2 0.13 0 E XPS1 2 0.13 1 F XPS2 2 0.13 1}
+    foreach {c name w l flip} $nrow {mdev nmos $name $col($c) $gate_in $w $l in $flip}
+    foreach {c name w l flip} $prow {mdev pmos $name $col($c) $pmos_gate $w $l out $flip}
+    if {$side > 0} {
+        mdev pmos XMP9 $col(A0) $pmos_gate 0.5 0.13 out
+    } else {
+        mdev pmos XDP9 $col(A0) $pmos_gate 0.5 0.13 out
+    }
+    set k 0
+    foreach net $mid_tracks {
+        ptrack mid $net [expr {$mid_d0 + $k * $track_pitch}]
+        incr k
+    }
+    ptrack out clki $clki_d
 
-# Clock buffer
-wire XMK1 clkb CLK VSS
-wire XPK1 clkb CLK VDD
-wire XMK2 clki clkb VSS
-wire XPK2 clki clkb VDD
+    # dummies
+    foreach name {XDR1 XDR2} {
+        sd $name D mid VSS
+        sd $name S mid VSS
+        gtie $name 0
+    }
 
-# Load inverters and SR latch
-wire XMA1 ya xa VSS
-wire XPA1 ya xa VDD
-wire XMB1 yb xb VSS
-wire XPB1 yb xb VDD
-wire XMS1 bitb ya VSS
-wire XMS2 bitb BIT VSS
-wire XPS1 - ya VDD
-wire XPS2 bitb BIT -
-bridge XPS2 S XPS1 D
-wire XMR1 BIT yb VSS
-wire XMR2 BIT bitb VSS
-wire XPR1 - yb VDD
-wire XPR2 BIT bitb -
-bridge XPR2 S XPR1 D
+    # regeneration and precharge
+    sd XMN3 D mid xa
+    sd XMN3 S mid na
+    sd XMP3 D mid xa
+    sd XMP3 S mid VDD
+    sd XMP5 D mid xa
+    sd XMP5 S mid VDD
+    sd XMP7 D mid na
+    sd XMP7 S mid VDD
+    gtrack XMP5 out clki
+    gtrack XMP7 out clki
+    if {$side > 0} {
+        sd XMP9 D mid tail
+        sd XMP9 S mid VDD
+        gtrack XMP9 out clki
+    } else {
+        gtie XDP9 $vdd_tap
+        sd XDP9 D mid VDD
+        sd XDP9 S mid VDD
+    }
 
-# Hold and lift caps above the trim array, qs side on the left
-set cap_x(1) 9.0
-set cap_x(2) 26.0
-foreach side {1 2} {
-    device cap_cmim XCS$side $cap_x($side) $cs_y w $hold_cap l $hold_cap
-    device cap_cmim XCB$side $cap_x($side) $cb_y w $lift_cap l $lift_cap
+    # load inverter and NOR
+    sd XMA1 D mid ya
+    sd XMA1 S mid VSS
+    sd XPA1 D mid ya
+    sd XPA1 S mid VDD
+    sd XMS1 D mid bitb
+    sd XMS1 S mid VSS
+    sd XMS2 D mid bitb
+    sd XMS2 S mid VSS
+    sd XPS2 D mid bitb
+    sd XPS1 S mid VDD
+    lassign [pin [n XPS1] D] x1 y1
+    lassign [pin [n XPS2] S] x2 y2
+    set yb [yd $bridge_d]
+    rect m1 [expr {$x1 - 0.1}] [expr {min($y1, $yb)}] [expr {$x1 + 0.1}] [expr {max($y1, $yb)}]
+    rect m1 [expr {$x2 - 0.1}] [expr {min($y2, $yb)}] [expr {$x2 + 0.1}] [expr {max($y2, $yb)}]
+    rect m1 [expr {$x1 - 0.1}] [expr {$yb - 0.1}] [expr {$x2 + 0.1}] [expr {$yb + 0.1}]
+
+    # Gate columns in Metal3: xb on B, xa on D, ya on E, BIT on F. The nets
+    # from the other half cross the axis beside B and F.
+    foreach {c n1 n2 net} {B XMN3 XMP3 xb D XMA1 XPA1 xa E XMS1 XPS1 ya F XMS2 XPS2 BIT} {
+        land $n1 $land_in
+        land $n2 $pmos_land
+        vcol m3 $col($c) $land_in $pmos_land
+    }
+    foreach {c net} {D xa E ya} {
+        set k [lsearch $mid_tracks $net]
+        set d [expr {$mid_d0 + $k * $track_pitch}]
+        pad m2 $col($c) [yd $d]
+        via via2 $col($c) [yd $d]
+        pad m3 $col($c) [yd $d] 0.4
+        reach mid$side [n $net] $col($c)
+    }
+    # own xa and bitb across the axis, beside B and F; the upper half's on the left
+    foreach {c net} {B xa F bitb} {
+        set x [expr {$col($c) - $side * $cross}]
+        set k [lsearch $mid_tracks $net]
+        set d [expr {$mid_d0 + $k * $track_pitch}]
+        pad m2 $x [yd $d]
+        via via2 $x [yd $d]
+        pad m3 $x [yd $d] 0.4
+        reach mid$side [n $net] $x
+        vcol m3 $x $d [expr {-$land_in}]
+        stack $x [yd [expr {-$land_in}]] m2 m3
+        mrect m2 [expr {min($x, $col($c)) - 0.15}] [expr {-$land_in - 0.15}] [expr {max($x, $col($c)) + 0.15}] [expr {-$land_in + 0.15}]
+    }
+
+    # Input pair: sources to the tail, gates to the held nodes, dummies tied
+    lassign [pin [n XMN1] S] x
+    pad m1 $x [yd 2.0]
+    via via1 $x [yd 2.0]
+    mrect m2 [expr {$tail_x - 0.15}] 1.85 [expr {$x + 0.15}] 2.15
+    vcol m2 $tail_x 0 2.15
+    set x [colvia XMN1 D [expr {$mid_d0 + $track_pitch}]]
+    reach mid$side [n na] $x
+    set na_x [expr {$pair_x + 0.44 + 0.5}]
+    mrect m2 [expr {$x - 0.2}] [expr {$mid_d0 + $track_pitch - 0.2}] [expr {$na_x + 0.2}] [expr {$mid_d0 + $track_pitch + 0.2}]
+    set qs_col [land XMN1 $land_in]
+    vcol m3 $qs_col $land_in [expr {$th_d0 + 2 * $track_pitch}]
+    foreach name {XDN1 XDN2} {
+        foreach p {D S} {colvia $name $p 3.0 m3}
+        set x [land $name $land_in]
+        mrect m3 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 3.2
+    }
+
+    # na from the trim bus down to its track
+    set na_x [expr {$pair_x + 0.44 + 0.5}]
+    stack $na_x [yd $bus_d] m4 m5
+    via via5 $na_x [yd $bus_d] 0.62
+    mrect m5 [expr {$na_x - 0.6}] [expr {$bus_d - 0.6}] [expr {$na_x + 0.6}] [expr {$bus_d + 0.6}]
+    mrect m6 [expr {$trim_right - 0.5}] [expr {$bus_d - 0.82}] [expr {$na_x + 0.82}] [expr {$bus_d + 0.82}]
+    vcol m4 $na_x [expr {$mid_d0 + $track_pitch}] $bus_d 0.2
+    stack $na_x [yd [expr {$mid_d0 + $track_pitch}]] m2 m4
+    reach mid$side [n na] $na_x
+
+    # Tail switch drain and the XMP9 tail track
+    if {$side > 0} {
+        lassign [pin XMTS D] x
+        reach mid1 tail $x
+        pad m1 $x [yd 7.7]
+        via via1 $x [yd 7.7]
+    }
+
+    # Block taps and wells
+    set bx1 [expr {$col(A0) - 0.8}]
+    set bx2 [expr {$col(F) + 0.8}]
+    mtap n [expr {$col(A0) - 0.3}] $bx2 $vdd_tap
+    mrect nwell [expr {$col(A0) - 0.65}] 7.45 [expr {$bx2 + 0.4}] [expr {$vdd_tap + 0.55}]
+    mtap p $bx1 $bx2 0
+
+    # Bias rows: XMNB among its copies on top, a dummy in its place below
+    if {$side > 0} {
+        set names {XDB1 XMNT0 XMNT1 XMNT2 XMNT3 XMNB XMNT4 XMNT5 XMNT6 XDB2}
+    } else {
+        set names {XDB3 XMNT7 XMNT8 XMNT9 XMNT10 XDB5 XMNT11 XMNT12 XMNT13 XDB4}
+    }
+    set k 0
+    foreach name $names {
+        set x [expr {$bias_x0 + $k * $bias_pitch}]
+        mdev nmos $name $x $gate_in 2 1 in
+        set bias_dev_x($name) $x
+        incr k
+    }
+    ptrack bias VSS $mid_d0
+    ptrack bias tailb [expr {$mid_d0 + $track_pitch}]
+    ptrack bias nbias [expr {$mid_d0 + 2 * $track_pitch}]
+    ptrack gate nbias $land_in
+    foreach name $names {
+        if {[string match XDB* $name]} {
+            stub $name D bias$side VSS
+            stub $name S bias$side VSS
+            gtie $name 0
+        } elseif {$name eq "XMNB"} {
+            stub $name D bias$side nbias
+            stub $name S bias$side VSS
+            stub $name G gate$side nbias
+        } else {
+            stub $name D bias$side tailb
+            stub $name S bias$side VSS
+            stub $name G gate$side nbias
+        }
+    }
+    reach bias$side tailb $tailb_x
+    pad m2 $tailb_x [yd [expr {$mid_d0 + $track_pitch}]]
+    via via2 $tailb_x [yd [expr {$mid_d0 + $track_pitch}]]
+    pad m3 $tailb_x [yd [expr {$mid_d0 + $track_pitch}]] 0.4
+    reach bias$side VSS $vss_x
+    reach bias$side VSS [expr {$vss_x + 2.0}]
+    foreach dx {0.4 1.0 1.6} {via via2 [expr {$vss_x + $dx}] [yd $mid_d0]}
+
+    # Track-and-hold rows
+    set th_n {XDT1 XTN1 XDT2}
+    set th_nx [list [expr {$clkb_x + 0.5}] [expr {$clkb_x + 2.0}] [expr {$clkb_x + 3.5}]]
+    foreach name $th_n x $th_nx {mdev nmos $name $x $th_gate 2 0.13 in}
+    set th_p {XDS1 XTP1 XTP3 XDS2}
+    set th_px [list [expr {$clkb_x - 1.0}] [expr {$clkb_x + 0.5}] [expr {$clkb_x + 2.0}] [expr {$clkb_x + 3.5}]]
+    foreach name $th_p x $th_px w {4.5 4.5 1.5 4.5} {mdev pmos $name $x $th_pgate $w 0.13 out}
+    set k 0
+    foreach net $th_tracks {
+        ptrack th $net [expr {$th_d0 + $k * $track_pitch}]
+        incr k
+    }
+    ptrack thg clkb $th_land
+    ptrack thp CLK $clk_d
+    ptrack thp clki $clki_th_d
+    foreach name {XDT1 XDT2} {
+        sd $name D th VSS
+        sd $name S th VSS
+        gtie $name $th_tap
+    }
+    foreach name {XDS1 XDS2} {
+        sd $name D th VDD
+        sd $name S th VDD
+        gtie $name $th_vdd_tap
+    }
+    foreach name {XTN1 XTP1 XTP3} {
+        sd $name D th q
+        sd $name S th qs
+    }
+    gtrack XTN1 thg clkb
+    gtrack XTP1 thp CLK
+    gtrack XTP3 thp clki
+    reach th$side [n qs] $qs_col
+    pad m2 $qs_col [yd [expr {$th_d0 + 2 * $track_pitch}]]
+    via via2 $qs_col [yd [expr {$th_d0 + 2 * $track_pitch}]]
+    pad m3 $qs_col [yd [expr {$th_d0 + 2 * $track_pitch}]] 0.4
+    mtap p [expr {$clkb_x - 0.4}] [expr {$clkb_x + 4.3}] $th_tap
+    mtap n [expr {$clkb_x - 1.8}] [expr {$clkb_x + 4.3}] $th_vdd_tap
+    mrect nwell [expr {$clkb_x - 2.2}] [expr {$th_d0 + 3 * $track_pitch + 0.3}] [expr {$clkb_x + 4.7}] [expr {$th_vdd_tap + 0.55}]
+
+    # clkb and clki gate tracks reach their verticals
+    reach thg$side clkb $clkb_x
+    stack $clkb_x [yd $th_land] m2 m3
+    reach thp$side clki $clki_x
+    stack $clki_x [yd $clki_th_d] m2 m3
+    reach thp$side CLK $clk_x
+    stack $clk_x [yd $clk_d] m2 m3
+    reach out$side clki $clki_x
+    stack $clki_x [yd $clki_d] m2 m3
+    set xg [lindex [pin XMTS G] 0]
+    hbar m2 $clki_x $xg $xmts_land
+    stack $xg [yd $xmts_land] m1 m2
+    stack $clki_x [yd $xmts_land] m2 m3
+    mrect m1 [expr {$xg - 0.1}] [expr {$xmts_land - 0.7}] [expr {$xg + 0.1}] $xmts_land
 }
-foreach side {1 2} {
-    set x $cap_x($side)
-    # lift cap plate reaches down to the hold cap's top plate
-    rect m5 [expr {$x - $cb_half}] [expr {$hold_link_y - 0.7}] [expr {$x + $cb_half}] [expr {$cb_y - $cb_half}]
-    rect m6 [expr {$x - 0.82}] $cs_y [expr {$x + 0.82}] [expr {$hold_link_y + 0.7}]
-    via via5 $x $hold_link_y 0.62
+
+# Dummies of the pair: XDN2 to the axis tap, XDN1 over a Metal4 link
+set side 1
+mrect m2 [expr {$dn_r_x - 0.6}] -0.2 [expr {$col(A0) - 0.8}] 0.2
+via via2 $dn_r_x $axis_y
+foreach x [list $dn_l_x $dn_r_x] {
+    stack $x $axis_y m3 m4
 }
-# hold cap bottoms share one plate strip
-rect m5 $cap_x(1) [expr {$cs_y - $cs_half}] $cap_x(2) [expr {$cs_y - $cs_half + 2.0}]
+hbar m4 $dn_l_x $dn_r_x 0 0.2
 
-# Grounded TopMetal1 strip between the na bus and the hold caps. Without it
-# na couples to qs and vs and nb, far below, to neither.
-set shield_y1 [expr {$trim_top + 1.64}]
-set shield_y2 [expr {$shield_y1 + 1.64}]
-rect m6 0 $shield_y1 $trim_right $shield_y2
-rect m5 $cap_x(1) $shield_y1 $cap_x(2) [expr {$cs_y - $cs_half}]
-foreach x [list $cap_x(1) $cap_x(2)] {
-    via via5 $x [expr {($shield_y1 + $shield_y2) / 2.0}] 0.62
+# Tail: switch drain to the pair, switch source to the mirror copies
+lassign [pin XMTS D] xd
+lassign [pin XMTS S] xs
+foreach x [list $xd $xs] {
+    pad m1 $x $axis_y
+    via via1 $x $axis_y
+    vcol m2 $x -0.25 0.25
+}
+hbar m2 $xd $tail_x 0
+hbar m2 $tailb_x $xs 0
+stack $tailb_x $axis_y m2 m3
+vcol m3 $tailb_x -4.7 4.7
+vcol m3 $clkb_x [expr {-$th_land}] $clkb_d
+vcol m3 $clki_x [expr {-$cb_d}] $cb_d
+mtap p [expr {$bias_x0 - 1.0}] [expr {$clkb_x - 0.6}] 0
+mrect m2 $vss_x -0.2 [expr {$bias_x0 - 1.0}] 0.2
+foreach dx {0.4 1.0 1.6} {via via2 [expr {$vss_x + $dx}] $axis_y}
+
+# nbias joins the two gate tracks and the diode's drain
+set xb $bias_dev_x(XMNB)
+vcol m3 $xb [expr {-$land_in}] [expr {$mid_d0 + 2 * $track_pitch}]
+foreach d [list [expr {-$land_in}] $land_in [expr {$mid_d0 + 2 * $track_pitch}]] {
+    stack $xb [yd $d] m2 m3
+}
+reach gate-1 nbias $xb
+reach gate1 nbias $xb
+reach bias1 nbias $xb
+
+# Bias PMOS above the top bias row
+set xp [expr {$bias_x0}]
+mdev pmos XMPB $xp 8.69 2 1 out
+ptrack bias VDD [expr {$mid_d0 + 3 * $track_pitch}]
+sd XMPB D bias nbias
+sd XMPB S bias VDD
+reach bias1 VDD $vdd_x
+reach bias1 VDD [expr {$vdd_x + 2.0}]
+foreach dx {0.4 1.0 1.6} {via via2 [expr {$vdd_x + $dx}] [yd [expr {$mid_d0 + 3 * $track_pitch}]]}
+set ibq_d 12.9
+land XMPB 9.15 m4
+vcol m4 $xp 9.15 $ibq_d 0.2
+mtap n [expr {$xp - 1.2}] [expr {$xp + 1.2}] 9.9
+mrect m2 $vdd_x 9.7 [expr {$xp - 1.2}] 10.1
+foreach dx {0.4 1.0 1.6} {via via2 [expr {$vdd_x + $dx}] [yd 9.9]}
+mrect nwell [expr {$xp - 1.6}] 5.9 [expr {$xp + 1.6}] 10.45
+
+# Clock buffer above the top bias rows, gates toward the axis
+set buf_d 14.45
+set buf {XMK2 nmos 4 0 XMK1 nmos 1.5 1.5 XPK1 pmos 3 4.0 XPK2 pmos 8 5.5}
+foreach {name type w dx} $buf {
+    mdev $type $name [expr {$bias_x0 + 1.5 + $dx}] $buf_d $w 0.13 in
+}
+ptrack buf VSS $buf_vss_d
+ptrack buf clkb $clkb_d
+ptrack buf VDD $buf_vdd_d
+track thp1 CLK [yd $clk_d]
+stub XMK2 D thp1 clki
+stub XMK2 S buf1 VSS
+stub XMK1 D buf1 clkb
+stub XMK1 S buf1 VSS
+stub XPK1 D buf1 clkb
+stub XPK1 S buf1 VDD
+stub XPK2 D thp1 clki
+stub XPK2 S buf1 VDD
+foreach {name net d} [list XMK2 clkb $clkb_d XMK1 CLK $clk_d XPK1 CLK $clk_d XPK2 clkb $clkb_d] {
+    set x [land $name $th_land]
+    vcol m3 $x $th_land $d
+    stack $x [yd $d] m2 m3
+    if {$net eq "clkb"} {reach buf1 clkb $x} else {reach thp1 CLK $x}
+}
+reach buf1 clkb $clkb_x
+stack $clkb_x [yd $clkb_d] m2 m3
+foreach {net x} [list VSS $vss_x VDD $vdd_x] {
+    reach buf1 $net $x
+    reach buf1 $net [expr {$x + 2.0}]
+    foreach dx {0.4 1.0 1.6} {via via2 [expr {$x + $dx}] $tracks(buf1,$net)}
+}
+mrect nwell [expr {$bias_x0 + 1.5 + 4.0 - 1.2}] 13.9 [expr {$bias_x0 + 1.5 + 5.5 + 0.9}] [expr {$th_vdd_tap + 0.55}]
+mrect nwell [expr {$bias_x0 + 1.5 + 4.0 - 1.2}] [expr {$th_vdd_tap - 0.6}] [expr {$clkb_x - 2.2}] [expr {$th_vdd_tap + 0.55}]
+mtap n [expr {$bias_x0 + 1.5 + 4.0 - 0.8}] [expr {$clkb_x - 1.8}] $th_vdd_tap
+vcol m3 $clk_x [expr {-$clk_d}] $clk_d
+mtap p [expr {$bias_x0 + 0.5}] [expr {$bias_x0 + 3.8}] $th_tap
+
+# Hold and lift caps over the track-and-hold rows
+foreach side {1 -1} {
+    set cs [n XCS1]
+    set cb [n XCB1]
+    device cap_cmim $cs $cap_x [yd $cs_d] w $hold_cap l $hold_cap
+    device cap_cmim $cb $cap_x [yd $cb_d] w $lift_cap l $lift_cap
+    set cs_half [expr {$hold_cap / 2.0 + 0.6}]
+    set cb_half [expr {$lift_cap / 2.0 + 0.6}]
+    # hold cap ground plate down to the tap strip
+    mrect m5 [expr {$cap_x - $cs_half}] [expr {$th_tap - 0.3}] [expr {$cap_x - $cs_half + 1.2}] [expr {$cs_d - $cs_half}]
+    set gx [expr {$cap_x - $cs_half + 0.6}]
+    stack $gx [yd $th_tap] m2 m5
+    via via4 $gx [yd $th_tap]
+    # held node: top plate up to the lift cap's bottom plate, then down to its track
+    mrect m6 [expr {$cap_x - 0.82}] $cs_d [expr {$cap_x + 0.82}] [expr {$link_d + 0.7}]
+    via via5 $cap_x [yd $link_d] 0.62
+    mrect m5 [expr {$cap_x - $cb_half}] [expr {$link_d - 0.7}] [expr {$cap_x + $cb_half}] [expr {$cb_d - $cb_half}]
+    mrect m5 [expr {$cap_x - 0.5}] [expr {$link_d - 0.5}] [expr {$hold_stack_x + 0.3}] [expr {$link_d + 0.5}]
+    set qs_d [expr {$th_d0 + 2 * $track_pitch}]
+    vcol m5 $hold_stack_x $qs_d $link_d 0.3
+    stack $hold_stack_x [yd $qs_d] m2 m5
+    via via4 $hold_stack_x [yd $qs_d]
+    reach th$side [n qs] $hold_stack_x
+    # lift cap top plate over to the clki vertical
+    mrect m6 $cap_x [expr {$cb_d - 0.82}] [expr {$clki_x + 0.82}] [expr {$cb_d + 0.82}]
+    top_stack $clki_x [yd $cb_d]
+    stack $clki_x [yd $cb_d] m3 m4
 }
 
-# Spines
-spine q $sx(q) {d3 d5} [list $q_y]
-spine ibq $sx(ibq) {g4} [list $ibq_y]
-spine CLK $sx(CLK) {g3 g4 g5} {0.6}
-spine BIT $sx(BIT) {g3 d3 g4 d4} {} 0
-spine na $sx(na) {d2 d3 d4} [list $trim_na_y]
-spine nb $sx(nb) {d2 d3 d4} [list $trim_nb_y]
-spine qs $sx(qs) {g2 d3 d5} [list $qs_link_y]
-spine vs $sx(vs) {g2 d3 d5} [list $vs_link_y]
-spine clki $sx(clki) {g2 d3 g4 d4 g5} [list $cb_y]
-spine tail $sx(tail) {d2 d4}
-spine tailb $sx(tailb) {d1 d2}
-spine nbias $sx(nbias) {g1 d1 d4}
-foreach net {xa xb ya yb bitb clkb} {
-    spine $net $sx($net) {g3 d3 g4 d4}
+# Supplies of the mirrored rows: left spines for the bias, buffer and
+# track-and-hold rows, right spines for the comparator block
+foreach side {1 -1} {
+    foreach {chan net spine} [list th$side VSS $vss_x th$side VDD $vdd_x] {
+        reach $chan $net $spine
+        reach $chan $net [expr {$spine + 2.0}]
+        foreach dx {0.4 1.0 1.6} {via via2 [expr {$spine + $dx}] $tracks($chan,$net)}
+    }
+    foreach {d spine} [list $th_tap $vss_x $th_vdd_tap $vdd_x] {
+        mrect m2 $spine [expr {$d - 0.2}] [expr {$clkb_x - 0.4}] [expr {$d + 0.2}]
+        foreach dx {0.4 1.0 1.6} {via via2 [expr {$spine + $dx}] [yd $d]}
+    }
+    foreach {net spine} [list VSS $rvss_x VDD $rvdd_x] {
+        reach mid$side $net $spine
+        reach mid$side $net [expr {$spine + 2.0}]
+        foreach dx {0.4 1.0 1.6} {via via2 [expr {$spine + $dx}] $tracks(mid$side,$net)}
+    }
+    mrect m2 [expr {$col(F) + 0.8}] [expr {$vdd_tap - 0.2}] [expr {$rvdd_x + 2.0}] [expr {$vdd_tap + 0.2}]
+    foreach dx {0.4 1.0 1.6} {via via2 [expr {$rvdd_x + $dx}] [yd $vdd_tap]}
 }
+set side 1
+mrect m2 [expr {$col(F) + 0.8}] -0.2 [expr {$rvss_x + 2.0}] 0.2
+foreach dx {0.4 1.0 1.6} {via via2 [expr {$rvss_x + $dx}] $axis_y}
 
-# Metal4 runs to the spine field
-link CLK $trim_clk_x 0.6
-pad m3 $trim_clk_x 0.6 0.4
-via via3 $trim_clk_x 0.6
-link na $trim_stack_x $trim_na_y
-link nb $trim_stack_x $trim_nb_y
+# BIT from its track down to the bottom edge
+set side -1
+set bit_y $tracks(mid-1,BIT)
+reach mid-1 BIT $bit_x
+stack $bit_x $bit_y m2 m3
+rect m3 [expr {$bit_x - 0.15}] 0 [expr {$bit_x + 0.15}] $bit_y
+set side 1
 
-# qs runs under XCS2's grounded plate, vs straight out
-set qs_x [expr {$cap_x(1) + 1.6}]
-rect m4 [expr {$qs_x - 0.2}] $qs_link_y [expr {$qs_x + 0.2}] $hold_link_y
-via via4 $qs_x [expr {$hold_link_y - 0.3}]
-link qs $qs_x $qs_link_y
-set vs_x [expr {$cap_x(2) + 1.6}]
-rect m4 [expr {$vs_x - 0.2}] [expr {$hold_link_y - 0.5}] [expr {$vs_x + 0.2}] $vs_link_y
-via via4 $vs_x [expr {$hold_link_y - 0.3}]
-link vs $vs_x $vs_link_y
-
-# Lift cap tops joined in TopMetal1 and taken down on the right. The bar and
-# its via stack are repeated left of XCB1, so that clki sees qs and vs alike.
-set clki_x [expr {$cap_x(2) + $cb_half + 1.5}]
-set clki_mirror_x [expr {$cap_x(1) - $cb_half - 1.5}]
-rect m6 $clki_mirror_x [expr {$cb_y - $lift_cap / 2.0 + 0.2}] $clki_x [expr {$cb_y + $lift_cap / 2.0 - 0.2}]
-top_stack $clki_x $cb_y
-top_stack $clki_mirror_x $cb_y
-link clki $clki_x $cb_y
-
-# Base caps in the trim array's central slot
-set base_plate [expr {$base_cap / 2.0 + 0.6}]
-set xca_y [expr {$trim_array_y + $base_plate + 0.1}]
-set xcb_y [expr {$trim_array_y - $base_plate - 0.1}]
-device cap_cmim XCA $slot_x $xca_y w $base_cap l $base_cap
-device cap_cmim XCB $slot_x $xcb_y w $base_cap l $base_cap
-rect m5 [expr {$slot_x - $base_plate}] [expr {$xcb_y + $base_plate}] [expr {$slot_x + $base_plate}] [expr {$xca_y - $base_plate}]
-rect m6 [expr {$slot_x - 1.0}] $xca_y [expr {$slot_x + 1.0}] $trim_top
-rect m6 [expr {$slot_x - 1.0}] $nb_bus_y1 [expr {$slot_x + 1.0}] $xcb_y
-
-# Base cap bottoms down to the trim's ground rail
-set base_gnd_x [expr {$slot_x - $base_plate + 0.2}]
-foreach y [list $xca_y $xcb_y] {
-    via via4 $base_gnd_x $y
-}
-rect m4 [expr {$base_gnd_x - 0.2}] [expr {$trim_vss_y - 0.2}] [expr {$base_gnd_x + 0.2}] [expr {$xca_y + 0.2}]
-pad m3 $base_gnd_x $trim_vss_y 0.4
-via via3 $base_gnd_x $trim_vss_y
-via via2 $base_gnd_x $trim_vss_y
-
-# VREF divider: segments interleaved T B B T, a dummy at each end
+# VREF divider under the lower half: segments interleaved T B B T, a dummy at each end
+set res_chan_y 0.9
+set res_bottom [expr {$res_chan_y + 5 * $track_pitch + 0.4}]
 set seg_length [expr {$res_length / $res_segments}]
 set res_x0 2.0
 set res_pattern {D}
@@ -416,8 +643,6 @@ foreach {net k} {linkT 0 linkB 1 VDD 2 vref 3 VSS 4} {
 foreach {net k} {linkT 0 linkB 1 VSS 2} {
     track rt $net [expr {$res_top + $k * $track_pitch}]
 }
-
-# Chains: each link is its own short Metal2 piece on the shared track
 proc res_link {chan a pa b pb net} {
     stub $a $pa $chan $net
     stub $b $pb $chan $net
@@ -448,103 +673,116 @@ foreach name $seg(D) {
     stub $name R1 rt VSS
     stub $name R2 rb VSS
 }
-# Reference cap in the free space right of the input pair
+foreach {chan net spine} [list rb VDD $vdd_x rb VSS $vss_x rt VSS $vss_x] {
+    reach $chan $net $spine
+    reach $chan $net [expr {$spine + 2.0}]
+    foreach dx {0.4 1.0 1.6} {via via2 [expr {$spine + $dx}] $tracks($chan,$net)}
+}
+
+# vref up to the lower track-and-hold row, beside the divider's reference cap
+set vref_x [expr {$cap_x - 5.0}]
+set side -1
+set vref_d [expr {$th_d0 + $track_pitch}]
+reach rb vref $vref_x
+stack $vref_x $tracks(rb,vref) m2 m3
+rect m3 [expr {$vref_x - 0.15}] $tracks(rb,vref) [expr {$vref_x + 0.15}] [yd $vref_d]
+stack $vref_x [yd $vref_d] m3 m4
+hbar m4 $vref_x [expr {$clkb_x + 0.8}] $vref_d 0.2
+set qx [expr {$clkb_x + 0.8}]
+stack $qx [yd $vref_d] m2 m4
+reach th-1 vref $qx
+set side 1
+stack $qx [yd $vref_d] m2 m4
+reach th1 q $qx
+set q_y [yd $vref_d]
+rect m4 0.3 [expr {$q_y - 0.2}] $qx [expr {$q_y + 0.2}]
+
+# Reference cap between the divider and the lower half, grounded on the right spine.
+# Over the divider it would share the resistors' substrate terminal with its
+# plate, and Magic then reads VDD and VSS as one net.
 set xcr_half [expr {$ref_cap / 2.0 + 0.6}]
-set xcr_x [expr {$row_x2(2) + 2.5 + $xcr_half}]
-set xcr_y [expr {$strip_y(1) + 1.5 + $xcr_half}]
+set xcr_x [expr {$vref_x + 3.0 + $xcr_half}]
+set xcr_y [expr {$res_top + 3 * $track_pitch + 1.0 + $xcr_half}]
 device cap_cmim XCR $xcr_x $xcr_y w $ref_cap l $ref_cap
+set gx [expr {$xcr_x + $xcr_half - 0.8}]
+via_block via4 $gx $xcr_y 2
+rect m4 [expr {$gx - 0.5}] [expr {$xcr_y - 0.5}] [expr {$rvss_x + 2.0}] [expr {$xcr_y + 0.5}]
+via_block via3 [expr {$rvss_x + 1.0}] $xcr_y 2
+set vref_stack_y [expr {$xcr_y}]
+rect m6 $vref_x [expr {$vref_stack_y - 0.82}] $xcr_x [expr {$vref_stack_y + 0.82}]
+top_stack $vref_x $vref_stack_y
+stack $vref_x $vref_stack_y m3 m4
 
-# top plate: TopMetal1 out to the left, then Metal4 under the gate channel
-set vref_bar_y [expr {$xcr_y - $ref_cap / 2.0 + 0.2 + 0.82}]
-set vref_stack_x [expr {$xcr_x - $xcr_half - 1.5}]
-set vref_link_y [expr {$strip_y(1) + 0.8}]
-rect m6 $vref_stack_x [expr {$vref_bar_y - 0.82}] $xcr_x [expr {$vref_bar_y + 0.82}]
-top_stack $vref_stack_x $vref_bar_y
-rect m4 [expr {$vref_stack_x - 0.2}] $vref_link_y [expr {$vref_stack_x + 0.2}] $vref_bar_y
-spine vref $sx(vref) {d3 d5 rb} [list $vref_link_y]
-link vref $vref_stack_x $vref_link_y
-
-# bottom plate straight down to the bias row's ground rail
-set xcr_gnd_x [expr {$xcr_x + 0.5}]
-via_block via4 $xcr_gnd_x [expr {$xcr_y - $xcr_half + 0.6}] 2
-rect m4 [expr {$xcr_gnd_x - 0.5}] [expr {$strip_y(1) - 0.3}] [expr {$xcr_gnd_x + 0.5}] [expr {$xcr_y - $xcr_half + 1.1}]
-rect m3 [expr {$xcr_gnd_x - 0.5}] [expr {$strip_y(1) - 0.3}] [expr {$xcr_gnd_x + 0.5}] [expr {$strip_y(1) + 0.3}]
-foreach dx {-0.25 0.25} {
-    via via3 [expr {$xcr_gnd_x + $dx}] $strip_y(1)
-    via via2 [expr {$xcr_gnd_x + $dx}] $strip_y(1)
+# Supply bars under the divider join the left and right spines
+set gnd_bar {2.0 3.0}
+set vdd_bar {3.5 4.5}
+rect m4 $vss_x 2.0 [expr {$rvss_x + 2.0}] 3.0
+rect m4 $vdd_x 3.6 [expr {$rvdd_x + 2.0}] 4.6
+foreach x [list $vss_x $rvss_x] {via_block via3 [expr {$x + 1.0}] 2.5 2}
+foreach x [list $vdd_x $rvdd_x] {via_block via3 [expr {$x + 1.0}] 4.1 2}
+set top_y [yd [expr {$cb_d + 2.5}]]
+rect m3 $vss_x 0 [expr {$vss_x + 2.0}] $top_y
+rect m3 $vdd_x 0 [expr {$vdd_x + 2.0}] $top_y
+rect m3 $rvss_x 2.0 [expr {$rvss_x + 2.0}] [yd 12.5]
+rect m3 $rvdd_x 3.6 [expr {$rvdd_x + 2.0}] [yd 12.5]
+set side -1
+rect m3 $rvss_x [yd 12.5] [expr {$rvss_x + 2.0}] 3.0
+rect m3 $rvdd_x [yd 12.5] [expr {$rvdd_x + 2.0}] 4.6
+set side 1
+rect m2 $trim_row_x2 [expr {$trim_vss_y - 0.2}] [expr {$vss_x + 2.0}] [expr {$trim_vss_y + 0.2}]
+rect m2 $trim_row_x2 [expr {$trim_vdd_y - 0.2}] [expr {$vdd_x + 2.0}] [expr {$trim_vdd_y + 0.2}]
+foreach dx {0.4 1.0 1.6} {
+    via via2 [expr {$vss_x + $dx}] $trim_vss_y
+    via via2 [expr {$vdd_x + $dx}] $trim_vdd_y
 }
 
-# Supplies
-set top_y [expr {$res_top + 3 * $track_pitch}]
-supply_spine VSS $supply_x(VSS) [expr {$supply_x(VSS) + 2.0}] 0 $top_y \
-    {g1 g2 g3 rb rt} [list $trim_vss_y $strip_y(1) $strip_y(2) $strip_y(3)]
-supply_spine VDD $supply_x(VDD) [expr {$supply_x(VDD) + 2.0}] 0 [expr {$res_chan_y + 2 * $track_pitch + 0.3}] \
-    {g4 g5 rb} [list $trim_vdd_y $strip_y(4) $strip_y(5)]
-foreach row {1 2 3 4 5} {
-    rect m2 [expr {$supply_x(VSS)}] [expr {$strip_y($row) - 0.2}] [expr {$rows_x0 - 0.6}] [expr {$strip_y($row) + 0.2}]
+# Base caps in the trim array's central slot
+set base_plate [expr {$base_cap / 2.0 + 0.6}]
+set xca_y [expr {$trim_array_y + $base_plate + 0.1}]
+set xcb_y [expr {$trim_array_y - $base_plate - 0.1}]
+device cap_cmim XCA $slot_x $xca_y w $base_cap l $base_cap
+device cap_cmim XCB $slot_x $xcb_y w $base_cap l $base_cap
+rect m5 [expr {$slot_x - $base_plate}] [expr {$xcb_y + $base_plate}] [expr {$slot_x + $base_plate}] [expr {$xca_y - $base_plate}]
+rect m6 [expr {$slot_x - 1.0}] $xca_y [expr {$slot_x + 1.0}] $trim_top
+rect m6 [expr {$slot_x - 1.0}] $trim_nb_bottom [expr {$slot_x + 1.0}] $xcb_y
+set base_gnd_x [expr {$slot_x - $base_plate + 0.2}]
+foreach y [list $xca_y $xcb_y] {
+    via via4 $base_gnd_x $y
 }
-rect m2 $trim_row_x2 [expr {$trim_vss_y - 0.2}] [expr {$supply_x(VSS) + 2.0}] [expr {$trim_vss_y + 0.2}]
-rect m2 $trim_row_x2 [expr {$trim_vdd_y - 0.2}] [expr {$supply_x(VDD) + 2.0}] [expr {$trim_vdd_y + 0.2}]
+rect m4 [expr {$base_gnd_x - 0.2}] [expr {$trim_vss_y - 0.2}] [expr {$base_gnd_x + 0.2}] [expr {$xca_y + 0.2}]
+pad m3 $base_gnd_x $trim_vss_y 0.4
+via via3 $base_gnd_x $trim_vss_y
+via via2 $base_gnd_x $trim_vss_y
 
-# Shields in the spine field, grounded on the NMOS rows' rails
-set spine_top [expr {max($vs_link_y, $trim_na_y, $tracks(d5,vs))}]
-foreach name {shield_tail shield_mid shield_nb shield_hold shield_vs} {
-    set x $sx($name)
-    rect m3 [expr {$x - 0.15}] [expr {$strip_y(1) - 0.15}] [expr {$x + 0.15}] [expr {$spine_top + 0.15}]
-    foreach row {1 2 3} {
-        pad m2 $x $strip_y($row)
-        via via2 $x $strip_y($row)
-    }
+# Trim ports down past the divider; CLK on to its vertical
+foreach k {0 1 2 3 8} {
+    set x [expr {$trim_spine_x + $k}]
+    rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$trim_dy + 0.3}]
 }
-
-# Shields on each side of ibq, grounded at both ends
-foreach name {shield_q shield_clk} {
-    set x $sx($name)
-    set y1 $strip_y(3)
-    set y2 $tracks(rb,VSS)
-    rect m3 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
-    foreach y [list $y1 $y2] {
-        pad m2 $x $y
-        via via2 $x $y
-    }
-    reach rb VSS $x
-}
-
-# Ground run from the hold caps
-set gnd_hold_y [expr {$cs_y - $cs_half + 1.0}]
-via_block via4 [expr {$cap_x(2) + 2.0}] $gnd_hold_y 2
-rect m4 [expr {$cap_x(2) + 1.5}] [expr {$gnd_hold_y - 0.5}] [expr {$supply_x(VSS) + 2.0}] [expr {$gnd_hold_y + 0.5}]
-via_block via3 [expr {$supply_x(VSS) + 1.0}] $gnd_hold_y 2
-
-# Shield tracks from the VSS spine to the far end of their channel
-foreach key [array names tracks *,gnd*] {
-    lassign [split $key ,] chan
-    set x2 $supply_x(VSS)
-    foreach other [array names reach $chan,*] {
-        set x2 [expr {max($x2, [tcl::mathfunc::max {*}$reach($other)])}]
-    }
-    reach $chan [lindex [split $key ,] 1] $supply_x(VSS)
-    reach $chan [lindex [split $key ,] 1] $x2
-    foreach dx {0.4 1.0 1.6} {via via2 [expr {$supply_x(VSS) + $dx}] $tracks($key)}
-}
+rect m4 [expr {$trim_clk_x - 0.2}] 0.4 [expr {$clk_x + 0.2}] 0.8
+pad m3 $trim_clk_x 0.6 0.4
+via via3 $trim_clk_x 0.6
+stack $clk_x 0.6 m3 m4
+rect m3 [expr {$clk_x - 0.15}] 0.6 [expr {$clk_x + 0.15}] [yd [expr {-$clk_d}]]
 
 draw_tracks
 
 # Ports: q and ibq on the left edge, the rest on the bottom edge
+set ibq_y [yd $ibq_d]
+rect m4 0.3 [expr {$ibq_y - 0.2}] $xp [expr {$ibq_y + 0.2}]
 foreach {net y} [list q $q_y ibq $ibq_y] {
     port_label $net m3 0 [expr {$y - 0.25}] 1.0 [expr {$y + 0.25}]
     pad m4 0.5 $y 0.4
     via via3 0.5 $y
-    rect m4 0.3 [expr {$y - 0.2}] $sx($net) [expr {$y + 0.2}]
 }
-port_label BIT m3 [expr {$sx(BIT) - 0.15}] 0 [expr {$sx(BIT) + 0.35}] 0.5
+port_label BIT m3 [expr {$bit_x - 0.15}] 0 [expr {$bit_x + 0.15}] 0.5
 foreach k {0 1 2 3} {
     set x [expr {$trim_spine_x + $k}]
     port_label TRIM$k m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
 }
 port_label CLK m3 [expr {$trim_clk_x - 0.25}] 0 [expr {$trim_clk_x + 0.25}] 0.5
-port_label VSS m3 $supply_x(VSS) 0 [expr {$supply_x(VSS) + 2.0}] 2.0
-port_label VDD m3 $supply_x(VDD) 0 [expr {$supply_x(VDD) + 2.0}] 2.0
+port_label VSS m3 $vss_x 0 [expr {$vss_x + 2.0}] 2.0
+port_label VDD m3 $vdd_x 0 [expr {$vdd_x + 2.0}] 2.0
 
 draw_vias
 
