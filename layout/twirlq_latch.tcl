@@ -167,8 +167,8 @@ proc top_stack {x y} {
 # Columns, left to right
 set vss_x [expr {$trim_right + 2.0}]
 set vdd_x [expr {$vss_x + 2.6}]
-set clk_x [expr {$vdd_x + 2.7}]
-set bias_x0 [expr {$clk_x + 2.7}]
+set clk_x [expr {$vdd_x + 3.3}]
+set bias_x0 [expr {$vdd_x + 5.4}]
 set bias_pitch 2.24
 set clkb_x [expr {$bias_x0 + 9 * $bias_pitch + 1.4}]
 set tailb_x [expr {$clkb_x + 1.0}]
@@ -185,7 +185,7 @@ foreach c {A0 A B C D E F} {
     set col($c) [expr {$col_x0 + [lsearch {A0 A B C D E F} $c] * $col_pitch}]
 }
 set bit_x [expr {$col(F) + 1.4}]
-set rvss_x [expr {$bit_x + 1.0}]
+set rvss_x [expr {$bit_x + 2.0}]
 set rvdd_x [expr {$rvss_x + 2.6}]
 set cross 0.7
 
@@ -211,7 +211,7 @@ set clki_th_d 25.85
 set clkb_d 23.7
 set buf_vss_d 23.1
 set buf_vdd_d 24.4
-set th_vdd_tap 26.5
+set th_vdd_tap 27.0
 
 set cap_x [expr {$clkb_x - 3.0}]
 set cs_d [expr {$th_tap + 0.5 + $hold_cap / 2.0 + 0.6}]
@@ -509,7 +509,7 @@ sd XMPB S bias VDD
 reach bias1 VDD $vdd_x
 reach bias1 VDD [expr {$vdd_x + 2.0}]
 foreach dx {0.4 1.0 1.6} {via via2 [expr {$vdd_x + $dx}] [yd [expr {$mid_d0 + 3 * $track_pitch}]]}
-set ibq_d 12.9
+set ibq_d 15.0
 land XMPB 9.15 m4
 vcol m4 $xp 9.15 $ibq_d 0.2
 mtap n [expr {$xp - 1.2}] [expr {$xp + 1.2}] 9.9
@@ -519,9 +519,10 @@ mrect nwell [expr {$xp - 1.6}] 5.9 [expr {$xp + 1.6}] 10.45
 
 # Clock buffer above the top bias rows, gates toward the axis
 set buf_d 14.45
+set buf_x0 [expr {$clkb_x - 13.0}]
 set buf {XMK2 nmos 4 0 XMK1 nmos 1.5 1.5 XPK1 pmos 3 4.0 XPK2 pmos 8 5.5}
 foreach {name type w dx} $buf {
-    mdev $type $name [expr {$bias_x0 + 1.5 + $dx}] $buf_d $w 0.13 in
+    mdev $type $name [expr {$buf_x0 + $dx}] $buf_d $w 0.13 in
 }
 ptrack buf VSS $buf_vss_d
 ptrack buf clkb $clkb_d
@@ -548,11 +549,11 @@ foreach {net x} [list VSS $vss_x VDD $vdd_x] {
     reach buf1 $net [expr {$x + 2.0}]
     foreach dx {0.4 1.0 1.6} {via via2 [expr {$x + $dx}] $tracks(buf1,$net)}
 }
-mrect nwell [expr {$bias_x0 + 1.5 + 4.0 - 1.2}] 13.9 [expr {$bias_x0 + 1.5 + 5.5 + 0.9}] [expr {$th_vdd_tap + 0.55}]
-mrect nwell [expr {$bias_x0 + 1.5 + 4.0 - 1.2}] [expr {$th_vdd_tap - 0.6}] [expr {$clkb_x - 2.2}] [expr {$th_vdd_tap + 0.55}]
-mtap n [expr {$bias_x0 + 1.5 + 4.0 - 0.8}] [expr {$clkb_x - 1.8}] $th_vdd_tap
+mrect nwell [expr {$buf_x0 + 4.0 - 1.2}] 13.9 [expr {$buf_x0 + 5.5 + 0.9}] [expr {$th_vdd_tap + 0.55}]
+mrect nwell [expr {$buf_x0 + 4.0 - 1.2}] [expr {$th_vdd_tap - 0.6}] [expr {$clkb_x - 2.2}] [expr {$th_vdd_tap + 0.55}]
+mtap n [expr {$buf_x0 + 4.0 - 0.8}] [expr {$clkb_x - 1.8}] $th_vdd_tap
 vcol m3 $clk_x [expr {-$clk_d}] $clk_d
-mtap p [expr {$bias_x0 + 0.5}] [expr {$bias_x0 + 3.8}] $th_tap
+mtap p [expr {$buf_x0 - 1.0}] [expr {$buf_x0 + 2.3}] $th_tap
 
 # Hold and lift caps over the track-and-hold rows
 foreach side {1 -1} {
