@@ -755,16 +755,16 @@ pad m3 $base_gnd_x $trim_vss_y 0.4
 via via3 $base_gnd_x $trim_vss_y
 via via2 $base_gnd_x $trim_vss_y
 
-# Trim ports down past the divider; CLK on to its vertical
+# Trim ports down past the divider. CLK joins its vertical in Metal5 at the
+# lower end of that vertical, above the trim's switch rows.
 foreach k {0 1 2 3 8} {
     set x [expr {$trim_spine_x + $k}]
     rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$trim_dy + 0.3}]
 }
-rect m4 [expr {$trim_clk_x - 0.2}] 0.4 [expr {$clk_x + 0.2}] 0.8
-pad m3 $trim_clk_x 0.6 0.4
-via via3 $trim_clk_x 0.6
-stack $clk_x 0.6 m3 m4
-rect m3 [expr {$clk_x - 0.15}] 0.6 [expr {$clk_x + 0.15}] [yd [expr {-$clk_d}]]
+set y [expr {$axis_y - $clk_d}]
+stack $trim_clk_x $y m3 m5
+stack $clk_x $y m3 m5
+rect m5 [expr {$trim_clk_x - 0.2}] [expr {$y - 0.2}] [expr {$clk_x + 0.2}] [expr {$y + 0.2}]
 
 draw_tracks
 

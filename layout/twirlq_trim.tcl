@@ -13,11 +13,20 @@ set dev_pitch 1.3
 set track_pitch 0.6
 
 # Array: columns 0-3 and 4-7 around a central slot kept free for the
-# latch's base caps XCA (upper) and XCB (lower)
+# latch's base caps XCA (upper) and XCB (lower). Wherever a column of na
+# plates meets one of nb plates the pitch grows to fit a grounded TopMetal1
+# shield between them, and the slot is widened to keep XCB clear of the na
+# columns beside it.
 set array_y0 43.5
+set shield_gap 3.2
+set slot_gap 3.9
 proc col_x {c} {
-    if {$c < 4} {return [expr {$c * $::col_pitch}]}
-    return [expr {$c * $::col_pitch + $::base_slot}]
+    set x [expr {$c * $::col_pitch}]
+    if {$c >= 4} {set x [expr {$x + $::base_slot + 2 * $::slot_gap}]}
+    foreach b {0 2 4 6} {
+        if {$c > $b} {set x [expr {$x + $::shield_gap}]}
+    }
+    return $x
 }
 proc row_y {r} {return [expr {$::array_y0 + $r * $::row_pitch}]}
 
@@ -323,15 +332,15 @@ spine CLK [expr {$spine_x + 8}] {pg} 0.15
 set columns {
     0 {a3 a3 a3 a3}
     1 {b3 b3 b3 b3}
-    2 {a2 a1 a2 a0}
-    3 {b0 b2 b1 b2}
-    4 {b2 b1 b2 -}
-    5 {- a2 a1 a2}
+    2 {b0 b2 b1 b2}
+    3 {a2 a1 a2 a0}
+    4 {- a2 a1 a2}
+    5 {b2 b1 b2 -}
     6 {b3 b3 b3 b3}
     7 {a3 a3 a3 a3}
 }
 set lane_offset {0 {0} 1 {0} 2 {-0.9 0 0.9} 3 {-0.9 0 0.9} 4 {-0.45 0.45} 5 {-0.45 0.45} 6 {0} 7 {0}}
-set lane_bits {0 {a3} 1 {b3} 2 {a2 a1 a0} 3 {b0 b2 b1} 4 {b2 b1} 5 {a2 a1} 6 {b3} 7 {a3}}
+set lane_bits {0 {a3} 1 {b3} 2 {b0 b2 b1} 3 {a2 a1 a0} 4 {a2 a1} 5 {b2 b1} 6 {b3} 7 {a3}}
 
 set cap_def {}
 set n 0
@@ -406,6 +415,26 @@ foreach {c units} $columns {
 }
 set bus_x1 [expr {[col_x 0] - 1.6}]
 set bus_x2 [expr {[col_x 7] + 1.6}]
+
+# Shields between na and nb columns, grounded through Metal4 on the VSS rail
+set shield_y1 [expr {$nb_bus_y2 + 1.7}]
+set shield_y2 [expr {$na_bus_y1 - 1.7}]
+foreach b {0 2 4 6} {
+    set x [expr {([col_x $b] + [col_x [expr {$b + 1}]]) / 2.0}]
+    rect m6 [expr {$x - $tm_half}] $shield_y1 [expr {$x + $tm_half}] $shield_y2
+    set y [expr {$shield_y1 + 0.8}]
+    rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    via via5 $x $y 0.62
+    via via4 $x $y
+    rect m4 [expr {$x - 0.2}] [expr {$vss_y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    pad m3 $x $vss_y 0.4
+    via via3 $x $vss_y
+    via via2 $x $vss_y
+    lappend shield_x $x
+}
+set x1 [expr {min($row_x1, [lindex $shield_x 0] - 0.3)}]
+set x2 [expr {max($row_x2, [lindex $shield_x end] + 0.3)}]
+rect m2 $x1 [expr {$vss_y - 0.2}] $x2 [expr {$vss_y + 0.2}]
 rect m6 $bus_x1 $na_bus_y1 [expr {$bus_x2 + 3.0}] $na_bus_y2
 rect m6 $bus_x1 $nb_bus_y1 [expr {$bus_x2 + 3.0}] $nb_bus_y2
 
