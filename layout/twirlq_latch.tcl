@@ -141,6 +141,18 @@ proc hbar {layer x1 x2 d {hw 0.15}} {
     mrect $layer $x1 [expr {$d - $hw}] $x2 [expr {$d + $hw}]
 }
 
+# Three Metal2 to Metal3 vias onto a 2 um supply spine at x
+proc spine_vias {x y} {
+    foreach dx {0.4 1.0 1.6} {via via2 [expr {$x + $dx}] $y}
+}
+
+# A supply track run onto its spine
+proc to_spine {chan net x} {
+    reach $chan $net $x
+    reach $chan $net [expr {$x + 2.0}]
+    spine_vias $x $::tracks($chan,$net)
+}
+
 # Tap strip of this half
 proc mtap {kind x1 x2 d} {tap_strip $kind $x1 $x2 [yd $d]}
 
@@ -305,9 +317,7 @@ foreach side {1 -1} {
     foreach {c net} {D xa E ya} {
         set k [lsearch $mid_tracks $net]
         set d [expr {$mid_d0 + $k * $track_pitch}]
-        pad m2 $col($c) [yd $d]
-        via via2 $col($c) [yd $d]
-        pad m3 $col($c) [yd $d] 0.4
+        stack $col($c) [yd $d] m2 m3
         reach mid$side [n $net] $col($c)
     }
     # own xa and bitb across the axis, beside B and F; the upper half's on the left
@@ -315,9 +325,7 @@ foreach side {1 -1} {
         set x [expr {$col($c) - $side * $cross}]
         set k [lsearch $mid_tracks $net]
         set d [expr {$mid_d0 + $k * $track_pitch}]
-        pad m2 $x [yd $d]
-        via via2 $x [yd $d]
-        pad m3 $x [yd $d] 0.4
+        stack $x [yd $d] m2 m3
         reach mid$side [n $net] $x
         vcol m3 $x $d [expr {-$land_in}]
         stack $x [yd [expr {-$land_in}]] m2 m3
@@ -325,6 +333,7 @@ foreach side {1 -1} {
     }
 
     # Input pair: sources to the tail, gates to the held nodes, dummies tied
+    set na_x [expr {$pair_x + 0.44 + 0.5}]
     lassign [pin [n XMN1] S] x
     pad m1 $x [yd 2.0]
     via via1 $x [yd 2.0]
@@ -332,7 +341,6 @@ foreach side {1 -1} {
     vcol m2 $tail_x 0 2.15
     set x [colvia XMN1 D [expr {$mid_d0 + $track_pitch}]]
     reach mid$side [n na] $x
-    set na_x [expr {$pair_x + 0.44 + 0.5}]
     mrect m2 [expr {$x - 0.2}] [expr {$mid_d0 + $track_pitch - 0.2}] [expr {$na_x + 0.2}] [expr {$mid_d0 + $track_pitch + 0.2}]
     set qs_col [land XMN1 $land_in]
     vcol m3 $qs_col $land_in [expr {$th_d0 + 2 * $track_pitch}]
@@ -343,7 +351,6 @@ foreach side {1 -1} {
     }
 
     # na from the trim bus down to its track
-    set na_x [expr {$pair_x + 0.44 + 0.5}]
     stack $na_x [yd $bus_d] m4 m5
     via via5 $na_x [yd $bus_d] 0.62
     mrect m5 [expr {$na_x - 0.6}] [expr {$bus_d - 0.6}] [expr {$na_x + 0.6}] [expr {$bus_d + 0.6}]
@@ -400,12 +407,8 @@ foreach side {1 -1} {
         }
     }
     reach bias$side tailb $tailb_x
-    pad m2 $tailb_x [yd [expr {$mid_d0 + $track_pitch}]]
-    via via2 $tailb_x [yd [expr {$mid_d0 + $track_pitch}]]
-    pad m3 $tailb_x [yd [expr {$mid_d0 + $track_pitch}]] 0.4
-    reach bias$side VSS $vss_x
-    reach bias$side VSS [expr {$vss_x + 2.0}]
-    foreach dx {0.4 1.0 1.6} {via via2 [expr {$vss_x + $dx}] [yd $mid_d0]}
+    stack $tailb_x [yd [expr {$mid_d0 + $track_pitch}]] m2 m3
+    to_spine bias$side VSS $vss_x
 
     # Track-and-hold rows
     set th_n {XDT1 XTN1 XDT2}
@@ -440,9 +443,7 @@ foreach side {1 -1} {
     gtrack XTP1 thp CLK
     gtrack XTP3 thp clki
     reach th$side [n qs] $qs_col
-    pad m2 $qs_col [yd [expr {$th_d0 + 2 * $track_pitch}]]
-    via via2 $qs_col [yd [expr {$th_d0 + 2 * $track_pitch}]]
-    pad m3 $qs_col [yd [expr {$th_d0 + 2 * $track_pitch}]] 0.4
+    stack $qs_col [yd [expr {$th_d0 + 2 * $track_pitch}]] m2 m3
     mtap p [expr {$clkb_x - 0.4}] [expr {$clkb_x + 4.3}] $th_tap
     mtap n [expr {$clkb_x - 1.8}] [expr {$clkb_x + 4.3}] $th_vdd_tap
     mrect nwell [expr {$clkb_x - 2.2}] [expr {$th_d0 + 3 * $track_pitch + 0.3}] [expr {$clkb_x + 4.7}] [expr {$th_vdd_tap + 0.55}]
@@ -488,7 +489,7 @@ vcol m3 $clkb_x [expr {-$th_land}] $clkb_d
 vcol m3 $clki_x [expr {-$cb_d}] $cb_d
 mtap p [expr {$bias_x0 - 1.0}] [expr {$clkb_x - 0.6}] 0
 mrect m2 $vss_x -0.2 [expr {$bias_x0 - 1.0}] 0.2
-foreach dx {0.4 1.0 1.6} {via via2 [expr {$vss_x + $dx}] $axis_y}
+spine_vias $vss_x $axis_y
 
 # nbias joins the two gate tracks and the diode's drain
 set xb $bias_dev_x(XMNB)
@@ -506,15 +507,13 @@ mdev pmos XMPB $xp 8.69 2 1 out
 ptrack bias VDD [expr {$mid_d0 + 3 * $track_pitch}]
 sd XMPB D bias nbias
 sd XMPB S bias VDD
-reach bias1 VDD $vdd_x
-reach bias1 VDD [expr {$vdd_x + 2.0}]
-foreach dx {0.4 1.0 1.6} {via via2 [expr {$vdd_x + $dx}] [yd [expr {$mid_d0 + 3 * $track_pitch}]]}
+to_spine bias1 VDD $vdd_x
 set ibq_d 15.0
 land XMPB 9.15 m4
 vcol m4 $xp 9.15 $ibq_d 0.2
 mtap n [expr {$xp - 1.2}] [expr {$xp + 1.2}] 9.9
 mrect m2 $vdd_x 9.7 [expr {$xp - 1.2}] 10.1
-foreach dx {0.4 1.0 1.6} {via via2 [expr {$vdd_x + $dx}] [yd 9.9]}
+spine_vias $vdd_x [yd 9.9]
 mrect nwell [expr {$xp - 1.6}] 5.9 [expr {$xp + 1.6}] 10.45
 
 # Clock buffer above the top bias rows, gates toward the axis
@@ -545,9 +544,7 @@ foreach {name net d} [list XMK2 clkb $clkb_d XMK1 CLK $clk_d XPK1 CLK $clk_d XPK
 reach buf1 clkb $clkb_x
 stack $clkb_x [yd $clkb_d] m2 m3
 foreach {net x} [list VSS $vss_x VDD $vdd_x] {
-    reach buf1 $net $x
-    reach buf1 $net [expr {$x + 2.0}]
-    foreach dx {0.4 1.0 1.6} {via via2 [expr {$x + $dx}] $tracks(buf1,$net)}
+    to_spine buf1 $net $x
 }
 mrect nwell [expr {$buf_x0 + 4.0 - 1.2}] 13.9 [expr {$buf_x0 + 5.5 + 0.9}] [expr {$th_vdd_tap + 0.55}]
 mrect nwell [expr {$buf_x0 + 4.0 - 1.2}] [expr {$th_vdd_tap - 0.6}] [expr {$clkb_x - 2.2}] [expr {$th_vdd_tap + 0.55}]
@@ -567,7 +564,6 @@ foreach side {1 -1} {
     mrect m5 [expr {$cap_x - $cs_half}] [expr {$th_tap - 0.3}] [expr {$cap_x - $cs_half + 1.2}] [expr {$cs_d - $cs_half}]
     set gx [expr {$cap_x - $cs_half + 0.6}]
     stack $gx [yd $th_tap] m2 m5
-    via via4 $gx [yd $th_tap]
     # held node: top plate up to the lift cap's bottom plate, then down to its track
     mrect m6 [expr {$cap_x - 0.82}] $cs_d [expr {$cap_x + 0.82}] [expr {$link_d + 0.7}]
     via via5 $cap_x [yd $link_d] 0.62
@@ -576,7 +572,6 @@ foreach side {1 -1} {
     set qs_d [expr {$th_d0 + 2 * $track_pitch}]
     vcol m5 $hold_stack_x $qs_d $link_d 0.3
     stack $hold_stack_x [yd $qs_d] m2 m5
-    via via4 $hold_stack_x [yd $qs_d]
     reach th$side [n qs] $hold_stack_x
     # lift cap top plate over to the clki vertical
     mrect m6 $cap_x [expr {$cb_d - 0.82}] [expr {$clki_x + 0.82}] [expr {$cb_d + 0.82}]
@@ -588,25 +583,21 @@ foreach side {1 -1} {
 # track-and-hold rows, right spines for the comparator block
 foreach side {1 -1} {
     foreach {chan net spine} [list th$side VSS $vss_x th$side VDD $vdd_x] {
-        reach $chan $net $spine
-        reach $chan $net [expr {$spine + 2.0}]
-        foreach dx {0.4 1.0 1.6} {via via2 [expr {$spine + $dx}] $tracks($chan,$net)}
+        to_spine $chan $net $spine
     }
     foreach {d spine} [list $th_tap $vss_x $th_vdd_tap $vdd_x] {
         mrect m2 $spine [expr {$d - 0.2}] [expr {$clkb_x - 0.4}] [expr {$d + 0.2}]
-        foreach dx {0.4 1.0 1.6} {via via2 [expr {$spine + $dx}] [yd $d]}
+        spine_vias $spine [yd $d]
     }
     foreach {net spine} [list VSS $rvss_x VDD $rvdd_x] {
-        reach mid$side $net $spine
-        reach mid$side $net [expr {$spine + 2.0}]
-        foreach dx {0.4 1.0 1.6} {via via2 [expr {$spine + $dx}] $tracks(mid$side,$net)}
+        to_spine mid$side $net $spine
     }
     mrect m2 [expr {$col(F) + 0.8}] [expr {$vdd_tap - 0.2}] [expr {$rvdd_x + 2.0}] [expr {$vdd_tap + 0.2}]
-    foreach dx {0.4 1.0 1.6} {via via2 [expr {$rvdd_x + $dx}] [yd $vdd_tap]}
+    spine_vias $rvdd_x [yd $vdd_tap]
 }
 set side 1
 mrect m2 [expr {$col(F) + 0.8}] -0.2 [expr {$rvss_x + 2.0}] 0.2
-foreach dx {0.4 1.0 1.6} {via via2 [expr {$rvss_x + $dx}] $axis_y}
+spine_vias $rvss_x $axis_y
 
 # BIT from its track down to the bottom edge
 set side -1
@@ -675,9 +666,7 @@ foreach name $seg(D) {
     stub $name R2 rb VSS
 }
 foreach {chan net spine} [list rb VDD $vdd_x rb VSS $vss_x rt VSS $vss_x] {
-    reach $chan $net $spine
-    reach $chan $net [expr {$spine + 2.0}]
-    foreach dx {0.4 1.0 1.6} {via via2 [expr {$spine + $dx}] $tracks($chan,$net)}
+    to_spine $chan $net $spine
 }
 
 # vref up to the lower track-and-hold row, beside the divider's reference cap
@@ -732,10 +721,8 @@ rect m3 $rvdd_x [yd 12.5] [expr {$rvdd_x + 2.0}] 4.6
 set side 1
 rect m2 $trim_row_x2 [expr {$trim_vss_y - 0.2}] [expr {$vss_x + 2.0}] [expr {$trim_vss_y + 0.2}]
 rect m2 $trim_row_x2 [expr {$trim_vdd_y - 0.2}] [expr {$vdd_x + 2.0}] [expr {$trim_vdd_y + 0.2}]
-foreach dx {0.4 1.0 1.6} {
-    via via2 [expr {$vss_x + $dx}] $trim_vss_y
-    via via2 [expr {$vdd_x + $dx}] $trim_vdd_y
-}
+spine_vias $vss_x $trim_vss_y
+spine_vias $vdd_x $trim_vdd_y
 
 # Base caps in the trim array's central slot
 set base_plate [expr {$base_cap / 2.0 + 0.6}]
