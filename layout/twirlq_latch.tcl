@@ -179,10 +179,10 @@ proc top_stack {x y} {
 # Columns, left to right
 set vss_x [expr {$trim_right + 2.0}]
 set vdd_x [expr {$vss_x + 2.6}]
-set clk_x [expr {$vdd_x + 3.3}]
 set bias_x0 [expr {$vdd_x + 5.4}]
 set bias_pitch 2.24
 set clkb_x [expr {$bias_x0 + 9 * $bias_pitch + 1.4}]
+set clk_x [expr {$clkb_x - 6.6}]
 set tailb_x [expr {$clkb_x + 1.0}]
 set clki_x [expr {$clkb_x + 1.6}]
 set xmts_x [expr {$clki_x + 0.9}]
@@ -230,6 +230,8 @@ set cs_d [expr {$th_tap + 0.5 + $hold_cap / 2.0 + 0.6}]
 set link_d [expr {$cs_d + $hold_cap / 2.0 + 2.5}]
 set cb_d [expr {$link_d + 2.5 + $lift_cap / 2.0}]
 set hold_stack_x [expr {$clki_x + 0.9}]
+# CLK comes up from the trim between the reference cap and the lower lift cap
+set clk_link_d -30.0
 
 # Tail switch centred on the axis, gate contacts at both ends
 set def [device sg13_lv_nmos XMTS $xmts_x $axis_y w 16 l 0.13 nf 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
@@ -549,7 +551,7 @@ foreach {net x} [list VSS $vss_x VDD $vdd_x] {
 mrect nwell [expr {$buf_x0 + 4.0 - 1.2}] 13.9 [expr {$buf_x0 + 5.5 + 0.9}] [expr {$th_vdd_tap + 0.55}]
 mrect nwell [expr {$buf_x0 + 4.0 - 1.2}] [expr {$th_vdd_tap - 0.6}] [expr {$clkb_x - 2.2}] [expr {$th_vdd_tap + 0.55}]
 mtap n [expr {$buf_x0 + 4.0 - 0.8}] [expr {$clkb_x - 1.8}] $th_vdd_tap
-vcol m3 $clk_x [expr {-$clk_d}] $clk_d
+vcol m3 $clk_x [expr {$clk_link_d}] $clk_d
 mtap p [expr {$buf_x0 - 1.0}] [expr {$buf_x0 + 2.3}] $th_tap
 
 # Hold and lift caps over the track-and-hold rows
@@ -670,7 +672,7 @@ foreach {chan net spine} [list rb VDD $vdd_x rb VSS $vss_x rt VSS $vss_x] {
 }
 
 # vref up to the lower track-and-hold row, beside the divider's reference cap
-set vref_x [expr {$cap_x - 5.0}]
+set vref_x [expr {$cap_x - 6.5}]
 set side -1
 set vref_d [expr {$th_d0 + $track_pitch}]
 reach rb vref $vref_x
@@ -748,7 +750,7 @@ foreach k {0 1 2 3 8} {
     set x [expr {$trim_spine_x + $k}]
     rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$trim_dy + 0.3}]
 }
-set y [expr {$axis_y - $clk_d}]
+set y [yd $clk_link_d]
 stack $trim_clk_x $y m3 m5
 stack $clk_x $y m3 m5
 rect m5 [expr {$trim_clk_x - 0.2}] [expr {$y - 0.2}] [expr {$clk_x + 0.2}] [expr {$y + 0.2}]
