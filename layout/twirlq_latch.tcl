@@ -209,7 +209,7 @@ set mid_d0 4.1
 set pmos_gate 10.2
 set pmos_land 10.65
 set clki_d 11.25
-set vdd_tap 11.9
+set vdd_tap 12.3
 set bridge_d 7.5
 
 set th_tap 13.3
@@ -219,19 +219,19 @@ set th_tracks {VSS q qs VDD}
 set th_d0 17.4
 set th_pgate 24.8
 set clk_d 25.25
-set clki_th_d 25.85
+set clki_th_d 26.25
 set clkb_d 23.7
 set buf_vss_d 23.1
 set buf_vdd_d 24.4
-set th_vdd_tap 27.0
+set th_vdd_tap 27.2
 
 set cap_x [expr {$clkb_x - 3.0}]
 set cs_d [expr {$th_tap + 0.5 + $hold_cap / 2.0 + 0.6}]
 set link_d [expr {$cs_d + $hold_cap / 2.0 + 2.5}]
 set cb_d [expr {$link_d + 2.5 + $lift_cap / 2.0}]
 set hold_stack_x [expr {$clki_x + 0.9}]
-# CLK comes up from the trim between the reference cap and the lower lift cap
-set clk_link_d -30.0
+# CLK comes over from the trim at the level of the lower row's CLK track
+set clk_link_d [expr {-$clk_d}]
 
 # Tail switch centred on the axis, gate contacts at both ends
 set def [device sg13_lv_nmos XMTS $xmts_x $axis_y w 16 l 0.13 nf 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
@@ -520,8 +520,8 @@ mrect nwell [expr {$xp - 1.6}] 5.9 [expr {$xp + 1.6}] 10.45
 
 # Clock buffer above the top bias rows, gates toward the axis
 set buf_d 14.45
-set buf_x0 [expr {$clkb_x - 13.0}]
-set buf {XMK2 nmos 4 0 XMK1 nmos 1.5 1.5 XPK1 pmos 3 4.0 XPK2 pmos 8 5.5}
+set buf_x0 [expr {$clkb_x - 15.6}]
+set buf {XMK1 nmos 1.5 0 XMK2 nmos 4 2.0 XPK2 pmos 8 4.5 XPK1 pmos 3 6.5}
 foreach {name type w dx} $buf {
     mdev $type $name [expr {$buf_x0 + $dx}] $buf_d $w 0.13 in
 }
@@ -548,11 +548,11 @@ stack $clkb_x [yd $clkb_d] m2 m3
 foreach {net x} [list VSS $vss_x VDD $vdd_x] {
     to_spine buf1 $net $x
 }
-mrect nwell [expr {$buf_x0 + 4.0 - 1.2}] 13.9 [expr {$buf_x0 + 5.5 + 0.9}] [expr {$th_vdd_tap + 0.55}]
-mrect nwell [expr {$buf_x0 + 4.0 - 1.2}] [expr {$th_vdd_tap - 0.6}] [expr {$clkb_x - 2.2}] [expr {$th_vdd_tap + 0.55}]
-mtap n [expr {$buf_x0 + 4.0 - 0.8}] [expr {$clkb_x - 1.8}] $th_vdd_tap
+mrect nwell [expr {$buf_x0 + 3.3}] 13.9 [expr {$buf_x0 + 7.4}] [expr {$th_vdd_tap + 0.55}]
+mrect nwell [expr {$buf_x0 + 3.3}] [expr {$th_vdd_tap - 0.6}] [expr {$clkb_x - 2.2}] [expr {$th_vdd_tap + 0.55}]
+mtap n [expr {$buf_x0 + 3.7}] [expr {$clkb_x - 1.8}] $th_vdd_tap
 vcol m3 $clk_x [expr {$clk_link_d}] $clk_d
-mtap p [expr {$buf_x0 - 1.0}] [expr {$buf_x0 + 2.3}] $th_tap
+mtap p [expr {$buf_x0 - 1.0}] [expr {$buf_x0 + 2.8}] $th_tap
 
 # Hold and lift caps over the track-and-hold rows
 foreach side {1 -1} {
