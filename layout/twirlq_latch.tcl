@@ -1,10 +1,6 @@
 # twirlq_latch: track-and-hold, StrongARM latch, VREF divider and trim array
 # Run by make from a fresh folder under build/magic; draws twirlq_trim first and writes both cells.
 
-# The comparator is drawn once and mirrored about a horizontal axis level with
-# the middle of the trim array: the na, xa, qs, q half above, the nb, xb, vs,
-# vref half below. Every wire of one half has its image in the other.
-
 set base_cap 8.4
 set hold_cap 6.0
 set lift_cap 3.0
@@ -48,7 +44,10 @@ foreach name {tracks reach strip} {
 getcell twirlq_trim child 0 0 parent ${trim_dx}um ${trim_dy}um
 identify XTRIM
 
-# Mirrored drawing: d is the distance from the axis, side is 1 above and -1 below
+# The comparator is drawn once for each half, mirrored about a horizontal axis
+# level with the middle of the trim array: na, xa, qs and q above, nb, xb, vs
+# and vref below. In the procedures below d is the distance from the axis and
+# side is 1 for the upper half, -1 for the lower.
 set side 1
 proc yd {d} {return [expr {$::axis_y + $::side * $d}]}
 
@@ -689,9 +688,7 @@ reach th1 q $qx
 set q_y [yd $vref_d]
 rect m4 0.3 [expr {$q_y - 0.2}] $qx [expr {$q_y + 0.2}]
 
-# Reference cap between the divider and the lower half, grounded on the right spine.
-# Over the divider it would share the resistors' substrate terminal with its
-# plate, and Magic then reads VDD and VSS as one net.
+# Reference cap between the divider and the lower half, grounded on the right spine
 set xcr_half [expr {$ref_cap / 2.0 + 0.6}]
 set xcr_x [expr {$vref_x + 3.0 + $xcr_half}]
 set xcr_y [expr {$res_top + 3 * $track_pitch + 1.0 + $xcr_half}]
@@ -706,8 +703,6 @@ top_stack $vref_x $vref_stack_y
 stack $vref_x $vref_stack_y m3 m4
 
 # Supply bars under the divider join the left and right spines
-set gnd_bar {2.0 3.0}
-set vdd_bar {3.5 4.5}
 rect m4 $vss_x 2.0 [expr {$rvss_x + 2.0}] 3.0
 rect m4 $vdd_x 3.6 [expr {$rvdd_x + 2.0}] 4.6
 foreach x [list $vss_x $rvss_x] {via_block via3 [expr {$x + 1.0}] 2.5 2}
@@ -744,8 +739,7 @@ pad m3 $base_gnd_x $trim_vss_y 0.4
 via via3 $base_gnd_x $trim_vss_y
 via via2 $base_gnd_x $trim_vss_y
 
-# Trim ports down past the divider. CLK joins its vertical in Metal5 at the
-# lower end of that vertical, above the trim's switch rows.
+# Trim ports down past the divider; CLK over to its own column in Metal5
 foreach k {0 1 2 3 8} {
     set x [expr {$trim_spine_x + $k}]
     rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$trim_dy + 0.3}]
