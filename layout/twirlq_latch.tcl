@@ -685,8 +685,10 @@ reach th-1 vref $q_x
 set side 1
 stack $q_x [height $vref_d] m2 m4
 reach th1 q $q_x
-set q_y [height $vref_d]
+# q enters well above ibq, so that its edges do not reach the tail bias
+set q_y [height 21.5]
 rect m4 0.3 [expr {$q_y - 0.2}] $q_x [expr {$q_y + 0.2}]
+rect m4 [expr {$q_x - 0.2}] [height $vref_d] [expr {$q_x + 0.2}] $q_y
 
 # Reference cap between the divider and the lower half, grounded on the right spine
 set xcr_half [expr {$ref_cap / 2.0 + 0.6}]
