@@ -3,7 +3,7 @@
 
 set base_cap 8.4
 set hold_cap 6.0
-set lift_cap 3.0
+set lift_cap 4.0
 set ref_cap 18.0
 set res_width 2.0
 set res_length 220.0

@@ -35,10 +35,10 @@ XCS2 vs VSS cap_cmim w=6u l=6u
 * which the NMOS on clkb still tracks. A quarter of each PMOS opens on clki
 * instead, which evens out the two hold instants.
 
-* clki lifts both held nodes by about the charge the pair takes from them,
-* which keeps a low q decided within 2 ns at ss_cold
-XCB1 clki qs cap_cmim w=3u l=3u
-XCB2 clki vs cap_cmim w=3u l=3u
+* clki lifts both held nodes, which gives the pair the overdrive to decide a
+* low q as fast as a high one (3u caps left a low q at 2.0 ns at ss_cold)
+XCB1 clki qs cap_cmim w=4u l=4u
+XCB2 clki vs cap_cmim w=4u l=4u
 
 * input pair and tail switch
 XMTS tail clki tailb VSS sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide, little headroom at ss_cold
