@@ -101,3 +101,12 @@ def test_trim_sources_change_code_while_clock_is_low():
     latest_fall = trim_bench.AVALANCHE + trim_bench.PARKED + 100e-9
     assert changes[0] > latest_fall
     assert f"{changes[0]:.6e}" in text
+
+
+@pytest.mark.parametrize("delay", [trim_bench.PARKED, 1.5e-9])
+def test_a_run_ends_after_its_last_read_and_before_the_precharge(delay):
+    delays = [trim_bench.PARKED, 1.6e-9, delay]
+    last = trim_bench.avalanche_times()[2]
+    stop = trim_bench.stop_time(delays)
+    assert stop > last + delay + trim_bench.READ_AFTER
+    assert stop < last + delay + trim_bench.CLOCK_PERIOD / 2

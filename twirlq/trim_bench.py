@@ -32,6 +32,10 @@ RESOLUTION = 2e-12
 BIT_CODES = (9, 10, 12, 0)
 WEIGHT_SPREAD = 0.25
 MAX_RUNS = 60
+# BIT is read this long after a period's CLK edge, and a run ends shortly after
+# its last read, before that period's precharge
+READ_AFTER = 40e-9
+TAIL = 5e-9
 # Step limits of a run and of its retries after "timestep too small"
 STEP_LIMITS = (5e-9, 0.5e-9, 0.1e-9)
 
@@ -46,6 +50,11 @@ def periods():
 
 def avalanche_times():
     return np.array([k * CLOCK_PERIOD + AVALANCHE for k in range(periods())])
+
+
+def stop_time(delays):
+    """End of a run whose periods, warm-up included, have these CLK delays."""
+    return avalanche_times()[len(delays) - 1] + delays[-1] + READ_AFTER + TAIL
 
 
 def clock_source():
@@ -109,7 +118,7 @@ class Runner:
         all_codes = [skew.MIDSCALE] * WARMUP + list(codes) + [skew.MIDSCALE] * (periods() - used)
         commands = [f"alterparam delay{k}={d:.6e}" for k, d in enumerate(all_delays)]
         commands += [f"alterparam code{k}={c}" for k, c in enumerate(all_codes)]
-        stop = used * CLOCK_PERIOD
+        stop = stop_time(all_delays[:used])
         data = self.folder / "trim_waves.txt"
         save = f"wrdata {data.name} {PROBES['q']} {PROBES['bit']} {PROBES['state']}"
         self.session.command(commands)
@@ -151,7 +160,7 @@ class Runner:
                 directions.append(-1)
             else:
                 raise TrimBenchError(f"q did not toggle cleanly in period {k}")
-            level = np.interp(starts[k] + all_delays[k] + 40e-9, time, bit)
+            level = np.interp(starts[k] + all_delays[k] + READ_AFTER, time, bit)
             if 0.1 * vdd < level < 0.9 * vdd:
                 raise TrimBenchError(f"BIT stopped between levels in period {k}")
             decisions.append(int(level > 0.5 * vdd))
