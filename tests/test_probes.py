@@ -1,6 +1,6 @@
 import pytest
 
-from twirlq.core_bench import PROBES, probe_names
+from twirlq.core_bench import CHANNEL_OPTIONS, OPTIONS, PROBES, RETRY_OPTIONS, probe_names
 
 SCHEMATIC = """* core
 .subckt twirlq_core ANODE IBIAS CLK TRIM0 TRIM1 TRIM2 TRIM3 BIT VDDHV VDD VSS
@@ -41,3 +41,9 @@ def test_a_netlist_without_the_core_or_its_latch_fails(tmp_path):
         probe_names(path)
     with pytest.raises(FileNotFoundError):
         probe_names(tmp_path / "missing.spice")
+
+
+def test_bench_options_stay_on_sparse():
+    # KLU voids the ss_cold runs with a singular-matrix warning at the operating point
+    for options in (OPTIONS, CHANNEL_OPTIONS, RETRY_OPTIONS):
+        assert "klu" not in options.lower().split()

@@ -19,6 +19,9 @@ IBIAS = 10e-6
 # toggles and compare latched bits, and run looser still, which saves a third of
 # their Newton iterations. A channel run that stops with "timestep too small" is
 # repeated once at the trim search's settings with a 10 pA/V gmin.
+# We stay on Sparse 1.3. KLU gives the same time points at tt for 5 to 8 % less
+# CPU time, but at ss_cold it reports a singular matrix at node xfe_qbias before
+# gmin stepping finds the operating point, and that warning voids the run.
 OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15 itl4=100"
 CHANNEL_OPTIONS = ".option method=gear reltol=2e-3 abstol=1e-10 chgtol=1e-14 itl4=100"
 RETRY_OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15 itl4=100 gmin=1e-11"
