@@ -2,6 +2,7 @@
 # Run by make from a fresh folder under build/magic; draws twirlq_trim first and writes both cells.
 
 set base_cap 8.4
+set base_cap_w 10.5
 set hold_cap 6.0
 set lift_cap 4.0
 set ref_cap 18.0
@@ -384,7 +385,9 @@ foreach side {1 -1} {
     set k 0
     foreach name $names {
         set x [expr {$bias_x0 + $k * $bias_pitch}]
-        half_mos nmos $name $x $gate_in 2 1 in
+        # the narrower reference sets the 1:21 tail ratio
+        set width [expr {$name eq "XMNB" ? 1.3 : 2}]
+        half_mos nmos $name $x $gate_in $width 1 in
         set bias_dev_x($name) $x
         incr k
     }
@@ -725,14 +728,15 @@ spine_vias $vdd_x $trim_vdd_y
 
 # Base caps in the trim array's central slot
 set base_plate [expr {$base_cap / 2.0 + 0.6}]
+set base_plate_w [expr {$base_cap_w / 2.0 + 0.6}]
 set xca_y [expr {$trim_array_y + $base_plate + 0.1}]
 set xcb_y [expr {$trim_array_y - $base_plate - 0.1}]
-device cap_cmim XCA $slot_x $xca_y w $base_cap l $base_cap
-device cap_cmim XCB $slot_x $xcb_y w $base_cap l $base_cap
-rect m5 [expr {$slot_x - $base_plate}] [expr {$xcb_y + $base_plate}] [expr {$slot_x + $base_plate}] [expr {$xca_y - $base_plate}]
+device cap_cmim XCA $slot_x $xca_y w $base_cap_w l $base_cap
+device cap_cmim XCB $slot_x $xcb_y w $base_cap_w l $base_cap
+rect m5 [expr {$slot_x - $base_plate_w}] [expr {$xcb_y + $base_plate}] [expr {$slot_x + $base_plate_w}] [expr {$xca_y - $base_plate}]
 rect m6 [expr {$slot_x - 1.0}] $xca_y [expr {$slot_x + 1.0}] $trim_top
 rect m6 [expr {$slot_x - 1.0}] $trim_nb_bottom [expr {$slot_x + 1.0}] $xcb_y
-set base_gnd_x [expr {$slot_x - $base_plate + 0.2}]
+set base_gnd_x [expr {$slot_x - $base_plate_w + 0.2}]
 foreach y [list $xca_y $xcb_y] {
     via via4 $base_gnd_x $y
 }

@@ -8,7 +8,8 @@ if {![info exists base_cap]} {set base_cap 5.0}
 set unit_cap 2.0
 set col_pitch 3.6
 set row_pitch [expr {max(3.6, (2.0 * ($base_cap + 1.2) + 0.4 - 3.2) / 3.0)}]
-set base_slot [expr {$base_cap + 1.6}]
+if {![info exists base_cap_w]} {set base_cap_w $base_cap}
+set base_slot [expr {$base_cap_w + 1.6}]
 set dev_pitch 1.3
 set track_pitch 0.6
 

@@ -4,8 +4,8 @@
 
 * tail bias from ibq
 XMPB nbias ibq VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copies the 2u/1u ibq diode, 10 uA
-XMNB nbias nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNT tailb nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=14 $ 1:14, 140 uA tail for a 2 ns decision
+XMNB nbias nbias VSS VSS sg13_lv_nmos w=1.3u l=1u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u $ narrower than its copies
+XMNT tailb nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=14 $ 1.3:28, 215 uA tail for a 2 ns decision at ss_cold
 
 * reference at VDD/2
 XRT VDD vref VSS rhigh w=2u l=220u $ 150 kOhm each, 4 uA, wide for VREF matching
@@ -62,8 +62,8 @@ XMP8 nb clki VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMP9 tail clki VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * base load
-XCA na VSS cap_cmim w=8.4u l=8.4u $ about 110 fF, sets the skew step near 10 ps for the 550 to 720 ps q edges
-XCB nb VSS cap_cmim w=8.4u l=8.4u
+XCA na VSS cap_cmim w=10.5u l=8.4u $ about 135 fF, grown with the tail current to hold the skew step
+XCB nb VSS cap_cmim w=10.5u l=8.4u
 
 * trim array, released by CLK ahead of the buffered evaluation edge
 XTRIM na nb CLK TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS twirlq_trim
