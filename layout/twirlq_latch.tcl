@@ -2,7 +2,8 @@
 # Run by make from a fresh folder under build/magic; draws twirlq_trim first and writes both cells.
 
 set base_cap 8.4
-set base_cap_w 10.5
+set base_cap_w 11.6
+set base_cap_nb_w 9.4
 set hold_cap 6.0
 set lift_cap 4.0
 set ref_cap 18.0
@@ -732,11 +733,12 @@ set base_plate_w [expr {$base_cap_w / 2.0 + 0.6}]
 set xca_y [expr {$trim_array_y + $base_plate + 0.1}]
 set xcb_y [expr {$trim_array_y - $base_plate - 0.1}]
 device cap_cmim XCA $slot_x $xca_y w $base_cap_w l $base_cap
-device cap_cmim XCB $slot_x $xcb_y w $base_cap_w l $base_cap
-rect m5 [expr {$slot_x - $base_plate_w}] [expr {$xcb_y + $base_plate}] [expr {$slot_x + $base_plate_w}] [expr {$xca_y - $base_plate}]
+device cap_cmim XCB $slot_x $xcb_y w $base_cap_nb_w l $base_cap
+set base_plate_nb_w [expr {$base_cap_nb_w / 2.0 + 0.6}]
+rect m5 [expr {$slot_x - $base_plate_nb_w}] [expr {$xcb_y + $base_plate}] [expr {$slot_x + $base_plate_nb_w}] [expr {$xca_y - $base_plate}]
 rect m6 [expr {$slot_x - 1.0}] $xca_y [expr {$slot_x + 1.0}] $trim_top
 rect m6 [expr {$slot_x - 1.0}] $trim_nb_bottom [expr {$slot_x + 1.0}] $xcb_y
-set base_gnd_x [expr {$slot_x - $base_plate_w + 0.2}]
+set base_gnd_x [expr {$slot_x - $base_plate_nb_w + 0.2}]
 foreach y [list $xca_y $xcb_y] {
     via via4 $base_gnd_x $y
 }

@@ -61,9 +61,12 @@ XMP8 nb clki VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * level and gives the threshold a memory of the previous sample.
 XMP9 tail clki VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* base load
-XCA na VSS cap_cmim w=10.5u l=8.4u $ about 135 fF, grown with the tail current to hold the skew step
-XCB nb VSS cap_cmim w=10.5u l=8.4u
+* base load, grown with the tail current to hold the skew step. na's cap is
+* about 28 fF larger than nb's, which is meant to move the drawn core's
+* untrimmed skew by about -27 ps, to the middle of its spread over the corners
+* (+26 ps at tt and -11 to +65 ps over the five corners with equal caps).
+XCA na VSS cap_cmim w=11.6u l=8.4u
+XCB nb VSS cap_cmim w=9.4u l=8.4u
 
 * trim array, released by CLK ahead of the buffered evaluation edge
 XTRIM na nb CLK TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS twirlq_trim

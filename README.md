@@ -16,7 +16,7 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 
 ## Results
 
-The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off runs on its extracted netlist. On that netlist the front end, the down-shifter and the flip-flop do their job at every corner, but the drawn latch is too slow and too skewed: it settles BIT later than 2 ns after the CLK edge, and its routing moves the untrimmed skew far outside the trim's reach. Those rows fail and stand in `signoff/pending`. The figures below come from the sign-off run (`make check`) on commit ca8515f in a fresh clone (91 minutes on 8 cores, 644 CPU minutes), unless the row names another run. The limits are the specification's.
+The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off runs on its extracted netlist. On that netlist the front end, the down-shifter and the flip-flop do their job at every corner. The first drawn latch was too slow and too skewed, and it has since been redrawn with a stronger tail and larger, unequal base caps (design notes on the latch's decision time and extracted skew). The figures below come from the sign-off run (`make check`) on commit ca8515f in a fresh clone (91 minutes on 8 cores, 644 CPU minutes), before the latch was redrawn, unless the row names another run. The limits are the specification's. The rows that still fail stand in `signoff/pending` with their present figures.
 
 | Figure | Limit | Result | Netlist | Where |
 |---|---|---|---|---|
