@@ -130,9 +130,8 @@ Second review
        capture, channel, trim) simulates its extracted netlist. The model is
        to take its parameters from it too.
      - Drawn. ``twirlq_core.toml`` (DRC, LVS, ``core_dead_time``) and every
-       row of ``twirlq.toml``. The extracted latch is slower and far more
-       skewed than the schematic, which leaves rows open (README results and
-       the latch design notes).
+       row of ``twirlq.toml``. The first drawn latch was slower and far more
+       skewed than the schematic; it was redrawn (E1 and E2 below).
    * - S2
      - serious
      - The first avalanche of a trim run starts from rest, the second after a
@@ -317,3 +316,54 @@ schematic unless they say the extracted core.
      - ``make`` on a clean clone of commit ca1fdeb: 6 min 41 s on an idle
        machine, still over 5 minutes on the extracted core, and listed in
        ``signoff/pending``.
+
+Drawn latch
+-----------
+
+The first drawn latch failed the capture, channel and trim rows that its
+schematic met. E1 to E3 are what the runs on its extracted netlist showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - E1
+     - serious
+     - BIT settled 2.5 to 4.5 ns after the CLK edge against 2 ns, with 7 to
+       17 bit errors of 20 in capture and 23 of 50 in the channel run (sign-off
+       run on commit ca8515f). The output stage and clocks drove 50 to 65 fF
+       of wiring each, mostly coupling between nets that switch in opposite
+       directions, and a low q decided 0.4 ns after a high one at ss_cold.
+     - The latch was redrawn as two mirrored halves with short local wiring
+       for the output stage, the load inverters, NOR gates and clock buffer
+       were doubled, the lift caps went from 3u to 4u, and the tail current
+       went up 1.5 times with base caps about 1.25 times larger (design note
+       on the latch's decision time).
+     - ``capture`` at the five corners and ``channel`` at tt. Still open at
+       ss_cold, where one sample near a q crossing settled at 2.43 ns
+       (``signoff sim`` on commit 6fbb6a8).
+   * - E2
+     - serious
+     - The untrimmed skew went to +24 to +248 ps on the first drawn latch,
+       out of the trim's reach at 36 of 40 samples. Its parasitics were
+       asymmetric (na to BIT 5.6 fF, nb to the tail 5.8 fF, vs to clki
+       11.6 fF against 2.2 fF on qs).
+     - The redrawn latch is mirrored about the trim array's axis, and every
+       switching net couples to na and nb alike within 0.13 fF. Its untrimmed
+       skew at nominal came to -11 to +65 ps over the five corners (+26 ps at
+       tt), so the base caps were made unequal by about 28 fF to move it by
+       about -27 ps (design note on the latch's extracted skew).
+     - ``trim`` at every corner and sample.
+   * - E3
+     - moderate
+     - The trim bench's thresholds move by about 12 ps between reltol 1e-3
+       and 1e-4 on the extracted core, about one trim step.
+     - Not found. The skew, a difference of two thresholds, may cancel much
+       of it, which a tolerance study of the skew would show (design note on
+       the trim figures and the solver's tolerance).
+     - Listed in ``signoff/pending`` (trim_solver_tolerance).

@@ -74,7 +74,7 @@ The project needs these tools on the machine:
 
 Everything of the specification that is not met or not built yet stands in `signoff/pending`, with its reason and best figure, and CI prints that list after the sign-off run. The main items are:
 
-- The drawn latch. On the extracted core it decides 2.5 to 4.5 ns after the CLK edge, against the 2 ns after which BIT must be valid, and its routing moves the untrimmed skew by tens of ps, so the capture, channel and trim rows that pass on the schematic fail there. It needs a compact, symmetric floorplan with short integrating nodes and clocks, and then its tail current and base caps set again on the extracted netlist (design notes on the latch's extracted skew and decision time).
+- The drawn latch. The first drawn latch decided 2.5 to 4.5 ns after the CLK edge and moved the untrimmed skew by up to +248 ps. The redrawn latch decides within 2 ns except for a sample taken close to a q crossing at ss_cold, and its untrimmed skew lies within -11 to +65 ps over the corners at nominal before centring (design notes on the latch's extracted skew and decision time). The trim step at ss_cold rose with the tail current.
 - The spread of the untrimmed skew, mostly from the flip-flop's mismatch, is about as wide as the trim's reach even on the schematic.
 - The timed SystemVerilog model and its rows, the health tests with their flow, their two planted faults, and the datasheet.
 - The simulation cost of the extracted core, over the plan's per-run budgets.
@@ -85,7 +85,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 |---|---|
 | `spice/` | one hand-written subcircuit a block: `twirlq_frontend`, `twirlq_shifter`, `twirlq_tff`, `twirlq_latch` with `twirlq_trim`, and `twirlq_core`, which wires them |
 | `layout/` | one Magic Tcl script a cell, the core's script that places and wires the four leaves, `fix_resistors.py` and `plot_layout.py` |
-| `benches/` | the SPAD bench model, the plain ngspice decks (`dead_time.sp`, `latch_eta.sp`) and the command benches (`channel.py` for capture and channel, `trim.py`) |
+| `benches/` | the SPAD bench model, the plain ngspice decks (`dead_time.sp`, `latch_eta.sp`, and `latch_decision.sp`, which no row uses) and the command benches (`channel.py` for capture and channel, `trim.py`) |
 | `twirlq/` | measurement code: seeded arrivals, waveform reading, toggle, dead-time and bit checks, the skew search, power, and the ngspice runner |
 | `tests/` | unit tests of the measurement code and layout scripts, and `tests/faults/` with the planted faults |
 | `signoff/` | `twirlq.toml` (kind models, every row), `twirlq_core.toml` (kind analog, the drawn core), their locked limits and `pending` |
@@ -106,6 +106,7 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 240 s | 418 to 456 s, ff_hot 1022 s (one solver retry) |
 | channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1019 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
+| latch_decision | deck | twirlq_latch alone, delay from the CLK edge to clki and to BIT with q 0.3 V off VREF; no row uses it, so the sign-off skips it | while designing (`make sim BENCH=latch_decision`) | | about 95 CPU s at tt |
 | trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 462 to 1237 s (125 to 256 periods), ss_cold 795 to 1237 s |
 | model, model_sweep, health, health_reset, flow | command | not built yet | | | |
 
@@ -124,8 +125,8 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The q stage's pull-up sources are short PMOS mirrored from a second reference (pbias), which is itself fed from ibq through a long-channel NMOS pair. Sources gated straight on ibq with long channels dumped their channel charge into q. Both of the q stage's currents still follow the bench current.
 - The front end decouples its IBIAS diode with 55 fF and feeds the ibq copy through a 20 ns low-pass, because the hold-off timer kicks the diode node at every event.
 - The dead-time deck reports the worst of one isolated avalanche and a second arrival swept from re-arm through the end of recharge, as the second review asked.
-- The trim bench gives each clock period its own code on the TRIM pins, applied 60 ns before the avalanche while CLK is low, so one transient measures many codes. The array precharges every switched-off bottom plate to VDD in that phase, so the state at evaluation depends only on the current code. It predicts most codes from the single-bit weights and checks each prediction with a bracketing pair of probes, in place of the plan's bisection of every code from its neighbour, and stops at a 2 ps bracket rather than the plan's 1 ps. The trim search runs at reltol 1e-3, because at 1e-4 one run at tt took more than 30 CPU minutes, and at 1e-3 the decision boundary itself is blurred by 0.5 to 2 ps of solver noise, so a finer bracket adds no information. Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
+- The trim bench gives each clock period its own code on the TRIM pins, applied 60 ns before the avalanche while CLK is low, so one transient measures many codes. The array precharges every switched-off bottom plate to VDD in that phase, so the state at evaluation depends only on the current code. It predicts most codes from the single-bit weights and checks each prediction with a bracketing pair of probes, in place of the plan's bisection of every code from its neighbour, and stops at a 2 ps bracket rather than the plan's 1 ps. The trim search runs at reltol 1e-3, because at 1e-4 one run at tt took more than 30 CPU minutes. At 1e-3 the thresholds repeat exactly from run to run, but they sit about 12 ps from those at 1e-4 on the extracted core, so the figures are not shown to be converged (design note on the trim figures and the solver's tolerance, listed in `signoff/pending`). Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
 - The dead-time deck instantiates twirlq_core, so the same deck serves the sign-off configuration and the drawn core's own, and it runs at reltol 1e-3 with 0.5 ns steps.
 - The q stage's references and the bias chain feeding them are four units each, which halves their threshold sigma for about 36 uW more bias power.
-- The base caps on na and nb are 8.4u by 8.4u (about 110 fF) rather than the first cut's 5u, which brings the largest trim step at nominal to 9.8 to 11.5 ps on the schematic (the trim bench's own command at the five corners; 8.5 to 16.0 ps on the extracted core in the sign-off run).
+- The base caps on na and nb are about 150 fF and 120 fF (11.6u and 9.4u by 8.4u) rather than the first cut's 39 fF. They grew with the latch's tail current (215 uA, 1.5 times the first cut's), which the drawn latch needs to decide within 2 ns at ss_cold, so that the step stays near 12 ps at tt. The plan has equal base caps. They differ by about 28 fF to move the drawn core's untrimmed skew, +26 ps at tt and -11 to +65 ps over the corners with equal caps, by about -27 ps to the middle of its spread (design notes on the latch's decision time and extracted skew).
 - The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew (first trim run on the assembled core at tt, schematic). The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps (flip-flop with the final latch over the five corners, schematic). Edge speed no longer sets the skew, but each code moved the skew by about 18 ps until the base caps grew (see the design notes).
