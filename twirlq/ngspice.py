@@ -49,8 +49,11 @@ def fatal_lines(text):
     return [line for line in text.splitlines() if FATAL.match(line)]
 
 
-def run_batch(deck, folder, timeout=1800):
-    """Run one deck in batch mode in folder; raise with the log's tail on any failure."""
+def run_batch(deck, folder, timeout=None):
+    """Run one deck in batch mode in folder; raise with the log's tail on any failure.
+
+    The benches give no wall-clock limit of their own: the sign-off's minutes for the
+    bench bound a run, and a run's wall time doubles on a loaded machine."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)

@@ -99,7 +99,7 @@ class Runner:
         self.folder = Path(folder)
         deck = self.folder / "trim.sp"
         deck.write_text(session_deck(corner))
-        self.session = Session(deck, self.folder, timeout=1800)
+        self.session = Session(deck, self.folder, timeout=None)
         self.runs = 0
         self.retries = 0
         self.periods = 0
