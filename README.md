@@ -94,7 +94,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 
 ## Layout
 
-twirlq_core is one top cell with the four leaves placed left to right as `xfe`, `xls`, `xtff` and `xlat` and wired by hand in the channels between them, about 246 um by 118 um (29,181 um2 in the sign-off run on commit ca8515f). Each leaf is drawn by its own Magic script from the kit's device generators, with the matched parts as the design needs them: the IBIAS diode beside its ibq copy and the timer mirror, the timer node kept inside its cluster so that XCT sets the hold-off, each q-stage reference in the middle of its copies with dummies, the input pair, switches and regeneration pairs side by side with dummies, the trim units and base caps in one array with each bit's groups about its centre, and the VREF resistors interleaved. `make layout` builds it in a few seconds, and the analog configuration checks it with the kit's DRC and LVS and extracts the netlist that every core bench simulates.
+twirlq_core is one top cell with the four leaves placed left to right as `xfe`, `xls`, `xtff` and `xlat` and wired by hand in the channels between them, about 268 um by 120 um (32,191 um2 in the DRC run on commit 5592f79). Each leaf is drawn by its own Magic script from the kit's device generators, with the matched parts as the design needs them: the IBIAS diode beside its ibq copy and the timer mirror, the timer node kept inside its cluster so that XCT sets the hold-off, each q-stage reference in the middle of its copies with dummies, the input pair, switches and regeneration pairs side by side with dummies, the trim units and base caps in one array with each bit's groups about its centre, and the VREF resistors interleaved. The latch is drawn as two mirror-image halves about the trim array's axis, with the na, xa and qs side above it and the nb, xb and vs side below, its load inverters and SR latch beside the regeneration devices and its clock buffer beside the clki column, so that every switching net couples to both sides alike. `make layout` builds it in a few seconds, and the analog configuration checks it with the kit's DRC and LVS and extracts the netlist that every core bench simulates.
 
 ![twirlq_core layout](doc/twirlq_core_layout.png)
 
