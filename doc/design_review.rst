@@ -131,7 +131,7 @@ Second review
        to take its parameters from it too.
      - Drawn. ``twirlq_core.toml`` (DRC, LVS, ``core_dead_time``) and every
        row of ``twirlq.toml``. The first drawn latch was slower and far more
-       skewed than the schematic; it was redrawn (E1 and E2 below).
+       skewed than the schematic; it was redrawn (E2 below).
    * - S2
      - serious
      - The first avalanche of a trim run starts from rest, the second after a
@@ -344,9 +344,11 @@ schematic met. E1 to E3 are what the runs on its extracted netlist showed.
        were doubled, the lift caps went from 3u to 4u, and the tail current
        went up 1.5 times with base caps about 1.25 times larger (design note
        on the latch's decision time).
-     - ``capture`` at the five corners and ``channel`` at tt. Still open at
-       ss_cold, where one sample near a q crossing settled at 2.43 ns
-       (``signoff sim`` on commit 6fbb6a8).
+     - ``capture`` at the five corners and ``channel`` at tt. The channel
+       run had no bit error of 50 (``signoff sim`` on commit 8738f39), and
+       capture none at tt, sf, ff_hot and fs. Still open at ss_cold, where
+       one sample near a q crossing settled at 2.43 ns (``signoff sim`` on
+       commit 6fbb6a8 and the stopped CI run on commit 5592f79).
    * - E2
      - serious
      - The untrimmed skew went to +24 to +248 ps on the first drawn latch,
@@ -358,7 +360,10 @@ schematic met. E1 to E3 are what the runs on its extracted netlist showed.
        skew at nominal came to -11 to +65 ps over the five corners (+26 ps at
        tt), so the base caps were made unequal by about 28 fF to move it by
        about -27 ps (design note on the latch's extracted skew).
-     - ``trim`` at every corner and sample.
+     - ``trim`` at every corner and sample. At the eight tt samples every
+       trim row is met (CI run on commit 5592f79, stopped before the other
+       corners), but at sf the untrimmed skew is +22.5 to +77.5 ps and the
+       range fails at 3 of 7 samples (``signoff sim`` on commit 8738f39).
    * - E3
      - moderate
      - The trim bench's thresholds move by about 12 ps between reltol 1e-3

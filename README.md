@@ -16,30 +16,32 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 
 ## Results
 
-The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off runs on its extracted netlist. On that netlist the front end, the down-shifter and the flip-flop do their job at every corner. The first drawn latch was too slow and too skewed, and it has since been redrawn with a stronger tail and larger, unequal base caps (design notes on the latch's decision time and extracted skew). The figures below come from the sign-off run (`make check`) on commit ca8515f in a fresh clone (91 minutes on 8 cores, 644 CPU minutes), before the latch was redrawn, unless the row names another run. The limits are the specification's. The rows that still fail stand in `signoff/pending` with their present figures.
+The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off runs on its extracted netlist. On that netlist the front end, the down-shifter and the flip-flop do their job at every corner. The first drawn latch was too slow and too skewed, and it has since been redrawn with a stronger tail and larger, unequal base caps (design notes on the latch's decision time and extracted skew). The limits are the specification's, and the rows that still fail stand in `signoff/pending`.
+
+The sign-off run of CI on commit 5592f79 in a fresh clone was stopped after 47 minutes, because it could not finish within the working session and its channel bench had already failed on a wall-clock limit of the bench's own (since removed, design note on the channel bench's limit). The figures below come from that partial run where it got to, and otherwise from the `signoff sim` runs that each row names, all on the extracted core with the present circuit unless the row says otherwise.
 
 | Figure | Limit | Result | Netlist | Where |
 |---|---|---|---|---|
-| Dead time, worst of an isolated avalanche and one just after re-arm | 4 to 8 ns | 6.44 to 6.59 ns (isolated 5.96 to 6.22 ns) | extracted | dead_time, five corners |
-| Dead time on the drawn core's own configuration | 4 to 8 ns | 6.46 to 6.50 ns (isolated 5.95 to 6.22 ns), met | extracted | core_dead_time, tt, ss_cold, ff_hot |
-| Detected events that did not toggle q, extra toggles, toggles inside a dead time | 0 | 0, 0 and 0 at every corner (314 to 326 events) | extracted | capture, five corners |
-| Detected rate of the capture run | 70 to 90 Mc/s | 77.0 to 79.9 Mc/s | extracted | capture, five corners |
-| Latched bits wrong against q or not at a full level 2 ns after the edge (of 20) | 0 | 7 to 17, fails at every corner | extracted | capture, five corners |
-| Latched bits wrong (of 50) | 0 | 23, fails; 797 events, 0 missed or extra toggles, 79.1 Mc/s | extracted | channel, tt |
-| Power from VDD and VDDHV at 80 Mc/s | 350 uW | 299.0 uW (VDD 119.6 uW, VDDHV 179.5 uW) | extracted | channel, tt |
-| Residual skew after trim | 10 ps | 0.7 to 197.9 ps, over the limit at 32 of 40 samples (met at 8, all at ff_hot and fs) | extracted | trim, five corners, 8 samples each |
-| Largest skew step between adjacent codes | 15 ps | 8.5 to 16.0 ps, over the limit at 6 of 40 samples (tt, ff_hot, fs) | extracted | trim, five corners, 8 samples each |
-| Range margin of the end codes | 0 ps or more | -197.9 to +23.0 ps, below zero at 36 of 40 samples | extracted | trim, five corners, 8 samples each |
-| Untrimmed skew at code 8 (reported) | none | +24.3 to +248.4 ps (tt +65 to +119, ss_cold +139 to +248, ff_hot +42 to +78, sf +116 to +171, fs +24 to +76); schematic -70.7 to +58.4 ps | extracted | trim, five corners, 8 samples each |
-| eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.022 to 0.025 | extracted latch | latch_eta, five corners |
-| Largest eta step, latch alone (own stretch row) | 0.010 | 0.0057 to 0.0073 | extracted latch | latch_eta, five corners |
-| DRC and LVS of twirlq_core | 0 errors, match | 0 errors, match (170 devices, 11 ports), 29,181 um2, 1306 fF of wiring | layout | twirlq_core.toml |
+| Dead time, worst of an isolated avalanche and one just after re-arm | 4 to 8 ns | 6.43 to 6.58 ns (isolated 5.95 to 6.19 ns) | extracted | dead_time, five corners, CI run on 5592f79 |
+| Dead time on the drawn core's own configuration | 4 to 8 ns | 6.46 to 6.50 ns (isolated 5.95 to 6.22 ns), met | extracted | core_dead_time, tt, ss_cold, ff_hot, sign-off run on ca8515f (first drawn latch; the front end is unchanged since) |
+| Detected events that did not toggle q, extra toggles, toggles inside a dead time | 0 | 0, 0 and 0 at every corner (315 to 327 events) | extracted | capture, CI run on 5592f79 at tt, ss_cold, ff_hot and fs; sf by `signoff sim` on 6fbb6a8 (equal base caps) |
+| Detected rate of the capture run | 70 to 90 Mc/s | 77.2 to 80.1 Mc/s | extracted | capture, as above |
+| Latched bits wrong against q or not at a full level 2 ns after the edge (of 20) | 0 | 0 at tt, ff_hot, sf and fs; 1 at ss_cold, fails (a sample 150 ps from a q crossing settled at 2.43 ns) | extracted | capture, as above |
+| Latched bits wrong (of 50) | 0 | 0; 797 events, 0 missed or extra toggles, 79.1 Mc/s | extracted | channel, tt, `signoff sim` on 8738f39 |
+| Power from VDD and VDDHV at 80 Mc/s | 350 uW | 297.0 uW (VDD 117.4 uW, VDDHV 179.6 uW) | extracted | channel, tt, `signoff sim` on 8738f39 |
+| Residual skew after trim | 10 ps | 0.0 to 3.6 ps at the eight tt samples; 0.7 to 23.7 ps at sf, over the limit at sample 2 FS_RESIDUAL | extracted | trim, tt samples from the CI run on 5592f79, sf and fs samples by `signoff sim` on 8738f39 |
+| Largest skew step between adjacent codes | 15 ps | 11.6 to 14.3 ps at tt, 11.6 to 13.9 ps at sf FS_STEP; 15.2 ps at ss_cold nominal, fails | extracted | trim, as above; ss_cold nominal by `signoff sim` on 6fbb6a8 (equal base caps) |
+| Range margin of the end codes | 0 ps or more | +17.1 to +48.5 ps at tt; -23.7 to +33.9 ps at sf, below zero at 3 of 7 FS_RANGE | extracted | trim, as above |
+| Untrimmed skew at code 8 (reported) | none | -15.6 to +36.7 ps at tt, +22.5 to +77.5 ps at sf FS_UNTRIMMED | extracted | trim, as above |
+| eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.022 to 0.025 on the first drawn latch; 0.031 at tt on the redrawn one with 8.4u base caps | extracted latch | latch_eta, five corners, sign-off run on ca8515f; tt by `signoff sim` on 6138fcb |
+| Largest eta step, latch alone (own stretch row) | 0.010 | 0.0057 to 0.0073 on the first drawn latch; 0.0079 at tt on the redrawn one | extracted latch | as above |
+| DRC and LVS of twirlq_core | 0 errors, match | 0 errors, match, 32,191 um2 | layout | twirlq_core.toml with `--only drc,lvs` on 5592f79 |
 | Bias, lag-1 correlation, model rate and bits, linearity, model agreement | specification | not built yet | model | model |
 | Health tests, reset test, flow | specification | not built yet | | health_tests |
 
-The planted faults are caught in the same run: the one-shot's timing capacitor left out of the front end (schematic and layout) fails the dead_time row, and a trim switch's drain left open in the layout fails LVS.
+The planted faults were caught in the sign-off run on commit ca8515f: the one-shot's timing capacitor left out of the front end (schematic and layout) fails the dead_time row, and a trim switch's drain left open in the layout fails LVS. The stopped CI run did not reach them. The layout fault's patch now follows the redrawn trim script, and LVS still catches it (`signoff run signoff/twirlq_core.toml --only faults` on commit 9e14444); the timing-cap fault was not run again.
 
-On the schematic the same design meets most of the trim rows. The trim rows through `signoff sim` on commit aba5341 (schematic, base caps as now) gave a residual of 0.0 to 6.4 ps at all 40 samples, a largest step of 9.7 to 15.6 ps (over 15 ps only at ss_cold sample 5), a range margin of -0.5 to 64.6 ps (below zero only at sf sample 5) and an untrimmed skew of -70.7 to +58.4 ps. The capture bench on the schematic at tt (`signoff sim` on the tree of commit f144b52) had no bit error.
+On the schematic the same design meets most of the trim rows. The trim rows through `signoff sim` on commit aba5341 (schematic, with the first cut's latch tail and equal 8.4u base caps) gave a residual of 0.0 to 6.4 ps at all 40 samples, a largest step of 9.7 to 15.6 ps (over 15 ps only at ss_cold sample 5), a range margin of -0.5 to 64.6 ps (below zero only at sf sample 5) and an untrimmed skew of -70.7 to +58.4 ps. The capture bench on the schematic at tt (`signoff sim` on the tree of commit f144b52) had no bit error.
 
 ## Set-up
 
@@ -103,14 +105,14 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | Bench | Form | What it runs | Corners | Budget per run | Measured per run |
 |---|---|---|---|---|---|
 | dead_time | deck | twirlq_core with the SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 30 s | not printed by a deck; 24 s at tt for the schematic core on a loaded machine (`signoff sim`) |
-| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 240 s | 418 to 456 s, ff_hot 1022 s (one solver retry) |
-| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1019 s |
+| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 240 s | 908 to 1040 s |
+| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1997 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone, delay from the CLK edge to clki and to BIT with q 0.3 V off VREF; no row uses it, so the sign-off skips it | while designing (`make sim BENCH=latch_decision`) | | about 95 CPU s at tt |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 462 to 1237 s (125 to 256 periods), ss_cold 795 to 1237 s |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 1017 to 1226 s at the tt and sf samples (131 to 157 periods), 1622 s at ss_cold nominal (166 periods) |
 | model, model_sweep, health, health_reset, flow | command | not built yet | | | |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, from the sign-off run named under Results, with all eight cores busy, which makes each run's CPU seconds up to twice those on an idle machine. A trim run on the extracted core costs about 3 to 5 CPU s a period, because the extracted netlist has many more nodes, and it needs more periods than on the schematic (99 to 200 on commit aba5341), because its skews lie far from midscale and its steps are uneven, so the predictions from the bit weights miss more often. The whole run took 91 minutes of wall time on 8 cores and 644 CPU minutes, against a budget of about 200 CPU minutes (45 minutes on 8 cores).
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, with all eight cores busy, which makes each run's CPU seconds up to twice those on an idle machine: capture and the tt trim samples from the stopped CI run on commit 5592f79, the sf trim samples and the channel from `signoff sim` on commit 8738f39, and ss_cold from `signoff sim` on commit 6fbb6a8. A trim period costs about 8 CPU s on the extracted core under that load (some 385 accepted time points at about 10 ms each, most of them at the avalanche, the decision and the precharge), and a search needs 115 to 166 periods. The sign-off run on commit ca8515f took 91 minutes on 8 cores and 644 CPU minutes; with the present costs the 40 trim runs alone need about 100 minutes on 8 cores, against a budget of about 200 CPU minutes (45 minutes on 8 cores) and CI's 120 minutes (design note on the trim search's cost).
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
