@@ -26,7 +26,7 @@ The sign-off run of CI on commit 5592f79 in a fresh clone was stopped after 47 m
 | Dead time on the drawn core's own configuration | 4 to 8 ns | 6.46 to 6.50 ns (isolated 5.95 to 6.22 ns), met | extracted | core_dead_time, tt, ss_cold, ff_hot, sign-off run on ca8515f (first drawn latch; the front end is unchanged since) |
 | Detected events that did not toggle q, extra toggles, toggles inside a dead time | 0 | 0, 0 and 0 at every corner (315 to 327 events) | extracted | capture, CI run on 5592f79 at tt, ss_cold, ff_hot and fs; sf by `signoff sim` on 6fbb6a8 (equal base caps) |
 | Detected rate of the capture run | 70 to 90 Mc/s | 77.2 to 80.1 Mc/s | extracted | capture, as above |
-| Latched bits wrong against q or not at a full level 2 ns after the edge (of 20) | 0 | 0 at tt, ff_hot, sf and fs; 1 at ss_cold, fails (a sample 150 ps from a q crossing settled at 2.43 ns) | extracted | capture, as above |
+| Latched bits wrong against q or not at a full level 2 ns after the edge (of 20) | 0 | 0 at tt, ff_hot, sf and fs; 1 at ss_cold, fails (in `signoff sim` on 6fbb6a8 that bit was a sample 150 ps from a q crossing, which settled at 2.43 ns) | extracted | capture, as above |
 | Latched bits wrong (of 50) | 0 | 0; 797 events, 0 missed or extra toggles, 79.1 Mc/s | extracted | channel, tt, `signoff sim` on 8738f39 |
 | Power from VDD and VDDHV at 80 Mc/s | 350 uW | 297.0 uW (VDD 117.4 uW, VDDHV 179.6 uW) | extracted | channel, tt, `signoff sim` on 8738f39 |
 | Residual skew after trim | 10 ps | 0.0 to 3.6 ps at the eight tt samples, 0.1 to 23.7 ps at the eight sf samples (over the limit at sample 2), 0.3 to 3.1 ps at fs samples 1 to 6 | extracted | trim, tt samples from the CI run on 5592f79, sf and fs samples by `signoff sim` on 8738f39 (fs samples 7 and 8 had not finished when this was written); ss_cold and ff_hot samples not run on this circuit |
@@ -109,10 +109,10 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1997 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone, delay from the CLK edge to clki and to BIT with q 0.3 V off VREF; no row uses it, so the sign-off skips it | while designing (`make sim BENCH=latch_decision`) | | about 95 CPU s at tt |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 1017 to 1226 s at the tt and sf samples (131 to 157 periods), 1622 s at ss_cold nominal (166 periods) |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 1017 to 1251 s at the tt, sf and fs samples (131 to 164 periods), 1622 s at ss_cold nominal (166 periods) |
 | model, model_sweep, health, health_reset, flow | command | not built yet | | | |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, with all eight cores busy, which makes each run's CPU seconds up to twice those on an idle machine: capture and the tt trim samples from the stopped CI run on commit 5592f79, the sf trim samples and the channel from `signoff sim` on commit 8738f39, and ss_cold from `signoff sim` on commit 6fbb6a8. A trim period costs about 8 CPU s on the extracted core under that load (some 385 accepted time points at about 10 ms each, most of them at the avalanche, the decision and the precharge), and a search needs 115 to 166 periods. The sign-off run on commit ca8515f took 91 minutes on 8 cores and 644 CPU minutes; with the present costs the 40 trim runs alone need about 100 minutes on 8 cores, against a budget of about 200 CPU minutes (45 minutes on 8 cores) and CI's 120 minutes (design note on the trim search's cost).
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, with all eight cores busy, which makes each run's CPU seconds up to twice those on an idle machine: capture and the tt trim samples from the stopped CI run on commit 5592f79, the sf and fs trim samples and the channel from `signoff sim` on commit 8738f39, and ss_cold from `signoff sim` on commit 6fbb6a8. A trim period costs about 8 CPU s on the extracted core under that load (some 385 accepted time points at about 10 ms each, most of them at the avalanche, the decision and the precharge), and a search needs 115 to 166 periods. The sign-off run on commit ca8515f took 91 minutes on 8 cores and 644 CPU minutes; with the present costs the 40 trim runs alone need about 100 minutes on 8 cores, against a budget of about 200 CPU minutes (45 minutes on 8 cores) and CI's 120 minutes (design note on the trim search's cost).
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
