@@ -364,7 +364,7 @@ schematic met. E1 to E3 are what the runs on its extracted netlist showed.
        trim row is met (CI run on commit 5592f79, stopped before the other
        corners), but at sf the untrimmed skew is +22.5 to +77.5 ps and the
        range fails at 3 of 8 samples, and at fs it is -52.9 to -3.1 ps and
-       fails at one of six (``signoff sim`` on commit 8738f39).
+       fails at one of eight (``signoff sim`` on commit 8738f39).
    * - E3
      - moderate
      - The trim bench's thresholds move by about 12 ps between reltol 1e-3

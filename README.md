@@ -29,9 +29,9 @@ The sign-off run of CI on commit 5592f79 in a fresh clone was stopped after 47 m
 | Latched bits wrong against q or not at a full level 2 ns after the edge (of 20) | 0 | 0 at tt, ff_hot, sf and fs; 1 at ss_cold, fails (in `signoff sim` on 6fbb6a8 that bit was a sample 150 ps from a q crossing, which settled at 2.43 ns) | extracted | capture, as above |
 | Latched bits wrong (of 50) | 0 | 0; 797 events, 0 missed or extra toggles, 79.1 Mc/s | extracted | channel, tt, `signoff sim` on 8738f39 |
 | Power from VDD and VDDHV at 80 Mc/s | 350 uW | 297.0 uW (VDD 117.4 uW, VDDHV 179.6 uW) | extracted | channel, tt, `signoff sim` on 8738f39 |
-| Residual skew after trim | 10 ps | 0.0 to 3.6 ps at the eight tt samples, 0.1 to 23.7 ps at the eight sf samples (over the limit at sample 2), 0.3 to 3.1 ps at fs samples 1 to 6 | extracted | trim, tt samples from the CI run on 5592f79, sf and fs samples by `signoff sim` on 8738f39 (fs samples 7 and 8 had not finished when this was written); ss_cold and ff_hot samples not run on this circuit |
+| Residual skew after trim | 10 ps | 0.0 to 3.6 ps at the eight tt samples, 0.1 to 23.7 ps at the eight sf samples (over the limit at sample 2), 0.3 to 3.1 ps at the eight fs samples | extracted | trim, tt samples from the CI run on 5592f79, sf and fs samples by `signoff sim` on 8738f39; ss_cold and ff_hot samples not run on this circuit |
 | Largest skew step between adjacent codes | 15 ps | 11.6 to 14.3 ps at tt, 11.6 to 13.9 ps at sf, 12.2 to 14.9 ps at fs; 15.2 ps at ss_cold nominal, fails | extracted | trim, as above; ss_cold nominal by `signoff sim` on 6fbb6a8 (equal base caps) |
-| Range margin of the end codes | 0 ps or more | +17.1 to +48.5 ps at tt; -23.7 to +33.9 ps at sf, below zero at 3 of 8; -1.8 to +48.2 ps at fs, below zero at sample 5 | extracted | trim, as above |
+| Range margin of the end codes | 0 ps or more | +17.1 to +48.5 ps at tt; -23.7 to +33.9 ps at sf, below zero at 3 of 8; -1.8 to +48.2 ps at fs, below zero at sample 5 of 8 | extracted | trim, as above |
 | Untrimmed skew at code 8 (reported) | none | -15.6 to +36.7 ps at tt, +22.5 to +77.5 ps at sf, -52.9 to -3.1 ps at fs | extracted | trim, as above |
 | eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.022 to 0.025 on the first drawn latch; 0.031 at tt on the redrawn one with 8.4u base caps | extracted latch | latch_eta, five corners, sign-off run on ca8515f; tt by `signoff sim` on 6138fcb |
 | Largest eta step, latch alone (own stretch row) | 0.010 | 0.0057 to 0.0073 on the first drawn latch; 0.0079 at tt on the redrawn one | extracted latch | as above |

@@ -8,6 +8,6 @@
 
 The untrimmed skew at nominal (trim bench on the extracted core, `signoff sim` on commit ba29d28, before the tail and base caps changed) came to +25.8 ps at tt, +34.8 at ss_cold, +28.1 at ff_hot, +65.5 at sf and -11.3 at fs, against +24 to +248 ps before. The largest step was 9.7 to 12.4 ps, and only sf missed the range, by 16 ps. The schematic at the same sizes gives +1.1 at tt, -43.9 at ss_cold and +31.5 at ff_hot, so the drawn latch still moves the skew by up to +79 ps at ss_cold. Which of its remaining parasitics does that was not found.
 
-Unequal base caps (about 150 fF on na and 120 fF on nb, commit 5592f79) were then meant to move every corner by -27 ps. The eight tt samples came to -15.6 to +36.7 ps untrimmed and met every trim row, the eight sf samples to +22.5 to +77.5 ps, with the range below zero at three of them, and six fs samples to -52.9 to -3.1 ps, with the range below zero at one. Against the nominal figures above, that is a shift of only about -13 ps, half of what the cap difference was sized for, so a second step of the same size would centre tt and sf better, at the cost of fs. The other corners' samples were not run on this commit.
+Unequal base caps (about 150 fF on na and 120 fF on nb, commit 5592f79) were then meant to move every corner by -27 ps. The eight tt samples came to -15.6 to +36.7 ps untrimmed and met every trim row, the eight sf samples to +22.5 to +77.5 ps, with the range below zero at three of them, and the eight fs samples to -52.9 to -3.1 ps, with the range below zero at one. Against the nominal figures above, that is a shift of only about -13 ps, half of what the cap difference was sized for, so a second step of the same size would centre tt and sf better, at the cost of fs. The other corners' samples were not run on this commit.
 
 **Runs.** The trim bench on the extracted core at the five corners, nominal, through `signoff sim`, before and after the shielding and after the redrawing, the tt samples of the CI run on commit 5592f79 (stopped before the other corners), the sf and fs samples through `signoff sim` on commit 8738f39, and a midscale-only search at tt on the extracted netlist with groups of its capacitors removed.
