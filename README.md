@@ -79,7 +79,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 - The drawn latch. The first drawn latch decided 2.5 to 4.5 ns after the CLK edge and moved the untrimmed skew by up to +248 ps. The redrawn latch decides within 2 ns except for a sample taken close to a q crossing at ss_cold, and its untrimmed skew lies within -11 to +65 ps over the corners at nominal before centring (design notes on the latch's extracted skew and decision time). The trim step at ss_cold rose with the tail current.
 - The spread of the untrimmed skew, mostly from the flip-flop's mismatch, is about as wide as the trim's reach even on the schematic.
 - The timed SystemVerilog model and its rows, the health tests with their flow, their two planted faults, and the datasheet.
-- The simulation cost of the extracted core, over the plan's per-run budgets.
+- The simulation cost of the extracted core, over the plan's per-run budgets. The 40 trim runs alone take about 100 minutes on 8 cores, so a whole sign-off run is expected to take about two hours, over CI's 120 minutes; no whole run was made on the present circuit.
 
 ## Repository
 
