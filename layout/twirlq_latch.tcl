@@ -729,7 +729,6 @@ spine_vias $vdd_x $trim_vdd_y
 
 # Base caps in the trim array's central slot
 set base_plate [expr {$base_cap / 2.0 + 0.6}]
-set base_plate_w [expr {$base_cap_w / 2.0 + 0.6}]
 set xca_y [expr {$trim_array_y + $base_plate + 0.1}]
 set xcb_y [expr {$trim_array_y - $base_plate - 0.1}]
 device cap_cmim XCA $slot_x $xca_y w $base_cap_w l $base_cap
