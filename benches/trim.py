@@ -14,7 +14,7 @@ from twirlq.trim_bench import trim_table  # noqa: E402
 
 def main():
     corner = Corner.from_env()
-    skews, taus, runs = trim_table(corner, corner.folder)
+    skews, taus, counts = trim_table(corner, corner.folder)
     figures = skew.trim_figures(skews)
     table = corner.folder / "skew_table.csv"
     with open(table, "w") as out:
@@ -29,9 +29,9 @@ def main():
     print(f"untrimmed_skew_ps = {figures.untrimmed * 1e12:.3f}")
     print(f"step_ps = {figures.step * 1e12:.3f}")
     print(f"range_margin_ps = {figures.range_margin * 1e12:.3f}")
-    print(f"search_runs = {runs[0]}")
-    print(f"solver_retries = {runs[1]}")
-    print(f"search_periods = {runs[2]}")
+    print(f"search_probes = {counts['probes']}")
+    print(f"solver_retries = {counts['solver_retries']}")
+    print(f"restart_error_ps = {counts['restart_error_ps']:.3f}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
 
 

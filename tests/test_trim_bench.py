@@ -2,111 +2,176 @@ import numpy as np
 import pytest
 
 from twirlq import skew, trim_bench
-from twirlq.skew import ThresholdSearch
-from twirlq.trim_bench import TrimBenchError
+from twirlq.trim_bench import Probe, TrimBenchError
+from twirlq.waveform import WaveformError, read_raw
 
 
-class FakeRunner:
-    """Decisions of an ideal latch whose crossing delays depend on the code."""
+class FakeProber:
+    """Readouts of an ideal latch whose thresholds depend on the code.
 
-    def __init__(self, tau_r, tau_f, layout):
-        self.tau_r, self.tau_f = tau_r, tau_f
-        self.layout = layout
-        self.runs = 0
-        self.periods = 0
-        self.crossings = []
-        self.flip_layout_after = None
-        self.aperture = 27e-12
+    xa-xb flattens away from the threshold as on the extracted core (about 30 ps of
+    readout a ps near it, some 6 a ps at 25 ps) and is lost beyond 8 ps; na-nb
+    grows about 4 ps a ps, flattens slowly and has its zero 1.5 ps past the threshold.
+    """
 
-    def run(self, codes, delays):
-        self.runs += 1
-        decisions = []
-        for direction, code, delay in zip(self.layout, codes, delays):
-            if direction == 1:
-                decisions.append(int(delay > self.tau_r(code)))
-            else:
-                decisions.append(int(delay < self.tau_f(code)))
-        layout = self.layout[:len(delays)]
-        if self.flip_layout_after is not None and self.runs > self.flip_layout_after:
-            layout = [-d for d in layout]
-        self.periods += len(delays)
-        self.crossings = [(self.tau_r(code) if d == 1 else self.tau_f(code)) + self.aperture
-                          for d, code in zip(layout, codes)]
-        return list(layout), decisions
+    def __init__(self, direction, tau, knee=4.0):
+        self.direction = direction
+        self.tau = tau
+        self.knee = knee
+        self.count = 0
+        self.retries = 0
+        self.log = []
+
+    def probe(self, code, delay):
+        self.count += 1
+        self.log.append((code, delay))
+        offset = (delay - self.tau(code)) / 1e-12
+        sign = -1 if self.direction == 1 else 1
+        x = sign * 120e-12 * np.tanh(offset / self.knee) if abs(offset) < 8 else np.nan
+        n = sign * 4e-12 * 60 * np.tanh((offset - 1.5) / 60)
+        if abs(offset) < 1e-6:
+            x = sign * 1e-15
+        decision = int(x < 0) if np.isfinite(x) else int(n < 0)
+        return Probe(delay, float(x), float(n), decision)
 
 
 def rising(code):
-    return 2.0e-9 + (code - 8) * 3.7e-12
+    # not quite additive, like the drawn array at ss_cold
+    return 1.58e-9 + (code - 8) * 3.7e-12 + 0.08e-12 * (code - 8) ** 2
 
 
 def falling(code):
-    return 2.3e-9 - (code - 8) * 4.1e-12
+    return 1.59e-9 - (code - 8) * 4.1e-12
 
 
-@pytest.mark.parametrize("layout", [[1, -1] * 16, [-1, 1] * 16])
-def test_search_codes_finds_every_threshold(layout):
-    runner = FakeRunner(rising, falling, layout)
-    searches = {}
+@pytest.mark.parametrize("direction,tau", [(1, rising), (-1, falling)])
+@pytest.mark.parametrize("start", [-150e-12, -30e-12, -2e-12, 0.0, 5e-12, 120e-12])
+def test_find_lands_on_the_threshold_from_near_and_far(direction, tau, start):
+    prober = FakeProber(direction, tau)
+    found, threshold = trim_bench.find(prober, 8, tau(8) + start)
+    assert abs(found - tau(8)) <= 0.3e-12
+    assert prober.count <= 6
+    # unless a lone probe was close enough, the answer comes from a straddling pair
+    assert threshold.pair() is not None or prober.count == 1
+
+
+@pytest.mark.parametrize("knee", [4.0, 1.0])
+@pytest.mark.parametrize("direction,tau", [(1, rising), (-1, falling)])
+def test_search_direction_finds_every_code(direction, tau, knee):
+    # a knee of 1 ps is xa-xb flattening early, as at ss_cold
+    prober = FakeProber(direction, tau, knee)
+    crossing = tau(8) + 75e-12
+    taus = trim_bench.search_direction(prober, crossing)
+    assert sorted(taus) == list(range(16))
     for code in range(16):
-        width = 6e-12 * abs(code - 8) + 12e-12
-        searches[(code, 1)] = ThresholdSearch(0, 2.0e-9 - width, 2.0e-9 + width)
-        # the falling brackets start off to one side, so they must widen
-        searches[(code, -1)] = ThresholdSearch(1, 2.2e-9 - width, 2.25e-9)
-    found = {key: s.threshold for key, s in trim_bench.search_codes(runner, searches).items()}
-    for code in range(16):
-        assert abs(found[(code, 1)] - rising(code)) <= 0.5e-12
-        assert abs(found[(code, -1)] - falling(code)) <= 0.5e-12
-    assert runner.runs < 20
+        assert abs(taus[code] - tau(code)) <= 0.3e-12
+    # at most three probes a code
+    assert prober.count <= 48
 
 
-def test_a_lone_code_uses_short_runs():
-    runner = FakeRunner(rising, falling, [1, -1] * 16)
-    searches = {(8, 1): ThresholdSearch(0, 1.9e-9, 2.1e-9),
-                (8, -1): ThresholdSearch(1, 2.2e-9, 2.4e-9)}
-    found = trim_bench.search_codes(runner, searches)
-    assert abs(found[(8, 1)].threshold - rising(8)) <= 0.5e-12
-    # four probes for each edge fit in eight periods
-    assert runner.periods <= 8 * runner.runs
+def test_a_decision_that_turns_back_stops_the_search():
+    class Noisy(FakeProber):
+        def probe(self, code, delay):
+            result = super().probe(code, delay)
+            if self.count == 2:
+                # a decision far on the wrong side of the threshold
+                return Probe(delay + 10e-12, result.x, result.n, 0)
+            return result
+
+    prober = Noisy(1, rising)
+    with pytest.raises(TrimBenchError, match="turned back"):
+        trim_bench.find(prober, 8, rising(8) - 3e-12)
 
 
-def test_search_codes_stops_when_the_flip_flop_changes_state():
-    runner = FakeRunner(rising, falling, [1, -1] * 16)
-    runner.flip_layout_after = 1
-    searches = {(8, 1): ThresholdSearch(0, 1.9e-9, 2.1e-9),
-                (8, -1): ThresholdSearch(1, 2.2e-9, 2.4e-9)}
-    with pytest.raises(TrimBenchError, match="start state"):
-        trim_bench.search_codes(runner, searches)
+def test_a_readout_that_never_moves_ends_after_the_probe_limit():
+    class Stuck(FakeProber):
+        def probe(self, code, delay):
+            self.count += 1
+            return Probe(delay, np.nan, -5e-12, 1)
+
+    with pytest.raises(TrimBenchError, match="no threshold"):
+        trim_bench.find(Stuck(-1, falling), 8, 1.5e-9)
+
+
+def test_a_probe_without_readouts_is_an_error():
+    class Blind(FakeProber):
+        def probe(self, code, delay):
+            self.count += 1
+            return Probe(delay, np.nan, np.nan, 0)
+
+    with pytest.raises(TrimBenchError, match="neither"):
+        trim_bench.find(Blind(1, rising), 8, 1.5e-9)
+
+
+def test_a_code_starts_from_the_line_through_its_measured_neighbours():
+    taus = {8: 1.0e-9, 9: 1.0e-9 + 3e-12, 12: 1.0e-9 + 12e-12, 0: 1.0e-9 - 25e-12}
+    assert trim_bench.interpolated(taus, 4) == pytest.approx(1.0e-9 - 12.5e-12)
+    assert trim_bench.interpolated(taus, 10) == pytest.approx(1.0e-9 + 6e-12)
+    # at the ends, on the longest baseline to the same side
+    assert trim_bench.interpolated(taus, 15) == pytest.approx(1.0e-9 + 12e-12 + 3 * 3e-12)
+    with pytest.raises(TrimBenchError, match="too few"):
+        trim_bench.interpolated({8: 1e-9}, 0)
 
 
 def test_skew_table_from_found_thresholds_picks_the_zero_crossing():
     skews = np.array([skew.skew(rising(c) + 0.1e-9, falling(c)) for c in range(16)])
-    # skew = 0.2 ns - 7.8 ps per code from midscale, so it crosses zero far above 15
+    # far from zero at every code, so the trim cannot reach it
     assert skew.trim_figures(skews).range_margin < 0
 
 
-def test_clock_source_places_each_edge_after_its_avalanche():
-    text = trim_bench.clock_source()
-    # four PWL corners a period, each tied to that period's delay
-    for k in range(trim_bench.periods()):
-        assert text.count(f"+delay{k}-") + text.count(f"+delay{k}+") == 4
-    assert np.all(np.diff(trim_bench.avalanche_times()) == pytest.approx(200e-9))
+def test_snapshots_come_while_the_latch_is_precharged_and_before_the_avalanche():
+    starts = trim_bench.avalanche_times()
+    snaps = trim_bench.snapshot_times()
+    assert len(snaps) == len(starts) - 1 == trim_bench.SETTLE_PERIODS
+    for start, snap in zip(starts[1:], snaps):
+        assert snap < start
+        # after the previous period's parked CLK edge has fallen
+        assert snap > start - trim_bench.CLOCK_PERIOD + trim_bench.PARKED + 100e-9
 
 
-def test_trim_sources_change_code_while_clock_is_low():
-    text = trim_bench.trim_sources()
-    assert text.count("Vtrim") == 4
-    changes = [trim_bench.avalanche_times()[k] - trim_bench.CODE_CHANGE
-               for k in range(1, trim_bench.periods())]
-    # the previous CLK edge falls half a period after a parked or probe rise
-    latest_fall = trim_bench.AVALANCHE + trim_bench.PARKED + 100e-9
-    assert changes[0] > latest_fall
-    assert f"{changes[0]:.6e}" in text
+def test_the_trim_pins_and_array_take_no_initial_condition():
+    assert trim_bench.trim_node("trim3")
+    assert trim_bench.trim_node("xcore.xlat_xtrim_bota2")
+    assert trim_bench.trim_node("xcore.xlat.xtrim.botb0")
+    assert not trim_bench.trim_node("xcore.xlat_na")
+    assert not trim_bench.trim_node("trimin0")
 
 
-@pytest.mark.parametrize("delay", [trim_bench.PARKED, 1.5e-9])
-def test_a_run_ends_after_its_last_read_and_before_the_precharge(delay):
-    delays = [trim_bench.PARKED, 1.6e-9, delay]
-    last = trim_bench.avalanche_times()[2]
-    stop = trim_bench.stop_time(delays)
-    assert stop > last + delay + trim_bench.READ_AFTER
-    assert stop < last + delay + trim_bench.CLOCK_PERIOD / 2
+def write_raw(path, names, rows, flags="real"):
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    data = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
+
+
+def test_read_raw_and_snapshot_take_the_exact_time_point(tmp_path):
+    names = ["time", "v(vdd)", "v(xcore.q)", "v(n.xcore.x1.nsg13_lv_nmos#gp)", "i(vdd)",
+             "v(xspad.state)"]
+    rows = [[0.0, 1.2, 0.0, 0.1, 0.0, 0.0],
+            [158e-9, 1.2, 1.15, 0.2, 1e-6, 0.01],
+            [160e-9, 1.2, 1.10, 0.3, 1e-6, 0.02]]
+    write_raw(tmp_path / "s.raw", names, rows)
+    got_names, data = read_raw(tmp_path / "s.raw")
+    assert got_names == names
+    state = trim_bench.snapshot(got_names, data, 158e-9)
+    # bench-driven nodes, device-internal nodes and currents take no initial condition
+    assert state == {"xcore.q": 1.15, "xspad.state": 0.01}
+    with pytest.raises(TrimBenchError, match="no time point"):
+        trim_bench.snapshot(got_names, data, 159e-9)
+
+
+def test_read_raw_refuses_garbled_files(tmp_path):
+    with pytest.raises(WaveformError, match="missing"):
+        read_raw(tmp_path / "none.raw")
+    (tmp_path / "ascii.raw").write_text("Title: x\nValues:\n 0 0\n")
+    with pytest.raises(WaveformError, match="Binary"):
+        read_raw(tmp_path / "ascii.raw")
+    write_raw(tmp_path / "short.raw", ["time", "v(a)"], [[0.0, 1.0], [1e-9, 1.0]])
+    blob = (tmp_path / "short.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(blob[:-8])
+    with pytest.raises(WaveformError, match="bytes"):
+        read_raw(tmp_path / "short.raw")
+    write_raw(tmp_path / "complex.raw", ["time", "v(a)"], [[0.0, 1.0]], flags="complex")
+    with pytest.raises(WaveformError, match="real"):
+        read_raw(tmp_path / "complex.raw")

@@ -32,6 +32,10 @@ PROBES = {
     "state": "v(xspad.state)",
     "q": "v(xcore.q)",
     "vref": "v(xcore.xlat.vref)",
+    "xa": "v(xcore.xlat.xa)",
+    "xb": "v(xcore.xlat.xb)",
+    "na": "v(xcore.xlat.na)",
+    "nb": "v(xcore.xlat.nb)",
     "clk": "v(clk)",
     "bit": "v(bit)",
     "ivdd": "i(vdd)",
@@ -40,8 +44,8 @@ PROBES = {
 
 
 def probe_names(netlist):
-    """PROBES for this netlist. An extracted core is flat, so the latch's VREF is the
-    core's own net xlat_vref there, and xlat.vref in the schematic."""
+    """PROBES for this netlist. An extracted core is flat, so the latch's inner nets are
+    the core's own nets xlat_vref, xlat_xa and so on there, and xlat.vref in the schematic."""
     text = Path(netlist).read_text().lower()
     start = text.find(".subckt twirlq_core")
     if start < 0:
@@ -49,7 +53,8 @@ def probe_names(netlist):
     body = text[start:text.find(".ends", start)]
     names = dict(PROBES)
     if "xlat_vref" in body.split():
-        names["vref"] = "v(xcore.xlat_vref)"
+        for net in ("vref", "xa", "xb", "na", "nb"):
+            names[net] = f"v(xcore.xlat_{net})"
     elif not any(line.split()[0] == "xlat" for line in body.splitlines() if line.strip()):
         raise ValueError(f"twirlq_core in {netlist} has neither an instance xlat nor a net xlat_vref")
     return names

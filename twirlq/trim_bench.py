@@ -1,42 +1,82 @@
 """Skew of twirlq_core at every trim code, and the code that the binary search picks.
 
-Every run fires one avalanche per 200 ns clock period, so each measured edge
-follows the same history as in steady operation: warm-up periods first, then
-periods whose CLK edge sits at a probe delay after the avalanche. q toggles
-every period, so rising and falling edges alternate. Each period carries its
-own trim code, set on the TRIM pins while CLK is low, which the array's
-precharge makes independent of the previous code. One ngspice session serves
-every run, so a mismatch sample is kept.
+The threshold of one code and one q direction is the CLK delay after the avalanche
+at which the latch's decision turns. It is found from probes, each one short
+transient of one avalanche and one CLK edge.
+
+Every probe starts from the same state of steady operation. A settling run fires
+one avalanche per 200 ns clock period from the operating point with CLK parked,
+and its node voltages are taken 5 ns before the avalanches of its second and third
+periods, while CLK is low and the latch precharged: one snapshot with q low and
+one with q high. A probe starts from one of them, with .ic on every node except
+the trim pins and the array. With CLK low every node of the array is driven, so
+the probe's operating point sets the array for its own code, as static pins
+would. The probe then fires its avalanche, puts its CLK edge at the delay and
+ends 1.5 ns later. So every measured edge follows the same preceding period, and
+a probe costs one avalanche and one decision instead of a whole clock period.
+
+The decision is read as it forms: xa and xb, the latch's regenerating nodes, both
+start to fall from VDD, and the one that falls first wins. The time by which xa
+falls through 0.9 VDD before xb is zero where the latch is balanced, which is the
+threshold, and it grows steadily for some 8 ps either side, so two probes that
+straddle the threshold give it by interpolation. Further out the same time taken
+on the integrating nodes na and nb, at 0.75 VDD, still moves with the delay and
+steers the next probe.
 """
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import arrivals, checks, skew
-from .core_bench import CLOCK_PERIOD, OPTIONS, PROBES, deck_text
-from .ngspice import Session, SimulationError
-from .waveform import hysteresis_edges, read_wrdata
+from . import arrivals, skew
+from .core_bench import CLOCK_PERIOD, OPTIONS, deck_text, probe_names
+from .ngspice import Session, SimulationError, run_batch
+from .waveform import crossings, hysteresis_edges, read_raw, read_wrdata
 
 AVALANCHE = 20e-9
-WARMUP = 1
-SLOTS = 32
 PARKED = 30e-9
-CODE_CHANGE = 60e-9
 EDGE = 50e-12
-FIRST_LOOK = 2
+# the settling run: two whole periods and the third period's q edge
+SETTLE_PERIODS = 2
+SNAPSHOT_LEAD = 5e-9
+# a probe: its avalanche SNAPSHOT_LEAD after its start, its end this long after CLK.
+# A probe near the threshold whose xa or xb has not yet fallen through X_LEVEL VDD
+# by then (the latch integrates for some 1.8 ns at ss_cold) is run again for twice
+# as long, and so are the probes after it.
+PROBE_AFTER = 1.5e-9
+LONGEST_AFTER = 6e-9
+N_NEAR = 15e-12
+X_LEVEL = 0.9
+N_LEVEL = 0.75
+# readout slopes near the threshold (ps of readout per ps of delay), from probes on
+# the extracted core at tt; they only steer the next probe
+X_SLOPE = 30.0
+N_SLOPE = 4.0
+# Two straddling probes closer than PAIR_WIDTH give the threshold by interpolation,
+# while both readouts lie within X_LINEAR (some 2 ps at tt; xa-xb flattens sooner at
+# ss_cold and in some mismatch samples), or once they are closer than FINE_WIDTH.
+PAIR_WIDTH = 3e-12
+X_LINEAR = 60e-12
+FINE_WIDTH = 0.5e-12
+# or once one of them lies within X_NEAR (about 0.6 ps), which the line then follows
+X_NEAR = 20e-12
+# a lone probe whose readout is this small (0.1 to 0.4 ps from the threshold) is
+# taken with the slope of the last pair
+X_ACCEPT = 12e-12
+NEXT_OFFSET = 0.3e-12
+OVERSHOOT = 0.15
+# xa-xb alone sizes the next step only this close (about 2 ps at tt); it flattens further out
+X_STEER = 60e-12
+MAX_STEP = 300e-12
+MAX_PROBES = 8
 APERTURE_GUESS = 100e-12
-PRIOR_WIDTH = 150e-12
-STEP_GUESS = 9e-12
-RESOLUTION = 2e-12
-BIT_CODES = (9, 10, 12, 0)
-WEIGHT_SPREAD = 0.25
-MAX_RUNS = 60
-# BIT is read this long after a period's CLK edge, and a run ends shortly after
-# its last read, before that period's precharge
-READ_AFTER = 40e-9
-TAIL = 5e-9
-# Step limits of a run and of its retries after "timestep too small"
+STEP_GUESS = 3e-12
+# after midscale and code 9, on ever longer baselines
+FIRST_CODES = (10, 12, 0)
+# a probe that restarts the snapshot must reproduce the settling run's q edge
+RESTART_TOLERANCE = 0.5e-12
+# step limits of a probe and of its retries after "timestep too small"
 STEP_LIMITS = (5e-9, 0.5e-9, 0.1e-9)
 
 
@@ -44,265 +84,410 @@ class TrimBenchError(RuntimeError):
     pass
 
 
-def periods():
-    return WARMUP + SLOTS
-
-
 def avalanche_times():
-    return np.array([k * CLOCK_PERIOD + AVALANCHE for k in range(periods())])
+    return np.array([k * CLOCK_PERIOD + AVALANCHE for k in range(SETTLE_PERIODS + 1)])
 
 
-def stop_time(delays):
-    """End of a run whose periods, warm-up included, have these CLK delays."""
-    return avalanche_times()[len(delays) - 1] + delays[-1] + READ_AFTER + TAIL
+def snapshot_times():
+    """One snapshot before the avalanche of each period after the first."""
+    return avalanche_times()[1:] - SNAPSHOT_LEAD
 
 
-def clock_source():
-    """clkin falls (CLK rises) at each avalanche plus that period's delay parameter."""
-    points = ["0 {vdd}"]
-    for k, start in enumerate(avalanche_times()):
-        rise = f"{start:.6e}+delay{k}"
-        points.append(f"{{{rise}-{EDGE / 2:.3e}}} {{vdd}} {{{rise}+{EDGE / 2:.3e}}} 0")
-        points.append(f"{{{rise}+{CLOCK_PERIOD / 2 - EDGE / 2:.6e}}} 0 "
-                      f"{{{rise}+{CLOCK_PERIOD / 2 + EDGE / 2:.6e}}} {{vdd}}")
-    return "Vclkin clkin 0 pwl(\n" + "\n".join(f"+ {p}" for p in points) + "\n+ )"
+def level(code, bit, vdd):
+    """Input of the kit inverter that drives TRIM pin bit for this code."""
+    return vdd * (1 - ((code >> bit) & 1))
 
 
-def trim_sources():
-    """TRIM inverter inputs: each period's code is applied CODE_CHANGE before its avalanche."""
-    lines = []
-    for bit in range(4):
-        level = [f"{{vdd*(1-(floor(code{k}/{2 ** bit})-2*floor(code{k}/{2 ** (bit + 1)})))}}"
-                 for k in range(periods())]
-        points = [f"0 {level[0]}"]
-        for k, start in enumerate(avalanche_times()[1:], 1):
-            change = start - CODE_CHANGE
-            points.append(f"{change:.6e} {level[k - 1]} {change + 1e-9:.6e} {level[k]}")
-        lines.append(f"Vtrim{bit} trimin{bit} 0 pwl(\n" + "\n".join(f"+ {p}" for p in points)
-                     + "\n+ )")
-    return "\n".join(lines)
+def settle_deck(corner):
+    starts = avalanche_times()
+    marks = " ".join(f"{t:.6e} {{lv}}" for t in snapshot_times())
+    clock = ["0 {vdd}"]
+    for start in starts:
+        rise = start + PARKED
+        clock.append(f"{rise - EDGE / 2:.6e} {{vdd}} {rise + EDGE / 2:.6e} 0")
+        fall = rise + CLOCK_PERIOD / 2
+        clock.append(f"{fall - EDGE / 2:.6e} 0 {fall + EDGE / 2:.6e} {{vdd}}")
+    clock_source = "Vclkin clkin 0 pwl(" + " ".join(clock) + ")"
+    # midscale on the pins; the source's corners put a time point on each snapshot
+    trim = "\n".join(
+        f"Vtrim{bit} trimin{bit} 0 pwl(0 {{lv}} {marks})".replace(
+            "{lv}", f"{level(skew.MIDSCALE, bit, corner.vdd):.6g}") for bit in range(4))
+    deck = deck_text(corner, arrivals.trigger_source(starts), clock_source, None,
+                     title="twirlq trim search, settling run", options=OPTIONS, trim=trim)
+    stop = starts[-1] + 4e-9
+    return deck + "\n".join([
+        ".control",
+        "set filetype=binary",
+        f"tran 0.25n {stop:.6e} 0 {STEP_LIMITS[0]:.3e}",
+        "write settle.raw all",
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
-def session_deck(corner):
-    params = {f"delay{k}": f"{PARKED:.3e}" for k in range(periods())}
-    params.update({f"code{k}": skew.MIDSCALE for k in range(periods())})
-    deck = deck_text(corner, arrivals.trigger_source(avalanche_times()), clock_source(), None,
-                     title="twirlq trim search", params=params, options=OPTIONS,
-                     trim=trim_sources())
-    saves = " ".join(PROBES[v] for v in ("q", "bit", "state"))
-    return deck + f".save {saves}\n.end\n"
+# nodes held by the bench's own voltage sources take no initial condition
+DRIVEN = {"0", "vdd", "vddhv", "clkin", "trig", "trimin0", "trimin1", "trimin2", "trimin3"}
 
 
-class Runner:
-    def __init__(self, corner, folder):
+def trim_node(node):
+    """The TRIM pins, their kit drivers and the nodes of the latch's trim array."""
+    return node in ("trim0", "trim1", "trim2", "trim3") or "xtrim" in node
+
+
+def snapshot(names, data, when):
+    """Node voltages at the time point `when`, as {node: volts}."""
+    time = data[:, names.index("time")]
+    rows = np.nonzero(np.abs(time - when) < 1e-15)[0]
+    if rows.size == 0:
+        raise TrimBenchError(f"the settling run has no time point at {when * 1e9:.3f} ns")
+    row = data[rows[-1]]
+    state = {}
+    for name, value in zip(names, row):
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            node = name[2:-1]
+            if node not in DRIVEN:
+                state[node] = float(value)
+    if not state:
+        raise TrimBenchError("the settling run saved no node voltages")
+    return state
+
+
+def q_crossing(time, q, start, vdd, stop=None):
+    """Mid-rail crossing of q after the avalanche at start, and its direction."""
+    window = (time > start) & (time < (start + 18e-9 if stop is None else stop))
+    edges, signs = hysteresis_edges(time[window], q[window], 0.3 * vdd, 0.7 * vdd)
+    if edges.size != 1:
+        raise TrimBenchError(f"q crossed mid-rail {edges.size} times after the avalanche "
+                             f"at {start * 1e9:.1f} ns")
+    return float(edges[0] - start), int(signs[0])
+
+
+@dataclass
+class Settled:
+    """What the settling run gives each q direction: its snapshot and q's crossing."""
+    state: dict
+    crossing: float
+
+
+def settle(corner, folder):
+    folder = Path(folder)
+    probes = probe_names(corner.netlist)
+    path = folder / "settle.sp"
+    path.write_text(settle_deck(corner))
+    run_batch(path, folder)
+    names, data = read_raw(folder / "settle.raw")
+    time = data[:, names.index("time")]
+    q = data[:, names.index(probes["q"])]
+    settled = {}
+    for start, when in zip(avalanche_times()[1:], snapshot_times()):
+        crossing, direction = q_crossing(time, q, start, corner.vdd)
+        if direction in settled:
+            raise TrimBenchError("q did not alternate in the settling run")
+        settled[direction] = Settled(snapshot(names, data, when), crossing)
+    return settled
+
+
+@dataclass
+class Probe:
+    delay: float
+    x: float        # xa's fall through X_LEVEL VDD before xb's, s (nan if one never fell)
+    n: float        # the same on na and nb at N_LEVEL VDD
+    decision: int   # 1 when BIT will go high (xa falls first)
+
+
+class Prober:
+    """One ngspice session from one snapshot; each probe is one short transient."""
+
+    def __init__(self, corner, folder, direction, settled):
         self.corner = corner
-        self.folder = Path(folder)
-        deck = self.folder / "trim.sp"
-        deck.write_text(session_deck(corner))
-        self.session = Session(deck, self.folder, timeout=None)
-        self.runs = 0
+        self.direction = direction
+        self.folder = Path(folder) / ("rise" if direction == 1 else "fall")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.probes = probe_names(corner.netlist)
+        self.count = 0
         self.retries = 0
-        self.periods = 0
-        self.crossings = []
-        self.layout = None
+        self.after = PROBE_AFTER
+        self.record = open(self.folder / "probes.csv", "w")
+        self.record.write("code,delay_ps,x_ps,n_ps,decision\n")
+        deck = self.folder / "probe.sp"
+        deck.write_text(self.deck_text(settled.state))
+        self.session = Session(deck, self.folder, timeout=None)
 
-    def run(self, codes, delays):
-        """One transient over the warm-up and len(delays) measured periods.
+    def deck_text(self, state):
+        vdd = self.corner.vdd
+        trigger = arrivals.trigger_source([SNAPSHOT_LEAD])
+        clock = f"Vclkin clkin 0 pwl(0 {vdd:.6g} 1 {vdd:.6g})"
+        trim = "\n".join(f"Vtrim{bit} trimin{bit} 0 {level(skew.MIDSCALE, bit, vdd):.6g}"
+                          for bit in range(4))
+        deck = deck_text(self.corner, trigger, clock, None, title="twirlq trim search, probes",
+                         options=OPTIONS, trim=trim)
+        # the trim pins and the array take no initial condition: with CLK low every
+        # node of the array is driven, so the operating point sets it for the code
+        ics = "\n".join(f"+ v({node})={value:.9e}" for node, value in sorted(state.items())
+                        if not trim_node(node))
+        saves = " ".join(self.probes[v] for v in ("q", "state", "xa", "xb", "na", "nb"))
+        return deck + f".ic\n{ics}\n.save {saves}\n.end\n"
 
-        Returns (directions, decisions) of the measured periods.
-        """
-        if len(delays) != len(codes) or not 0 < len(delays) <= SLOTS:
-            raise TrimBenchError(f"a run needs one code per delay, 1 to {SLOTS} of them")
-        used = WARMUP + len(delays)
-        all_delays = [PARKED] * WARMUP + list(delays) + [PARKED] * (periods() - used)
-        all_codes = [skew.MIDSCALE] * WARMUP + list(codes) + [skew.MIDSCALE] * (periods() - used)
-        commands = [f"alterparam delay{k}={d:.6e}" for k, d in enumerate(all_delays)]
-        commands += [f"alterparam code{k}={c}" for k, c in enumerate(all_codes)]
-        stop = stop_time(all_delays[:used])
-        data = self.folder / "trim_waves.txt"
-        save = f"wrdata {data.name} {PROBES['q']} {PROBES['bit']} {PROBES['state']}"
+    def transient(self, code, clk, stop):
+        """One probe's transient: the code on the pins from the start, CLK at clk."""
+        vdd = self.corner.vdd
+        commands = [f"alter vtrim{bit} dc = {level(code, bit, vdd):.6g}" for bit in range(4)]
+        if clk is None:
+            commands.append(f"alter vclkin pwl = [ 0 {vdd:.6g} 1 {vdd:.6g} ]")
+        else:
+            commands.append(f"alter vclkin pwl = [ 0 {vdd:.6g} {clk - EDGE / 2:.6e} {vdd:.6g} "
+                            f"{clk + EDGE / 2:.6e} 0 ]")
         self.session.command(commands)
-
-        # A transient now and then stops with "timestep too small" a few ns after an
-        # avalanche, on a node that a bench driver holds (CLK, a TRIM pin or IBIAS).
-        # Another step limit takes the solver along another path, so the run is
-        # repeated with shorter limits before the bench gives up.
+        data = self.folder / "probe.txt"
+        names = " ".join(self.probes[v] for v in ("q", "state", "xa", "xb", "na", "nb"))
+        # A transient now and then stops with "timestep too small"; another step
+        # limit takes the solver along another path.
         for attempt, limit in enumerate(STEP_LIMITS):
             try:
-                self.session.command(["reset", f"tran 0.25n {stop:.6e} 0 {limit:.3e}", save])
+                self.session.command([f"tran 0.25n {stop:.6e} 0 {limit:.3e}",
+                                      f"wrdata {data.name} {names}"])
                 break
             except SimulationError as error:
                 if ("timestep too small" not in str(error).lower()
                         or attempt == len(STEP_LIMITS) - 1):
                     raise
                 self.retries += 1
-        self.runs += 1
-        self.periods += used
+        self.count += 1
         waves = read_wrdata(data)
-        return self.decode(waves, all_delays[:used])
+        vdd = self.corner.vdd
+        crossing, direction = q_crossing(waves.time, waves[self.probes["q"]], SNAPSHOT_LEAD, vdd,
+                                         stop=stop)
+        if direction != self.direction:
+            raise TrimBenchError("q toggled the wrong way in a probe")
+        return waves, crossing
 
-    def decode(self, waves, all_delays):
+    def restart_error(self, settled):
+        """q's crossing with CLK held low, against the settling run's."""
+        _, crossing = self.transient(skew.MIDSCALE, None, SNAPSHOT_LEAD + 4e-9)
+        return crossing - settled.crossing
+
+    def probe(self, code, delay):
+        clk = SNAPSHOT_LEAD + delay
+        while True:
+            x, n = self.readouts(code, clk)
+            if np.isfinite(x) or abs(n) > N_NEAR or 2 * self.after > LONGEST_AFTER:
+                break
+            self.after *= 2
+        if np.isfinite(x):
+            decision = int(x < 0)
+        elif np.isfinite(n):
+            decision = int(n < 0)
+        else:
+            raise TrimBenchError(f"the latch did not start to decide within "
+                                 f"{self.after * 1e9:.1f} ns of CLK (code {code}, "
+                                 f"delay {delay * 1e12:.1f} ps)")
+        self.record.write(f"{code},{delay * 1e12:.3f},{x * 1e12:.3f},{n * 1e12:.3f},{decision}\n")
+        self.record.flush()
+        return Probe(delay, float(x), float(n), decision)
+
+    def readouts(self, code, clk):
+        """xa's fall before xb's at X_LEVEL VDD, and na's before nb's at N_LEVEL VDD."""
+        waves, _ = self.transient(code, clk, clk + self.after)
         vdd = self.corner.vdd
         time = waves.time
-        onsets = checks.avalanche_onsets(time, waves[PROBES["state"]])
-        starts = avalanche_times()[:len(all_delays)]
-        if onsets.size != starts.size or np.any(np.abs(onsets - starts) > 0.2e-9):
-            raise TrimBenchError(f"expected {starts.size} avalanches on time, saw {onsets.size}")
-        q = waves[PROBES["q"]]
-        bit = waves[PROBES["bit"]]
-        directions, decisions, crossings = [], [], []
-        for k in range(WARMUP, len(all_delays)):
-            before = np.interp(starts[k] - 1e-9, time, q)
-            after = np.interp(starts[k] + 18e-9, time, q)
-            if before < 0.2 * vdd and after > 0.8 * vdd:
-                directions.append(1)
-            elif before > 0.8 * vdd and after < 0.2 * vdd:
-                directions.append(-1)
-            else:
-                raise TrimBenchError(f"q did not toggle cleanly in period {k}")
-            level = np.interp(starts[k] + all_delays[k] + READ_AFTER, time, bit)
-            if 0.1 * vdd < level < 0.9 * vdd:
-                raise TrimBenchError(f"BIT stopped between levels in period {k}")
-            decisions.append(int(level > 0.5 * vdd))
-            window = (time > starts[k]) & (time < starts[k] + 18e-9)
-            edges, _ = hysteresis_edges(time[window], q[window], 0.3 * vdd, 0.7 * vdd)
-            if edges.size != 1:
-                raise TrimBenchError(f"q crossed mid-rail {edges.size} times in period {k}")
-            crossings.append(float(edges[0] - starts[k]))
-        self.crossings = crossings
-        return directions, decisions
+
+        def first_fall(name, fraction):
+            falls = crossings(time, waves[self.probes[name]], fraction * vdd, "fall")
+            falls = falls[falls > clk - EDGE]
+            return falls[0] if falls.size else np.nan
+
+        x = first_fall("xa", X_LEVEL) - first_fall("xb", X_LEVEL)
+        n = first_fall("na", N_LEVEL) - first_fall("nb", N_LEVEL)
+        return float(x), float(n)
 
     def close(self):
+        self.record.close()
         self.session.close()
 
 
-def search_codes(runner, searches, until=None):
-    """Run until every search converges (or until() holds), sharing each run's periods.
+class Threshold:
+    """Probes of one code and direction, and the threshold they give."""
 
-    searches maps (code, direction) to a ThresholdSearch; direction is +1 for a
-    rising q and -1 for a falling one. A period's direction is fixed by the
-    flip-flop's start state, so each search only gets periods of its own kind.
-    Every open search gets one probe a run. The cost of a run follows its
-    periods, so plain bisection spends the fewest of them.
+    def __init__(self, direction, slope=None):
+        # before the threshold the latch sees q's old level
+        self.before = 0 if direction == 1 else 1
+        self.sign = -1 if direction == 1 else 1   # sign of d(readout)/d(delay)
+        # xa-xb's slope at the last code's threshold, if known
+        self.slope = slope
+        self.probes = []
+
+    def add(self, probe):
+        self.probes.append(probe)
+
+    def bracket(self):
+        """The latest probe before the threshold and the earliest after it (or None)."""
+        before = [p for p in self.probes if p.decision == self.before]
+        after = [p for p in self.probes if p.decision != self.before]
+        low = max(before, key=lambda p: p.delay) if before else None
+        high = min(after, key=lambda p: p.delay) if after else None
+        return low, high
+
+    def pair(self):
+        """The bracketing pair, if both of its probes read xa-xb."""
+        low, high = self.bracket()
+        if low is None or high is None or not (np.isfinite(low.x) and np.isfinite(high.x)):
+            return None
+        return low, high
+
+    def contradiction(self):
+        """Two probes whose decisions cross over by more than the solver's jitter."""
+        low, high = self.bracket()
+        return bool(low and high and low.delay - high.delay > 2e-12)
+
+    def value(self):
+        """The threshold, or None while the probes do not give it yet."""
+        pair = self.pair()
+        if pair:
+            low, high = pair
+            width = high.delay - low.delay
+            near = min(abs(low.x), abs(high.x))
+            if 0 < width <= PAIR_WIDTH and (max(abs(low.x), abs(high.x)) <= X_LINEAR
+                                            or near <= X_NEAR or width <= FINE_WIDTH):
+                return low.delay + width * low.x / (low.x - high.x)
+        last = self.probes[-1]
+        if self.slope is not None and np.isfinite(last.x) and abs(last.x) <= X_ACCEPT:
+            return last.delay - last.x / self.slope
+        return None
+
+    def next_delay(self):
+        """The next probe: inside the bracket where the readouts put the threshold, or,
+        while the threshold is bracketed on one side only, a step past it.
+
+        xa-xb gives the direction whenever it was read. It flattens beyond some
+        X_STEER, and there na-nb gives the size of the step, though its own zero
+        lies a ps or two from the threshold.
+        """
+        low, high = self.bracket()
+        if low is not None and high is not None:
+            width = high.delay - low.delay
+            for readout in ("x", "n"):
+                a, b = getattr(low, readout), getattr(high, readout)
+                if np.isfinite(a) and np.isfinite(b) and a != b:
+                    estimate = low.delay + width * a / (a - b)
+                    break
+            else:
+                estimate = low.delay + 0.5 * width
+            return float(np.clip(estimate, low.delay + 0.1 * width, high.delay - 0.1 * width))
+        last = self.probes[-1]
+        if np.isfinite(last.x):
+            step = self.step(last, "x", X_SLOPE)
+            if abs(last.x) > X_STEER and np.isfinite(last.n):
+                step = np.sign(step) * max(abs(step), abs(self.step(last, "n", N_SLOPE)))
+        elif np.isfinite(last.n):
+            step = self.step(last, "n", N_SLOPE)
+        else:
+            raise TrimBenchError("a probe read neither xa-xb nor na-nb")
+        step = float(np.clip(step, -MAX_STEP, MAX_STEP))
+        # past the estimate, so that the next probe lands on the other side
+        side = 1 if last.decision == self.before else -1
+        return last.delay + step + side * (NEXT_OFFSET + OVERSHOOT * abs(step))
+
+    def step(self, last, readout, typical):
+        slope = self.sign * typical
+        if readout == "x" and self.slope is not None and self.slope * slope > 0:
+            slope = self.slope
+        value = getattr(last, readout)
+        for earlier in reversed(self.probes[:-1]):
+            other = getattr(earlier, readout)
+            if np.isfinite(other) and earlier.delay != last.delay:
+                secant = (value - other) / (last.delay - earlier.delay)
+                if secant * slope > 0.3 * slope * slope:
+                    slope = secant
+                break
+        return -value / slope
+
+
+def find(prober, code, start, slope=None):
+    """Threshold of one code from a first probe at start; returns (tau, Threshold)."""
+    found = Threshold(prober.direction, slope)
+    delay = start
+    for _ in range(MAX_PROBES):
+        found.add(prober.probe(code, delay))
+        if found.contradiction():
+            raise TrimBenchError(f"code {code}: the decision turned back between probes")
+        tau = found.value()
+        if tau is not None:
+            return tau, found
+        delay = found.next_delay()
+    raise TrimBenchError(f"code {code}: no threshold within {MAX_PROBES} probes")
+
+
+def pair_slope(found):
+    pair = found.pair()
+    if pair is None or pair[1].delay == pair[0].delay:
+        return None
+    return (pair[1].x - pair[0].x) / (pair[1].delay - pair[0].delay)
+
+
+def search_direction(prober, crossing):
+    """tau of every code for one q direction.
+
+    Midscale starts from q's crossing in the settling run and code 9 a typical step
+    from it. Codes 10, 12 and 0 then follow on ever longer baselines, and every
+    other code from the line through the measured codes next to it, taking first
+    the code farthest from any measured one (4, then 2, 6 and 14, then the odd
+    codes), so that each prediction comes from close neighbours.
     """
-    layout = runner.layout
-    if until is None:
-        def until():
-            return all(s.done for s in searches.values())
-    while not until():
-        wanted = {}
-        for direction in (1, -1):
-            active = [key for key, s in searches.items() if key[1] == direction and not s.done]
-            active.sort(key=lambda key: searches[key].high - searches[key].low, reverse=True)
-            for key in active:
-                searches[key].probes = 1
-            wanted[direction] = [(key, d) for key in active for d in searches[key].next_delays()]
-        places = {d: [i for i, s in enumerate(layout) if s == d] for d in (1, -1)}
-        needed = [places[d][min(len(wanted[d]), len(places[d])) - 1] + 1
-                  for d in (1, -1) if wanted[d]]
-        length = min(max(needed), SLOTS)
-        codes = [skew.MIDSCALE] * length
-        delays = [PARKED] * length
-        owners = [None] * length
-        for direction in (1, -1):
-            # codes in the same order on both edges, so neighbouring periods share a
-            # code and the TRIM pins switch less
-            ordered = sorted(wanted[direction], key=lambda item: item[0][0])
-            for place, (key, delay) in zip(places[direction], ordered):
-                if place < length:
-                    codes[place], delays[place], owners[place] = key[0], delay, key
-        directions, decisions = runner.run(codes, delays)
-        if directions != layout[:length]:
-            raise TrimBenchError("the flip-flop's start state changed between runs")
-        results = {}
-        for owner, delay, decision in zip(owners, delays, decisions):
-            if owner is not None:
-                results.setdefault(owner, ([], []))
-                results[owner][0].append(delay)
-                results[owner][1].append(decision)
-        for key, (probe_delays, probe_decisions) in results.items():
-            searches[key].update(probe_delays, probe_decisions)
-        if runner.runs > MAX_RUNS:
-            raise TrimBenchError(f"the search did not converge within {MAX_RUNS} runs")
-    return searches
+    sign = 1 if prober.direction == 1 else -1
+    taus = {}
+    slope = None
+    while len(taus) < skew.CODES:
+        if not taus:
+            code, start = skew.MIDSCALE, crossing - APERTURE_GUESS
+        elif len(taus) == 1:
+            code, start = skew.MIDSCALE + 1, taus[skew.MIDSCALE] + sign * STEP_GUESS
+        else:
+            waiting = [c for c in FIRST_CODES if c not in taus]
+            code = waiting[0] if waiting else max(
+                (c for c in range(skew.CODES) if c not in taus),
+                key=lambda c: (min(abs(c - m) for m in taus), -c))
+            start = interpolated(taus, code)
+        tau, found = find(prober, code, start, slope)
+        taus[code] = tau
+        slope = pair_slope(found) or slope
+    return taus
 
 
-def predicted_thresholds(taus, direction):
-    """Thresholds of every code from midscale and the four single-bit codes.
-
-    The array moves the threshold by the sum of its bits' weights, so with
-    tau at codes 8, 9, 10, 12 and 0 every other code follows by addition.
-    """
-    base = taus[(skew.MIDSCALE, direction)]
-    weights = [taus[(skew.MIDSCALE + (1 << bit), direction)] - base for bit in range(3)]
-    weights.append(base - taus[(0, direction)])
-    predicted = {}
-    for code in range(skew.CODES):
-        shift = sum(weights[bit] * (((code >> bit) & 1) - ((skew.MIDSCALE >> bit) & 1))
-                    for bit in range(4))
-        predicted[code] = base + shift
-    return predicted
+def interpolated(taus, code):
+    """tau at code on the line through the nearest measured codes on either side, or at
+    an end through the nearest measured code and the farthest on the same side."""
+    below = sorted(c for c in taus if c < code)
+    above = sorted(c for c in taus if c > code)
+    if below and above:
+        a, b = below[-1], above[0]
+    elif len(below) >= 2:
+        a, b = below[0], below[-1]
+    elif len(above) >= 2:
+        a, b = above[0], above[-1]
+    else:
+        raise TrimBenchError(f"code {code} has too few measured neighbours to start from")
+    return taus[a] + (taus[b] - taus[a]) * (code - a) / (b - a)
 
 
 def trim_table(corner, folder):
-    runner = Runner(corner, folder)
-    try:
-        taus = search_all(runner)
-        runs = (runner.runs, runner.retries, runner.periods)
-    finally:
-        runner.close()
+    """Skew at every code; returns (skews, {code: (tau_r, tau_f)}, counts)."""
+    settled = settle(corner, folder)
+    taus = {}
+    counts = {"probes": 0, "solver_retries": 0, "restart_error_ps": 0.0}
+    for direction in (1, -1):
+        prober = Prober(corner, folder, direction, settled[direction])
+        try:
+            error = prober.restart_error(settled[direction])
+            counts["restart_error_ps"] = max(counts["restart_error_ps"], abs(error) * 1e12)
+            if abs(error) > RESTART_TOLERANCE:
+                raise TrimBenchError(f"a probe from the snapshot moved q's crossing by "
+                                     f"{error * 1e12:.2f} ps against the settling run")
+            for code, tau in search_direction(prober, settled[direction].crossing).items():
+                taus[(code, direction)] = tau
+        finally:
+            counts["probes"] += prober.count
+            counts["solver_retries"] += prober.retries
+            prober.close()
     table = {code: (taus[(code, 1)], taus[(code, -1)]) for code in range(skew.CODES)}
     skews = np.array([skew.skew(*table[code]) for code in range(skew.CODES)])
-    return skews, table, runs
-
-
-def search_all(runner):
-    """tau of every code and direction, found on runner's transients."""
-    # A first short run with the clock parked shows the flip-flop's start state,
-    # so which periods carry a rising q, and when q crosses mid-rail on each edge.
-    # The latch turns some tens of ps before that crossing on the schematic and a
-    # couple of hundred on the extracted core, so midscale's first bracket spans both.
-    directions, _ = runner.run([skew.MIDSCALE] * FIRST_LOOK, [PARKED] * FIRST_LOOK)
-    if sorted(set(directions)) != [-1, 1]:
-        raise TrimBenchError("q did not alternate")
-    runner.layout = [directions[k % 2] for k in range(SLOTS)]
-    crossing = {d: float(np.mean([c for c, s in zip(runner.crossings, directions) if s == d]))
-                for d in (1, -1)}
-    searches = {}
-    for d in (1, -1):
-        centre = crossing[d] - APERTURE_GUESS
-        searches[(skew.MIDSCALE, d)] = skew.ThresholdSearch(
-            0 if d == 1 else 1, centre - PRIOR_WIDTH, centre + PRIOR_WIDTH, resolution=RESOLUTION)
-    searches = search_codes(runner, searches)
-
-    # code 9 next to midscale, within a guess of one step
-    for d in (1, -1):
-        base = searches[(skew.MIDSCALE, d)].threshold
-        width = STEP_GUESS + 2 * RESOLUTION
-        searches[(skew.MIDSCALE + 1, d)] = skew.ThresholdSearch(
-            0 if d == 1 else 1, base - width, base + width, resolution=RESOLUTION)
-    searches = search_codes(runner, searches)
-
-    # the other single-bit codes start from the least significant bit's weight,
-    # which a binary array repeats to within a fraction of itself
-    for d in (1, -1):
-        base = searches[(skew.MIDSCALE, d)].threshold
-        weight = searches[(skew.MIDSCALE + 1, d)].threshold - base
-        for code in BIT_CODES[1:]:
-            centre = base + weight * (code - skew.MIDSCALE)
-            width = WEIGHT_SPREAD * abs(weight * (code - skew.MIDSCALE)) + RESOLUTION
-            searches[(code, d)] = skew.ThresholdSearch(
-                0 if d == 1 else 1, centre - width, centre + width, resolution=RESOLUTION)
-    searches = search_codes(runner, searches)
-
-    # every other code starts with a probe at its prediction and then one a
-    # resolution step to the side it points to, which settles most codes
-    found = {key: search.threshold for key, search in searches.items()}
-    for d in (1, -1):
-        for code, tau in predicted_thresholds(found, d).items():
-            if (code, d) not in searches:
-                searches[(code, d)] = skew.ThresholdSearch(
-                    0 if d == 1 else 1, tau - RESOLUTION, tau + RESOLUTION,
-                    resolution=RESOLUTION)
-    searches = search_codes(runner, searches)
-    return {key: search.threshold for key, search in searches.items()}
+    return skews, table, counts

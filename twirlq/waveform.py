@@ -140,3 +140,47 @@ def hysteresis_edges(time, value, low, high):
             times.append(t0 + (middle - v0) * (t1 - t0) / (v1 - v0))
         signs.append(1 if state == 1 else -1)
     return np.asarray(times), np.asarray(signs, dtype=int)
+
+
+def read_raw(path):
+    """A binary ngspice raw file of real vectors: (names, points x vectors array)."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"raw file {path} is missing")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveformError(f"{path}: not a binary raw file (no 'Binary:' section)")
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    for line in header:
+        key, _, value = line.partition(":")
+        fields.setdefault(key.strip().lower(), value.strip())
+    if "real" not in fields.get("flags", "").lower().split():
+        raise WaveformError(f"{path}: only real data is read, flags are {fields.get('flags')!r}")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise WaveformError(f"{path}: no variable or point count in the header") from None
+    try:
+        start = [line.strip().lower() for line in header].index("variables:") + 1
+    except ValueError:
+        raise WaveformError(f"{path}: no list of variables") from None
+    rows = header[start:start + count]
+    if len(rows) != count:
+        raise WaveformError(f"{path}: {len(rows)} variables listed for {count}")
+    names = []
+    for row in rows:
+        parts = row.split()
+        if len(parts) < 3 or parts[0] != str(len(names)):
+            raise WaveformError(f"{path}: variable line {row.strip()!r} is not 'index name type'")
+        names.append(parts[1].lower())
+    body = blob[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise WaveformError(f"{path}: {len(body)} bytes of data for {points} points of "
+                            f"{count} vectors")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if names[0] != "time" or not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: needs a time vector first and finite values")
+    return names, data
