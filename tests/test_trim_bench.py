@@ -14,10 +14,12 @@ class FakeProber:
     grows about 4 ps a ps, flattens slowly and has its zero 1.5 ps past the threshold.
     """
 
-    def __init__(self, direction, tau, knee=4.0):
+    def __init__(self, direction, tau, knee=4.0, reach=8.0, n_zero=1.5):
         self.direction = direction
         self.tau = tau
         self.knee = knee
+        self.reach = reach
+        self.n_zero = n_zero
         self.count = 0
         self.retries = 0
         self.log = []
@@ -27,8 +29,10 @@ class FakeProber:
         self.log.append((code, delay))
         offset = (delay - self.tau(code)) / 1e-12
         sign = -1 if self.direction == 1 else 1
-        x = sign * 120e-12 * np.tanh(offset / self.knee) if abs(offset) < 8 else np.nan
-        n = sign * 4e-12 * 60 * np.tanh((offset - 1.5) / 60)
+        n = sign * 4e-12 * 60 * np.tanh((offset - self.n_zero) / 60)
+        # the prober runs a probe longer when na-nb is near zero and xa-xb unread
+        near = abs(offset) < self.reach or abs(n) <= trim_bench.N_NEAR
+        x = sign * 120e-12 * np.tanh(offset / self.knee) if near else np.nan
         if abs(offset) < 1e-6:
             x = sign * 1e-15
         decision = int(x < 0) if np.isfinite(x) else int(n < 0)
@@ -50,7 +54,7 @@ def test_find_lands_on_the_threshold_from_near_and_far(direction, tau, start):
     prober = FakeProber(direction, tau)
     found, threshold = trim_bench.find(prober, 8, tau(8) + start)
     assert abs(found - tau(8)) <= 0.3e-12
-    assert prober.count <= 6
+    assert prober.count <= 8
     # unless a lone probe was close enough, the answer comes from a straddling pair
     assert threshold.pair() is not None or prober.count == 1
 
@@ -67,6 +71,19 @@ def test_search_direction_finds_every_code(direction, tau, knee):
         assert abs(taus[code] - tau(code)) <= 0.3e-12
     # at most three probes a code
     assert prober.count <= 48
+
+
+def test_a_bracket_whose_far_end_read_only_na_nb_is_still_closed_fast():
+    # the falling edge at ss_cold, sample 2, on the extracted core: na-nb changed sign
+    # before the threshold, and steering on it crept up by a tenth of the bracket
+    found = trim_bench.Threshold(-1)
+    for delay, x, n, decision in [(1915.210, np.nan, -43.240, 1), (1927.942, np.nan, 34.295, 0),
+                                  (1922.311, -98.221, -7.096, 1), (1923.276, -81.567, -2.182, 1),
+                                  (1923.743, -72.542, 0.376, 1)]:
+        found.add(Probe(delay * 1e-12, x * 1e-12, n * 1e-12, decision))
+    assert found.value() is None
+    # xa-xb's step (about 3.8 ps), not a tenth of the bracket
+    assert 1925.0e-12 < found.next_delay() < 1927.942e-12
 
 
 def test_a_decision_that_turns_back_stops_the_search():

@@ -69,7 +69,7 @@ OVERSHOOT = 0.15
 # xa-xb alone sizes the next step only this close (about 2 ps at tt); it flattens further out
 X_STEER = 60e-12
 MAX_STEP = 300e-12
-MAX_PROBES = 8
+MAX_PROBES = 12
 APERTURE_GUESS = 100e-12
 STEP_GUESS = 3e-12
 # after midscale and code 9, on ever longer baselines
@@ -364,16 +364,28 @@ class Threshold:
         """
         low, high = self.bracket()
         if low is not None and high is not None:
+            # xa-xb changes sign across the bracket when both ends read it. Else the
+            # last probe's readouts steer while they point inside the bracket, and
+            # failing that the bracket is halved: na-nb need not change sign inside
+            # it, as its zero lies a ps or two from the threshold.
             width = high.delay - low.delay
-            for readout in ("x", "n"):
-                a, b = getattr(low, readout), getattr(high, readout)
-                if np.isfinite(a) and np.isfinite(b) and a != b:
-                    estimate = low.delay + width * a / (a - b)
-                    break
+            inner = (low.delay + 0.1 * width, high.delay - 0.1 * width)
+            last = self.probes[-1]
+            if np.isfinite(low.x) and np.isfinite(high.x) and low.x * high.x < 0:
+                estimate = float(np.clip(low.delay + width * low.x / (low.x - high.x), *inner))
             else:
-                estimate = low.delay + 0.5 * width
-            return float(np.clip(estimate, low.delay + 0.1 * width, high.delay - 0.1 * width))
+                estimate = last.delay + self.newton(last)
+                if not inner[0] <= estimate <= inner[1]:
+                    estimate = low.delay + 0.5 * width
+            return estimate
         last = self.probes[-1]
+        step = self.newton(last)
+        # past the estimate, so that the next probe lands on the other side
+        side = 1 if last.decision == self.before else -1
+        return last.delay + step + side * (NEXT_OFFSET + OVERSHOOT * abs(step))
+
+    def newton(self, last):
+        """The step from the last probe to where its readouts put the threshold."""
         if np.isfinite(last.x):
             step = self.step(last, "x", X_SLOPE)
             if abs(last.x) > X_STEER and np.isfinite(last.n):
@@ -382,10 +394,7 @@ class Threshold:
             step = self.step(last, "n", N_SLOPE)
         else:
             raise TrimBenchError("a probe read neither xa-xb nor na-nb")
-        step = float(np.clip(step, -MAX_STEP, MAX_STEP))
-        # past the estimate, so that the next probe lands on the other side
-        side = 1 if last.decision == self.before else -1
-        return last.delay + step + side * (NEXT_OFFSET + OVERSHOOT * abs(step))
+        return float(np.clip(step, -MAX_STEP, MAX_STEP))
 
     def step(self, last, readout, typical):
         slope = self.sign * typical
