@@ -304,7 +304,14 @@ schematic unless they say the extracted core.
        single-bit weights (363 periods a run before, 99 to 200 after, in
        the trim rows through ``signoff sim`` on commit aba5341, schematic;
        125 to 256 on the extracted core in the sign-off run on commit
-       ca8515f).
+       ca8515f). That was not enough on the extracted core: 1017 to
+       1622 CPU s a run, and the CI run on commit f21a778 did not finish
+       in 120 minutes. Each decision is now one short transient restarted
+       from a snapshot of steady operation, about 120 time points in place
+       of a 335-point clock period, and it is read on xa and xb as the
+       latch decides, so two probes a code give the threshold by
+       interpolation in place of a bisection (design note on the trim
+       search's cost).
        Capture and channel run at looser tolerances. The dead-time deck runs
        at reltol 1e-3 with 0.5 ns steps.
      - ``bench_cpu_s`` of every command bench, and CI's wall time, in the

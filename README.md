@@ -29,10 +29,10 @@ The sign-off run of CI on commit 5592f79 in a fresh clone was stopped after 47 m
 | Latched bits wrong against q or not at a full level 2 ns after the edge (of 20) | 0 | 0 at tt, ff_hot, sf and fs; 1 at ss_cold, fails (in `signoff sim` on 6fbb6a8 that bit was a sample 150 ps from a q crossing, which settled at 2.43 ns) | extracted | capture, as above |
 | Latched bits wrong (of 50) | 0 | 0; 797 events, 0 missed or extra toggles, 79.1 Mc/s | extracted | channel, tt, `signoff sim` on 8738f39 |
 | Power from VDD and VDDHV at 80 Mc/s | 350 uW | 297.0 uW (VDD 117.4 uW, VDDHV 179.6 uW) | extracted | channel, tt, `signoff sim` on 8738f39 |
-| Residual skew after trim | 10 ps | 0.0 to 3.6 ps at the eight tt samples, 0.1 to 23.7 ps at the eight sf samples (over the limit at sample 2), 0.3 to 3.1 ps at the eight fs samples | extracted | trim, tt samples from the CI run on 5592f79, sf and fs samples by `signoff sim` on 8738f39; ss_cold and ff_hot samples not run on this circuit |
-| Largest skew step between adjacent codes | 15 ps | 11.6 to 14.3 ps at tt, 11.6 to 13.9 ps at sf, 12.2 to 14.9 ps at fs; 15.2 ps at ss_cold nominal, fails | extracted | trim, as above; ss_cold nominal by `signoff sim` on 6fbb6a8 (equal base caps) |
-| Range margin of the end codes | 0 ps or more | +17.1 to +48.5 ps at tt; -23.7 to +33.9 ps at sf, below zero at 3 of 8; -1.8 to +48.2 ps at fs, below zero at sample 5 of 8 | extracted | trim, as above |
-| Untrimmed skew at code 8 (reported) | none | -15.6 to +36.7 ps at tt, +22.5 to +77.5 ps at sf, -52.9 to -3.1 ps at fs | extracted | trim, as above |
+| Residual skew after trim | 10 ps | 0.3 to 5.1 ps at tt, 0.6 to 4.6 ps at ff_hot, 0.3 to 3.0 ps at fs, 1.1 to 19.9 ps at ss_cold (over the limit at sample 2), 0.6 to 26.7 ps at sf (over at sample 2) | extracted | trim, eight samples at each corner, `signoff sim` on abcd875 (probe search) |
+| Largest skew step between adjacent codes | 15 ps | 10.0 to 14.9 ps at tt, ff_hot, sf and fs; 12.5 to 16.7 ps at ss_cold, over the limit at samples 3 to 6 | extracted | trim, as above |
+| Range margin of the end codes | 0 ps or more | +15.7 to +47.4 ps at tt, +16.8 to +43.4 ps at ff_hot; -1.0 to +48.9 ps at fs, -19.9 to +53.2 ps at ss_cold and -26.7 to +31.7 ps at sf, below zero at 5 of the 40 samples | extracted | trim, as above |
+| Untrimmed skew at code 8 (reported) | none | -15.1 to +37.4 ps at tt, -6.0 to +29.0 ps at ff_hot, -52.6 to -1.9 ps at fs, -26.4 to +83.9 ps at ss_cold, +23.2 to +78.0 ps at sf | extracted | trim, as above |
 | eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.022 to 0.025 on the first drawn latch; 0.031 at tt on the redrawn one with 8.4u base caps | extracted latch | latch_eta, five corners, sign-off run on ca8515f; tt by `signoff sim` on 6138fcb |
 | Largest eta step, latch alone (own stretch row) | 0.010 | 0.0057 to 0.0073 on the first drawn latch; 0.0079 at tt on the redrawn one | extracted latch | as above |
 | DRC and LVS of twirlq_core | 0 errors, match | 0 errors, match, 32,191 um2 | layout | twirlq_core.toml with `--only drc,lvs` on 5592f79 |
@@ -79,7 +79,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 - The drawn latch. The first drawn latch decided 2.5 to 4.5 ns after the CLK edge and moved the untrimmed skew by up to +248 ps. The redrawn latch decides within 2 ns except for a sample taken close to a q crossing at ss_cold, and its untrimmed skew lies within -11 to +65 ps over the corners at nominal before centring (design notes on the latch's extracted skew and decision time). The trim step at ss_cold rose with the tail current.
 - The spread of the untrimmed skew, mostly from the flip-flop's mismatch, is about as wide as the trim's reach even on the schematic.
 - The timed SystemVerilog model and its rows, the health tests with their flow, their two planted faults, and the datasheet.
-- The simulation cost of the extracted core, over the plan's per-run budgets. The 40 trim runs alone take about 100 minutes on 8 cores, so a whole sign-off run is expected to take about two hours, over CI's 120 minutes; no whole run was made on the present circuit.
+- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 156 to 284 CPU s a run against 150 s, capture about four times its budget and the channel about three times.
 
 ## Repository
 
@@ -109,16 +109,16 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1997 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone, delay from the CLK edge to clki and to BIT with q 0.3 V off VREF; no row uses it, so the sign-off skips it | while designing (`make sim BENCH=latch_decision`) | | about 95 CPU s at tt |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 1017 to 1251 s at the tt, sf and fs samples (131 to 164 periods), 1622 s at ss_cold nominal (166 periods) |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 156 to 228 s at tt, ff_hot, sf and fs (57 to 88 probes), 205 to 284 s at ss_cold; 1017 to 1622 s with the periodic bisection before |
 | model, model_sweep, health, health_reset, flow | command | not built yet | | | |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, with all eight cores busy, which makes each run's CPU seconds up to twice those on an idle machine: capture and the tt trim samples from the stopped CI run on commit 5592f79, the sf and fs trim samples and the channel from `signoff sim` on commit 8738f39, and ss_cold from `signoff sim` on commit 6fbb6a8. A trim period costs about 8 CPU s on the extracted core under that load (some 385 accepted time points at about 10 ms each, most of them at the avalanche, the decision and the precharge), and a search needs 115 to 166 periods. The sign-off run on commit ca8515f took 91 minutes on 8 cores and 644 CPU minutes; with the present costs the 40 trim runs alone need about 100 minutes on 8 cores, against a budget of about 200 CPU minutes (45 minutes on 8 cores) and CI's 120 minutes (design note on the trim search's cost).
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, with seven or eight runs sharing the eight cores, which makes each run's CPU seconds up to twice those on an idle machine: capture from the stopped CI run on commit 5592f79, the channel from `signoff sim` on commit 8738f39, and the trim runs from `signoff sim` of the trim rows on commit abcd875 (the periodic bisection from the stopped CI run on 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 3 CPU s under that load (some 120 accepted time points), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them; the 40 trim runs now take some 8,400 CPU s, about 18 minutes of the eight cores (design note on the trim search's cost). The sign-off run on commit ca8515f took 91 minutes on 8 cores and 644 CPU minutes, and the CI run on commit f21a778 did not finish within its 120 minutes; CI's wall time with the probe search is given under Results once a whole run has been made.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
 The capture and channel benches measure their own dead time first and set the arrival rate from it as lambda_A = lambda_D / (1 - lambda_D tau_d) for 80 Mc/s detected. Arrivals come from a seeded Poisson generator. Each avalanche of the SPAD model must toggle q exactly once, and no second toggle may fall before that avalanche's re-arm. Each latched bit is compared with q taken against VREF at the rising CLK edge. A sample whose edge lies within 250 ps of a q crossing is counted as ambiguous and not judged, but BIT must still hold a full logic level from 2 ns after the edge to the next one.
 
-The trim bench fires one avalanche per 200 ns clock period after a warm-up period, so every measured edge follows an identical period, as in steady operation. In each period the CLK edge sits at a probe delay after the avalanche, and the period's own trim code is set on the TRIM pins 60 ns before it. For each code the bench finds the delay at which the decision turns, tau_r for a rising q and tau_f for a falling one, within a 2 ps bracket, and the skew is tau_f - tau_r. Every period is one decision and costs about the same, so the search spends as few periods as it can. A first run with the clock parked shows when q crosses mid-rail on each edge, which centres midscale's first bracket. Each open search then gets one probe a run (plain bisection): midscale first, then code 9 within a step of it, then codes 10, 12 and 0 from code 9's weight, and every other code from the sum of its bits' weights, so a probe at the prediction and one 2 ps aside settle most of them. A transient that stops with "timestep too small" is repeated with shorter step limits. The binary search then picks the code from the 16 measured skews (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes, the range margin, its runs, periods and retries.
+The trim bench finds, for each code, the CLK delay after the avalanche at which the latch's decision turns, tau_r for a rising q and tau_f for a falling one, and the skew is tau_f - tau_r. A settling run fires one avalanche per 200 ns clock period from the operating point with CLK parked, and saves every node voltage 5 ns before the avalanches of its second and third periods, while the latch is precharged: one state before a rising q and one before a falling q. Each probe is then one short transient from one of these states, with `.ic` on every node except the trim pins and the array, which the operating point sets for the probe's code because all their nodes are driven while CLK is low. The probe fires the avalanche, puts the CLK edge at its delay and ends 1.5 ns later. So every measured edge follows the same preceding period, as in steady operation, and a decision costs one q edge rather than a whole clock period. Restarted with CLK held low, a probe repeats the settling run's q crossing to within 1e-5 ps, and the bench stops if it ever misses by 0.5 ps. Each probe reads the decision as it forms: xa and xb both start to fall from VDD, and the time by which xa falls through 0.9 VDD before xb is zero where the latch is balanced and moves steadily for some 8 ps either side. Two probes that straddle the threshold, at most 3 ps apart, give tau by interpolation, and a lone probe within a few tenths of a ps is taken with the slope of the last pair; further out the same time on na and nb steers the next probe. Midscale starts from q's crossing in the settling run, code 9 a typical step from it, codes 10, 12 and 0 on ever longer baselines, and every other code from the line through its measured neighbours, so most codes take two probes. A transient that stops with "timestep too small" is repeated with shorter step limits. The binary search then picks the code from the 16 measured skews (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes, the range margin, its probes, retries and the restart check (design note on the trim search's cost).
 
 ## Deviations from the plan
 
@@ -127,7 +127,7 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The q stage's pull-up sources are short PMOS mirrored from a second reference (pbias), which is itself fed from ibq through a long-channel NMOS pair. Sources gated straight on ibq with long channels dumped their channel charge into q. Both of the q stage's currents still follow the bench current.
 - The front end decouples its IBIAS diode with 55 fF and feeds the ibq copy through a 20 ns low-pass, because the hold-off timer kicks the diode node at every event.
 - The dead-time deck reports the worst of one isolated avalanche and a second arrival swept from re-arm through the end of recharge, as the second review asked.
-- The trim bench gives each clock period its own code on the TRIM pins, applied 60 ns before the avalanche while CLK is low, so one transient measures many codes. The array precharges every switched-off bottom plate to VDD in that phase, so the state at evaluation depends only on the current code. It predicts most codes from the single-bit weights and checks each prediction with a bracketing pair of probes, in place of the plan's bisection of every code from its neighbour, and stops at a 2 ps bracket rather than the plan's 1 ps. The trim search runs at reltol 1e-3, because at 1e-4 one run at tt took more than 30 CPU minutes. At 1e-3 the thresholds repeat exactly from run to run, but they sit about 12 ps from those at 1e-4 on the extracted core, so the figures are not shown to be converged (design note on the trim figures and the solver's tolerance, listed in `signoff/pending`). Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
+- The trim bench measures each decision in a short transient restarted from a snapshot of steady operation, and reads it on the latch's regenerating nodes as it forms, in place of the plan's runs of two avalanches 12 ns apart and its bisection to 1 ps. The plan's runs would give each edge a different history (second review, case 2), and a bisection of every code costs some seven decisions a code. At tt its thresholds lay within 0.21 ps of a bisection of the decision at codes 0, 8 and 15 on both edges. The trim search runs at reltol 1e-3, because at 1e-4 it costs about twice as much. Against 1e-4 the thresholds move by 7 to 15 ps, mostly on both edges alike, and the skew by 2 to 6 ps, so the figures are not shown to be converged (design note on the trim figures and the solver's tolerance, listed in `signoff/pending`). Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
 - The dead-time deck instantiates twirlq_core, so the same deck serves the sign-off configuration and the drawn core's own, and it runs at reltol 1e-3 with 0.5 ns steps.
 - The q stage's references and the bias chain feeding them are four units each, which halves their threshold sigma for about 36 uW more bias power.
 - The base caps on na and nb are about 150 fF and 120 fF (11.6u and 9.4u by 8.4u) rather than the first cut's 39 fF. They grew with the latch's tail current (215 uA, 1.5 times the first cut's), which the drawn latch needs to decide within 2 ns at ss_cold, so that the step stays near 12 ps at tt. The plan has equal base caps. They differ by about 28 fF to move the drawn core's untrimmed skew, +26 ps at tt and -11 to +65 ps over the corners with equal caps, by about -27 ps to the middle of its spread (design notes on the latch's decision time and extracted skew).
