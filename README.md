@@ -18,28 +18,28 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 
 The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off runs on its extracted netlist. On that netlist the front end, the down-shifter and the flip-flop do their job at every corner. The first drawn latch was too slow and too skewed, and it has since been redrawn with a stronger tail and larger, unequal base caps (design notes on the latch's decision time and extracted skew). The limits are the specification's, and the rows that still fail stand in `signoff/pending`.
 
-The sign-off run of CI on commit 5592f79 in a fresh clone was stopped after 47 minutes, because it could not finish within the working session and its channel bench had already failed on a wall-clock limit of the bench's own (since removed, design note on the channel bench's limit). The figures below come from that partial run where it got to, and otherwise from the `signoff sim` runs that each row names, all on the extracted core with the present circuit unless the row says otherwise.
+`.ci/run` on commit d018737 in a fresh clone, with the specification's files beside it and an empty HOME, took 41 minutes on this 8-core machine and exited 0: SIGNOFF OPEN for twirlq (every failure on the pending list) and SIGNOFF PASS for twirlq_core. The figures below come from that run unless the row says otherwise, all on the extracted core.
 
 | Figure | Limit | Result | Netlist | Where |
 |---|---|---|---|---|
-| Dead time, worst of an isolated avalanche and one just after re-arm | 4 to 8 ns | 6.43 to 6.58 ns (isolated 5.95 to 6.19 ns) | extracted | dead_time, five corners, CI run on 5592f79 |
-| Dead time on the drawn core's own configuration | 4 to 8 ns | 6.46 to 6.50 ns (isolated 5.95 to 6.22 ns), met | extracted | core_dead_time, tt, ss_cold, ff_hot, sign-off run on ca8515f (first drawn latch; the front end is unchanged since) |
-| Detected events that did not toggle q, extra toggles, toggles inside a dead time | 0 | 0, 0 and 0 at every corner (315 to 327 events) | extracted | capture, CI run on 5592f79 at tt, ss_cold, ff_hot and fs; sf by `signoff sim` on 6fbb6a8 (equal base caps) |
+| Dead time, worst of an isolated avalanche and one just after re-arm | 4 to 8 ns | 6.43 to 6.58 ns | extracted | dead_time, five corners |
+| Dead time on the drawn core's own configuration | 4 to 8 ns | 6.45 to 6.50 ns, met | extracted | core_dead_time, tt, ss_cold, ff_hot |
+| Detected events that did not toggle q, extra toggles, toggles inside a dead time | 0 | 0, 0 and 0 at every corner (315 to 327 events) | extracted | capture, five corners |
 | Detected rate of the capture run | 70 to 90 Mc/s | 77.2 to 80.1 Mc/s | extracted | capture, as above |
 | Latched bits wrong against q or not at a full level 2 ns after the edge (of 20) | 0 | 0 at tt, ff_hot, sf and fs; 1 at ss_cold, fails (in `signoff sim` on 6fbb6a8 that bit was a sample 150 ps from a q crossing, which settled at 2.43 ns) | extracted | capture, as above |
-| Latched bits wrong (of 50) | 0 | 0; 797 events, 0 missed or extra toggles, 79.1 Mc/s | extracted | channel, tt, `signoff sim` on 8738f39 |
-| Power from VDD and VDDHV at 80 Mc/s | 350 uW | 297.0 uW (VDD 117.4 uW, VDDHV 179.6 uW) | extracted | channel, tt, `signoff sim` on 8738f39 |
-| Residual skew after trim | 10 ps | 0.3 to 5.1 ps at tt, 0.6 to 4.6 ps at ff_hot, 0.3 to 3.0 ps at fs, 1.1 to 19.9 ps at ss_cold (over the limit at sample 2), 0.6 to 26.7 ps at sf (over at sample 2) | extracted | trim, eight samples at each corner, `signoff sim` on abcd875 (probe search) |
+| Latched bits wrong (of 50) | 0 | 0; 797 events, 0 missed or extra toggles, 79.1 Mc/s | extracted | channel, tt |
+| Power from VDD and VDDHV at 80 Mc/s | 350 uW | 297.0 uW (VDD 117.4 uW, VDDHV 179.6 uW) | extracted | channel, tt |
+| Residual skew after trim | 10 ps | 0.3 to 5.1 ps at tt, 0.6 to 4.6 ps at ff_hot, 0.3 to 3.0 ps at fs, 1.1 to 19.9 ps at ss_cold (over the limit at sample 2), 0.6 to 26.7 ps at sf (over at sample 2) | extracted | trim, eight samples at each corner (the same figures as `signoff sim` on abcd875) |
 | Largest skew step between adjacent codes | 15 ps | 10.0 to 14.9 ps at tt, ff_hot, sf and fs; 12.5 to 16.7 ps at ss_cold, over the limit at samples 3 to 6 | extracted | trim, as above |
 | Range margin of the end codes | 0 ps or more | +15.7 to +47.4 ps at tt, +16.8 to +43.4 ps at ff_hot; -1.0 to +48.9 ps at fs, -19.9 to +53.2 ps at ss_cold and -26.7 to +31.7 ps at sf, below zero at 5 of the 40 samples | extracted | trim, as above |
 | Untrimmed skew at code 8 (reported) | none | -15.1 to +37.4 ps at tt, -6.0 to +29.0 ps at ff_hot, -52.6 to -1.9 ps at fs, -26.4 to +83.9 ps at ss_cold, +23.2 to +78.0 ps at sf | extracted | trim, as above |
-| eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.022 to 0.025 on the first drawn latch; 0.031 at tt on the redrawn one with 8.4u base caps | extracted latch | latch_eta, five corners, sign-off run on ca8515f; tt by `signoff sim` on 6138fcb |
-| Largest eta step, latch alone (own stretch row) | 0.010 | 0.0057 to 0.0073 on the first drawn latch; 0.0079 at tt on the redrawn one | extracted latch | as above |
-| DRC and LVS of twirlq_core | 0 errors, match | 0 errors, match, 32,191 um2 | layout | twirlq_core.toml with `--only drc,lvs` on 5592f79 |
+| eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.031 to 0.035, missed | extracted latch (signoff's note says schematic; the run's netlist is the latch extracted by Magic) | latch_eta, five corners |
+| Largest eta step, latch alone (own stretch row) | 0.010 | 0.0073 to 0.0085 | extracted latch | as above |
+| DRC and LVS of twirlq_core | 0 errors, match | 0 errors, 170 devices and 11 ports match, 32,191 um2, 977 fF of wiring | layout | twirlq_core.toml |
 | Bias, lag-1 correlation, model rate and bits, linearity, model agreement | specification | not built yet | model | model |
 | Health tests, reset test, flow | specification | not built yet | | health_tests |
 
-The planted faults were caught in the sign-off run on commit ca8515f: the one-shot's timing capacitor left out of the front end (schematic and layout) fails the dead_time row, and a trim switch's drain left open in the layout fails LVS. The stopped CI run did not reach them. The layout fault's patch now follows the redrawn trim script, and LVS still catches it (`signoff run signoff/twirlq_core.toml --only faults` on commit 9e14444); the timing-cap fault was not run again.
+Both planted faults were caught in that run: the one-shot's timing capacitor left out of the front end (schematic and layout) took the dead time to 16.7 to 25.2 ns and failed the dead_time row, and a trim switch's drain left open in the layout failed LVS of the analog configuration.
 
 On the schematic the same design meets most of the trim rows. The trim rows through `signoff sim` on commit aba5341 (schematic, with the first cut's latch tail and equal 8.4u base caps) gave a residual of 0.0 to 6.4 ps at all 40 samples, a largest step of 9.7 to 15.6 ps (over 15 ps only at ss_cold sample 5), a range margin of -0.5 to 64.6 ps (below zero only at sf sample 5) and an untrimmed skew of -70.7 to +58.4 ps. The capture bench on the schematic at tt (`signoff sim` on the tree of commit f144b52) had no bit error.
 
@@ -79,7 +79,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 - The drawn latch. The first drawn latch decided 2.5 to 4.5 ns after the CLK edge and moved the untrimmed skew by up to +248 ps. The redrawn latch decides within 2 ns except for a sample taken close to a q crossing at ss_cold, and its untrimmed skew lies within -11 to +65 ps over the corners at nominal before centring (design notes on the latch's extracted skew and decision time). The trim step at ss_cold rose with the tail current.
 - The spread of the untrimmed skew, mostly from the flip-flop's mismatch, is about as wide as the trim's reach even on the schematic.
 - The timed SystemVerilog model and its rows, the health tests with their flow, their two planted faults, and the datasheet.
-- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 156 to 284 CPU s a run against 150 s, capture about four times its budget and the channel about three times.
+- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 174 to 390 CPU s a run against 150 s, capture about three times its budget and the channel about three times. CI fits its 45 minutes on 8 cores, but its 270 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
 
 ## Repository
 
@@ -105,14 +105,14 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | Bench | Form | What it runs | Corners | Budget per run | Measured per run |
 |---|---|---|---|---|---|
 | dead_time | deck | twirlq_core with the SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 30 s | not printed by a deck; 24 s at tt for the schematic core on a loaded machine (`signoff sim`) |
-| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 240 s | 908 to 1040 s |
-| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1997 s |
+| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 240 s | 741 to 824 s, 1705 s at sf (one solver retry) |
+| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1884 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone, delay from the CLK edge to clki and to BIT with q 0.3 V off VREF; no row uses it, so the sign-off skips it | while designing (`make sim BENCH=latch_decision`) | | about 95 CPU s at tt |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 156 to 228 s at tt, ff_hot, sf and fs (57 to 88 probes), 205 to 284 s at ss_cold; 1017 to 1622 s with the periodic bisection before |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 174 to 270 s at tt, ff_hot, sf and fs (57 to 88 probes), 275 to 390 s at ss_cold; 1017 to 1622 s with the periodic bisection before |
 | model, model_sweep, health, health_reset, flow | command | not built yet | | | |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, with seven or eight runs sharing the eight cores, which makes each run's CPU seconds up to twice those on an idle machine: capture from the stopped CI run on commit 5592f79, the channel from `signoff sim` on commit 8738f39, and the trim runs from `signoff sim` of the trim rows on commit abcd875 (the periodic bisection from the stopped CI run on 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 3 CPU s under that load (some 120 accepted time points), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them; the 40 trim runs now take some 8,400 CPU s, about 18 minutes of the eight cores (design note on the trim search's cost). The sign-off run on commit ca8515f took 91 minutes on 8 cores and 644 CPU minutes, and the CI run on commit f21a778 did not finish within its 120 minutes; CI's wall time with the probe search is given under Results once a whole run has been made.
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit d018737, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine (the periodic bisection's figures are from the stopped CI run on commit 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 3 CPU s under that load (some 120 accepted time points), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 9,140 CPU s, the five capture runs 4,830 s and the channel 1,880 s, about 270 CPU minutes with the rest, against the plan's 200. CI took 41 minutes of wall time on 8 cores (the models configuration's rows 37 minutes of it), inside the 45 minutes asked; the sign-off run on commit ca8515f had taken 91 minutes, and the CI run on commit f21a778 did not finish within 120.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
