@@ -77,7 +77,7 @@ The project needs these tools on the machine:
 Everything of the specification that is not met or not built yet stands in `signoff/pending`, with its reason and best figure, and CI prints that list after the sign-off run. The main items are:
 
 - The drawn latch. The first drawn latch decided 2.5 to 4.5 ns after the CLK edge and moved the untrimmed skew by up to +248 ps. The redrawn latch decides within 2 ns except for a sample taken close to a q crossing at ss_cold, and its untrimmed skew lies within -11 to +65 ps over the corners at nominal before centring (design notes on the latch's extracted skew and decision time). The trim step at ss_cold rose with the tail current.
-- The spread of the untrimmed skew, mostly from the flip-flop's mismatch, is about as wide as the trim's reach even on the schematic.
+- The spread of the untrimmed skew, -52.6 to +83.9 ps over the 40 samples and mostly from the flip-flop's mismatch and the corner drift, is about as wide as the trim's reach, even on the schematic. The residual misses at 2 of the 40 samples and the range at 5, and the step exceeds 15 ps at four ss_cold samples.
 - The timed SystemVerilog model and its rows, the health tests with their flow, their two planted faults, and the datasheet.
 - The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 174 to 390 CPU s a run against 150 s, capture about three times its budget and the channel about three times. CI fits its 45 minutes on 8 cores, but its 270 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
 
