@@ -21,6 +21,7 @@ def test_schematic_keeps_the_hierarchical_name(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(SCHEMATIC)
     assert probe_names(path)["vref"] == PROBES["vref"] == "v(xcore.xlat.vref)"
+    assert probe_names(path)["xb"] == "v(xcore.xlat.xb)"
 
 
 def test_extracted_core_uses_the_flat_name(tmp_path):
@@ -28,6 +29,8 @@ def test_extracted_core_uses_the_flat_name(tmp_path):
     path.write_text(EXTRACTED)
     names = probe_names(path)
     assert names["vref"] == "v(xcore.xlat_vref)"
+    # the trim bench reads the latch's regenerating and integrating nodes
+    assert names["xa"] == "v(xcore.xlat_xa)" and names["nb"] == "v(xcore.xlat_nb)"
     assert names["q"] == PROBES["q"]
 
 

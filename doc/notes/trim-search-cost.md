@@ -44,4 +44,4 @@ Tried and not kept: a snapshot 0.3 ns after the avalanche's onset, which would h
 
 Against the periodic bisection at tt nominal the 16 skews differ by 0.1 to 2.6 ps (1.0 ps on average), where the bisection's 2 ps brackets alone allow 2 ps, and the largest step came out at 10.7 ps against 15.6 ps, since the bisection's half-brackets added to each step.
 
-**Runs.** `signoff sim` of the trim bench at tt nominal on commit f21a778 (periodic bisection: 148 periods, 1060 CPU s with one other run on the machine); the probe versions at tt and ss_cold nominal and at the eight sf samples through `signoff sim` on the working tree while the search was tuned (71 probes and 216 CPU s at tt with nine runs sharing the machine, for the version committed as 15188d9); the threshold cross-checks with the decision bisected to 0.2 ps by a probe script of the same kind at tt nominal; and the trim rows at all 40 samples through `signoff sim` on commit abcd875 (156 to 284 CPU s a run, 57 to 88 probes, no solver retry, restart check within 1e-4 ps everywhere).
+**Runs.** `signoff sim` of the trim bench at tt nominal on commit f21a778 (periodic bisection: 148 periods, 1060 CPU s with one other run on the machine); the probe versions at tt and ss_cold nominal and at the eight sf samples through `signoff sim` on the working tree while the search was tuned (71 probes and 216 CPU s at tt with nine runs sharing the machine, for the version committed as 15188d9); the threshold cross-checks with the decision bisected to 0.2 ps by a probe script of the same kind at tt nominal; and the trim rows at all 40 samples through `signoff sim` on commit abcd875 (156 to 284 CPU s a run, 57 to 88 probes, no solver retry, and the restart check printed as 0.000 ps everywhere).
