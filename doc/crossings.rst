@@ -41,8 +41,10 @@ whole channel with the flip-flop, and ``latch_eta`` the latch alone.
 Results
 -------
 
-The run was made on commit fa192ab, on the extracted core and the extracted
-latch as they were drawn then, before the latch's matched nets were shielded.
+The run was made on commit 7eb4ba2, on the extracted core and the extracted
+redrawn latch, the same circuit as the CI run on commit d018737. The kit's
+standard cells that drive and load the benches are simulated from their SPICE
+netlists, which is why signoff's lines say "on the schematic" for the decks.
 Failures are kept in the table.
 
 .. list-table::
@@ -56,10 +58,10 @@ Failures are kept in the table.
      - ``ff_wcs``
    * - Dead time (worst of one avalanche and one just after re-arm)
      - 4 to 8 ns
-     - 6.46 ns
-     - 5.73 ns
+     - 6.47 ns
+     - 5.74 ns
      - 5.56 ns
-     - 6.87 ns
+     - 6.85 ns
    * - Missed, extra and dead-time toggles (capture, 20 bit periods)
      - 0
      - 0, 0, 0
@@ -74,33 +76,47 @@ Failures are kept in the table.
      - 77.2 Mc/s
    * - Latched bits wrong or not at a full level 2 ns after the edge
      - 0
-     - 9 (fails)
-     - 12 (fails)
-     - 11 (fails)
-     - 10 (fails)
+     - 1 (fails)
+     - 0
+     - 1 (fails)
+     - 0
    * - eta range about midscale, latch alone
      - stretch, 0.040
-     - 0.025
-     - 0.033
-     - no figure
-     - 0.032
+     - 0.031
+     - 0.040
+     - 0.029
+     - 0.038
+   * - Largest eta step, latch alone
+     - stretch, 0.010
+     - 0.0073
+     - 0.0098
+     - 0.0066
+     - 0.0091
 
 What the table shows:
 
 - The front end keeps its dead time between 5.6 and 6.9 ns, and the channel
   counts every event exactly once at all four crossings.
-- The latch is too slow on the extracted core at every crossing. BIT settled
-  3.9 to 4.5 ns after the edge at ``slow_cold`` and 2.0 to 2.3 ns at
-  ``ff_wcs``, against 2 ns, so the bits fail the validity check, not the
-  comparison with q. The same holds at the specification's own corners. The
-  cause and the planned fix are in the design note on the latch's decision
-  time, and the capture and channel rows stand in ``signoff/pending``.
-- ``latch_eta`` at ``ss_bcs`` stopped with "timestep too small" on node ibq
-  at 12 us, so it gave no figure. The deck has no retry of its own.
-- The eta range of the extracted latch is 0.025 to 0.033, below the 0.045
-  of the schematic at tt, because the drawn latch adds about 50 fF of wiring
-  to each integrating node.
+- The redrawn latch decides in time at the fast crossings. At the two slow
+  ones one bit of 20 failed the check, as at ss_cold: ``slow_cold`` pairs the
+  same process, supplies, temperature and passives as the specification's
+  ss_cold corner, and gave the same 327 events and the same failing bit.
+  ``ss_bcs`` adds fast passives to the slow transistors and fails one bit
+  too. The design note on the latch's decision time has the cause, a sample
+  close to a q crossing that leaves the latch near its threshold, and the
+  row stands in ``signoff/pending`` (capture_bit_errors, and crossings_latch
+  for these two crossings).
+- ``latch_eta`` now gives a figure at every crossing; at ``ss_bcs`` the first
+  drawn latch had stopped with "timestep too small".
+- The eta range stays below the stretch target at the slow crossings, as at
+  the specification's corners (0.031 to 0.035 in the CI run on commit
+  d018737).
+- Capture took 494 to 567 CPU s a run with the four runs and the other
+  benches sharing the machine.
 
 No case from the crossings was added as a row of the sign-off configuration:
-every failure above is already a failure of a locked row at the
-specification's own corners, and those rows are listed as open.
+the failing row is already a failing locked row at the specification's own
+ss_cold corner, and it is listed as open.
+
+The first drawn latch (commit fa192ab) had failed 9 to 12 bits of 20 at
+every crossing, with BIT settling 2.0 to 4.5 ns after the edge.

@@ -33,7 +33,7 @@ The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off
 | Largest skew step between adjacent codes | 15 ps | 10.0 to 14.9 ps at tt, ff_hot, sf and fs; 12.5 to 16.7 ps at ss_cold, over the limit at samples 3 to 6 | extracted | trim, as above |
 | Range margin of the end codes | 0 ps or more | +15.7 to +47.4 ps at tt, +16.8 to +43.4 ps at ff_hot; -1.0 to +48.9 ps at fs, -19.9 to +53.2 ps at ss_cold and -26.7 to +31.7 ps at sf, below zero at 5 of the 40 samples | extracted | trim, as above |
 | Untrimmed skew at code 8 (reported) | none | -15.1 to +37.4 ps at tt, -6.0 to +29.0 ps at ff_hot, -52.6 to -1.9 ps at fs, -26.4 to +83.9 ps at ss_cold, +23.2 to +78.0 ps at sf | extracted | trim, as above |
-| eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.031 to 0.035, missed | extracted latch (signoff's note says schematic; the run's netlist is the latch extracted by Magic) | latch_eta, five corners |
+| eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.031 to 0.035, missed | extracted latch (signoff says "on the schematic" because the bench's kit driver cells come from their SPICE netlists) | latch_eta, five corners |
 | Largest eta step, latch alone (own stretch row) | 0.010 | 0.0073 to 0.0085 | extracted latch | as above |
 | DRC and LVS of twirlq_core | 0 errors, match | 0 errors, 170 devices and 11 ports match, 32,191 um2, 977 fF of wiring | layout | twirlq_core.toml |
 | Bias, lag-1 correlation, model rate and bits, linearity, model agreement | specification | not built yet | model | model |
