@@ -7,3 +7,5 @@
 **Fix.** Both benches now repeat a stopped transient with other solver settings, which takes the integrator along another path. The trim bench repeats it with 0.5 ns and then 0.1 ns step limits, and a channel run (capture or channel) is repeated once at reltol 1e-3 with gmin 1e-11. Each bench prints its retries (`solver_retries`). The circuit was not changed for this.
 
 **Runs.** The capture bench at tt and ss_cold, a copy of the failing ss_cold deck cut at 3.2466 us with the front end's inner nodes saved, and the trim bench at fs nominal with each of the candidate fixes, on the schematic.
+
+With the probe search each probe is its own short transient and keeps the same retries. In the CI run on commit d018737 none of the 40 trim runs needed one; the capture run at sf needed one.
