@@ -144,6 +144,10 @@ Second review
        q crossing after an avalanche from rest came 2.3 ps later than in the
        steady periods, because recharge ends with the anode at about -16 mV
        rather than +0.12 V, so the case's 34 ps does not arise here.
+       Since commit 15188d9 every probe restarts from a snapshot taken after
+       one or two such periods with CLK parked, so every measured edge
+       follows the same period, and the bench checks that a restarted probe
+       repeats the settling run's q crossing.
      - Fixed. ``trim``.
    * - S3
      - serious
