@@ -40,7 +40,7 @@ The search itself already spends close to the fewest periods a bisection can, so
 
 The first sweep of the 40 samples with probes (commit 15188d9) stopped at ss_cold samples 1, 2 and 8 with "no threshold within 8 probes" at midscale. There xa-xb was read only within about 2.5 ps of the threshold, so the bracket's far end held na-nb alone, and na-nb had already changed sign inside the bracket, its zero lying a ps or two before the threshold. Interpolating on na-nb then put the next probe outside the bracket, the clip held it to a tenth of the bracket, and the search crept. Now inside a bracket na-nb never interpolates: the last probe's readouts steer while they point inside the bracket, and otherwise the bracket is halved (commit abcd875, with a test on the probes of sample 2).
 
-Tried and not kept: a snapshot 0.3 ns after the avalanche's onset, which would have saved the onset's 31 points, moved q's crossing by -1.4 ps at tt and +2.4 ps at ss_cold against the settling run, and the bench's own check refused it. Applying each code 60 ns before the avalanche inside the probe, as the periodic runs did, gave the same thresholds within 0.2 ps at 15 of 16 codes at tt (1.9 ps at code 2 on the rising edge, where a run with the same method gave 1.7 ps apart from itself at the same delay) and cost 30 more points a probe.
+Tried and not kept: a snapshot 0.3 ns after the avalanche's onset, which would have saved the onset's 31 points, moved q's crossing by -1.4 ps at tt and +2.4 ps at ss_cold against the settling run, and the bench's own check refused it. Applying each code 60 ns before the avalanche inside the probe, as the periodic runs did, gave the same thresholds within 0.2 ps at 15 of 16 codes at tt (1.9 ps at code 2 on the rising edge, where two runs of the same method read about 1.5 ps apart at the same delay) and cost 30 more points a probe.
 
 Against the periodic bisection at tt nominal the 16 skews differ by 0.1 to 2.6 ps (1.0 ps on average), where the bisection's 2 ps brackets alone allow 2 ps, and the largest step came out at 10.7 ps against 15.6 ps, since the bisection's half-brackets added to each step.
 
