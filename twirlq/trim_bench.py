@@ -30,7 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arrivals, skew
-from .core_bench import CLOCK_PERIOD, OPTIONS, deck_text, probe_names
+from .core_bench import CLOCK_PERIOD, OPTIONS, code_bits, deck_text, probe_names
 from .ngspice import Session, SimulationError, run_batch
 from .waveform import crossings, hysteresis_edges, read_raw, read_wrdata
 
@@ -95,12 +95,11 @@ def snapshot_times():
 
 def level(code, bit, vdd):
     """Input of the kit inverter that drives TRIM pin bit for this code."""
-    return vdd * (1 - ((code >> bit) & 1))
+    return vdd * (1 - code_bits(code)[bit])
 
 
 def settle_deck(corner):
     starts = avalanche_times()
-    marks = " ".join(f"{t:.6e} {{lv}}" for t in snapshot_times())
     clock = ["0 {vdd}"]
     for start in starts:
         rise = start + PARKED
@@ -108,10 +107,13 @@ def settle_deck(corner):
         fall = rise + CLOCK_PERIOD / 2
         clock.append(f"{fall - EDGE / 2:.6e} 0 {fall + EDGE / 2:.6e} {{vdd}}")
     clock_source = "Vclkin clkin 0 pwl(" + " ".join(clock) + ")"
-    # midscale on the pins; the source's corners put a time point on each snapshot
-    trim = "\n".join(
-        f"Vtrim{bit} trimin{bit} 0 pwl(0 {{lv}} {marks})".replace(
-            "{lv}", f"{level(skew.MIDSCALE, bit, corner.vdd):.6g}") for bit in range(4))
+    # midscale on the pins; the flat sources' corners put a time point on each snapshot
+    trim = []
+    for bit in range(4):
+        value = f"{level(skew.MIDSCALE, bit, corner.vdd):.6g}"
+        corners = " ".join(f"{t:.6e} {value}" for t in (0.0, *snapshot_times()))
+        trim.append(f"Vtrim{bit} trimin{bit} 0 pwl({corners})")
+    trim = "\n".join(trim)
     deck = deck_text(corner, arrivals.trigger_source(starts), clock_source, None,
                      title="twirlq trim search, settling run", options=OPTIONS, trim=trim)
     stop = starts[-1] + 4e-9
@@ -207,20 +209,19 @@ class Prober:
         self.count = 0
         self.retries = 0
         self.after = PROBE_AFTER
-        self.record = open(self.folder / "probes.csv", "w")
-        self.record.write("code,delay_ps,x_ps,n_ps,decision\n")
         deck = self.folder / "probe.sp"
         deck.write_text(self.deck_text(settled.state))
         self.session = Session(deck, self.folder, timeout=None)
+        self.record = open(self.folder / "probes.csv", "w")
+        self.record.write("code,delay_ps,x_ps,n_ps,decision\n")
 
     def deck_text(self, state):
         vdd = self.corner.vdd
         trigger = arrivals.trigger_source([SNAPSHOT_LEAD])
         clock = f"Vclkin clkin 0 pwl(0 {vdd:.6g} 1 {vdd:.6g})"
-        trim = "\n".join(f"Vtrim{bit} trimin{bit} 0 {level(skew.MIDSCALE, bit, vdd):.6g}"
-                          for bit in range(4))
-        deck = deck_text(self.corner, trigger, clock, None, title="twirlq trim search, probes",
-                         options=OPTIONS, trim=trim)
+        # static trim sources at midscale; each probe alters them to its own code
+        deck = deck_text(self.corner, trigger, clock, skew.MIDSCALE,
+                         title="twirlq trim search, probes", options=OPTIONS)
         # the trim pins and the array take no initial condition: with CLK low every
         # node of the array is driven, so the operating point sets it for the code
         ics = "\n".join(f"+ v({node})={value:.9e}" for node, value in sorted(state.items())
@@ -254,7 +255,6 @@ class Prober:
                 self.retries += 1
         self.count += 1
         waves = read_wrdata(data)
-        vdd = self.corner.vdd
         crossing, direction = q_crossing(waves.time, waves[self.probes["q"]], SNAPSHOT_LEAD, vdd,
                                          stop=stop)
         if direction != self.direction:
