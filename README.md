@@ -112,13 +112,13 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 134 to 241 s at tt, ff_hot, sf and fs (57 to 88 probes), 177 to 236 s at ss_cold; 1017 to 1622 s with the periodic bisection before |
 | model, model_sweep, health, health_reset, flow | command | not built yet | | | |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit 574559f, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine (the periodic bisection's figures are from the stopped CI run on commit 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 2 to 3 CPU s under that load (some 120 accepted time points), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 6,980 CPU s, the five capture runs 3,880 s and the channel 1,480 s, about 210 CPU minutes with the rest, against the plan's 200. CI took 34 minutes of wall time on 8 cores (the models configuration's rows 29 minutes of it), inside the 45 minutes asked; the sign-off run on commit ca8515f had taken 91 minutes, and the CI run on commit f21a778 did not finish within 120.
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit 574559f, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine (the periodic bisection's figures are from the stopped CI run on commit 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 2 to 3 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 6,980 CPU s, the five capture runs 3,880 s and the channel 1,480 s, about 210 CPU minutes with the rest, against the plan's 200. CI took 34 minutes of wall time on 8 cores (the models configuration's rows 29 minutes of it), inside the 45 minutes asked; the sign-off run on commit ca8515f had taken 91 minutes, and the CI run on commit f21a778 did not finish within 120.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
 The capture and channel benches measure their own dead time first and set the arrival rate from it as lambda_A = lambda_D / (1 - lambda_D tau_d) for 80 Mc/s detected. Arrivals come from a seeded Poisson generator. Each avalanche of the SPAD model must toggle q exactly once, and no second toggle may fall before that avalanche's re-arm. Each latched bit is compared with q taken against VREF at the rising CLK edge. A sample whose edge lies within 250 ps of a q crossing is counted as ambiguous and not judged, but BIT must still hold a full logic level from 2 ns after the edge to the next one.
 
-The trim bench finds, for each code, the CLK delay after the avalanche at which the latch's decision turns, tau_r for a rising q and tau_f for a falling one, and the skew is tau_f - tau_r. A settling run fires one avalanche per 200 ns clock period from the operating point with CLK parked, and saves every node voltage 5 ns before the avalanches of its second and third periods, while the latch is precharged: one state before a rising q and one before a falling q. Each probe is then one short transient from one of these states, with `.ic` on every node except the trim pins and the array, which the operating point sets for the probe's code because all their nodes are driven while CLK is low. The probe fires the avalanche, puts the CLK edge at its delay and ends 1.5 ns later. So every measured edge follows the same preceding period, as in steady operation, and a decision costs one q edge rather than a whole clock period. Restarted with CLK held low, a probe repeats the settling run's q crossing to within 1e-5 ps, and the bench stops if it ever misses by 0.5 ps. Each probe reads the decision as it forms: xa and xb both start to fall from VDD, and the time by which xa falls through 0.9 VDD before xb is zero where the latch is balanced and moves steadily for some 8 ps either side. Two probes that straddle the threshold, at most 3 ps apart, give tau by interpolation, and a lone probe within a few tenths of a ps is taken with the slope of the last pair; further out the same time on na and nb steers the next probe. Midscale starts from q's crossing in the settling run, code 9 a typical step from it, codes 10, 12 and 0 on ever longer baselines, and every other code from the line through its measured neighbours, so most codes take two probes. A transient that stops with "timestep too small" is repeated with shorter step limits. The binary search then picks the code from the 16 measured skews (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes, the range margin, its probes, retries and the restart check (design note on the trim search's cost).
+The trim bench finds, for each code, the CLK delay after the avalanche at which the latch's decision turns, tau_r for a rising q and tau_f for a falling one, and the skew is tau_f - tau_r. A settling run fires one avalanche per 200 ns clock period from the operating point with CLK parked, and saves every node voltage 5 ns before the avalanches of its second and third periods, while the latch is precharged: one state before a rising q and one before a falling q. Each probe is then one short transient from one of these states, with `.ic` on every node except the trim pins and the array, which the operating point sets for the probe's code because all their nodes are driven while CLK is low. The probe fires the avalanche, puts the CLK edge at its delay and ends 1.5 ns later. So every measured edge follows the same preceding period, as in steady operation, and a decision costs one q edge rather than a whole clock period. Restarted with CLK held low, a probe repeats the settling run's q crossing to within 1e-5 ps (extracted core, tt nominal, a script around the bench's own functions on the tree of commit 15188d9), and the bench stops if it ever misses by 0.5 ps. Each probe reads the decision as it forms: xa and xb both start to fall from VDD, and the time by which xa falls through 0.9 VDD before xb is zero where the latch is balanced and moves steadily for some 8 ps either side. Two probes that straddle the threshold, at most 3 ps apart, give tau by interpolation, and a lone probe within a few tenths of a ps is taken with the slope of the last pair; further out the same time on na and nb steers the next probe. Midscale starts from q's crossing in the settling run, code 9 a typical step from it, codes 10, 12 and 0 on ever longer baselines, and every other code from the line through its measured neighbours, so most codes take two probes. A transient that stops with "timestep too small" is repeated with shorter step limits. The binary search then picks the code from the 16 measured skews (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes, the range margin, its probes, retries and the restart check (design note on the trim search's cost).
 
 ## Deviations from the plan
 
@@ -127,7 +127,7 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The q stage's pull-up sources are short PMOS mirrored from a second reference (pbias), which is itself fed from ibq through a long-channel NMOS pair. Sources gated straight on ibq with long channels dumped their channel charge into q. Both of the q stage's currents still follow the bench current.
 - The front end decouples its IBIAS diode with 55 fF and feeds the ibq copy through a 20 ns low-pass, because the hold-off timer kicks the diode node at every event.
 - The dead-time deck reports the worst of one isolated avalanche and a second arrival swept from re-arm through the end of recharge, as the second review asked.
-- The trim bench measures each decision in a short transient restarted from a snapshot of steady operation, and reads it on the latch's regenerating nodes as it forms, in place of the plan's runs of two avalanches 12 ns apart and its bisection to 1 ps. The plan's runs would give each edge a different history (second review, case 2), and a bisection of every code costs some seven decisions a code. At tt its thresholds lay within 0.21 ps of a bisection of the decision at codes 0, 8 and 15 on both edges. The trim search runs at reltol 1e-3, because at 1e-4 it costs about twice as much. Against 1e-4 the thresholds move by 7 to 15 ps, mostly on both edges alike, and the skew by 2 to 6 ps, so the figures are not shown to be converged (design note on the trim figures and the solver's tolerance, listed in `signoff/pending`). Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
+- The trim bench measures each decision in a short transient restarted from a snapshot of steady operation, and reads it on the latch's regenerating nodes as it forms, in place of the plan's runs of two avalanches 12 ns apart and its bisection to 1 ps. The plan's runs would give each edge a different history (second review, case 2), and a bisection of every code costs some seven decisions a code. At tt nominal on the extracted core its thresholds lay within 0.21 ps of a bisection of the decision at codes 0, 8 and 15 on both edges (probe script before commit 15188d9, design note on the trim search's cost). The trim search runs at reltol 1e-3, because at 1e-4 it costs about twice as much. Against 1e-4 the thresholds at tt nominal on the extracted core move by 7 to 15 ps, mostly on both edges alike, and the skew by 2 to 6 ps (runs named in the design note on the trim figures and the solver's tolerance), so the figures are not shown to be converged (design note on the trim figures and the solver's tolerance, listed in `signoff/pending`). Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
 - The dead-time deck instantiates twirlq_core, so the same deck serves the sign-off configuration and the drawn core's own, and it runs at reltol 1e-3 with 0.5 ns steps.
 - The q stage's references and the bias chain feeding them are four units each, which halves their threshold sigma for about 36 uW more bias power.
 - The base caps on na and nb are about 150 fF and 120 fF (11.6u and 9.4u by 8.4u) rather than the first cut's 39 fF. They grew with the latch's tail current (215 uA, 1.5 times the first cut's), which the drawn latch needs to decide within 2 ns at ss_cold, so that the step stays near 12 ps at tt. The plan has equal base caps. They differ by about 28 fF to move the drawn core's untrimmed skew, +26 ps at tt and -11 to +65 ps over the corners with equal caps, by about -27 ps to the middle of its spread (design notes on the latch's decision time and extracted skew).

@@ -35,7 +35,7 @@ The search itself already spends close to the fewest periods a bisection can, so
 **Cause.** Each decision cost a whole 200 ns clock period, some 335 accepted points at about 21 ms each on the extracted core: 31 at the avalanche's onset, about 60 around q's edge, the CLK edge and the decision, 77 for the quench, hold-off and recharge, 55 around the falling CLK edge and the precharge, and the rest at the code change and in quiet time. Only the first two parts bear on the decision. And a bisection to 2 ps needs some seven decisions for each of the ten searched codes and two for each predicted one.
 
 **Fix.** Two changes, both in the bench.
-- Each probe is one short transient from a snapshot of steady operation. A settling run of two periods with CLK parked saves every node voltage 5 ns before the avalanches of its second and third periods. A probe starts there with `.ic` on every node except the trim pins and the array, whose nodes are all driven while CLK is low, so the operating point sets the array for the probe's code as static pins would. It runs the avalanche, q's edge and the CLK edge and ends 1.5 ns after CLK: about 120 points in place of 335. A probe restarted from a snapshot with CLK held low repeats the settling run's q crossing to within 1e-5 ps at tt (2e-5 ps at reltol 1e-4), and the bench checks this for both edges of every run.
+- Each probe is one short transient from a snapshot of steady operation. A settling run of two periods with CLK parked saves every node voltage 5 ns before the avalanches of its second and third periods. A probe starts there with `.ic` on every node except the trim pins and the array, whose nodes are all driven while CLK is low, so the operating point sets the array for the probe's code as static pins would. It runs the avalanche, q's edge and the CLK edge and ends 1.5 ns after CLK: about 120 points in place of 335 (a probe at tt nominal on the extracted core, on the tree of commit 15188d9). A probe restarted from a snapshot with CLK held low repeats the settling run's q crossing to within 1e-5 ps at tt nominal (2e-5 ps at reltol 1e-4; both by scripts around the bench's own functions on the extracted core), and the bench checks this for both edges of every run.
 - Each probe reads the decision as it forms. xa and xb both fall from VDD at first, and the side that falls first wins. The time by which xa falls through 0.9 VDD before xb is zero where the latch is balanced, and it moves steadily (about 30 ps of readout a ps of delay at tt near zero) for some 8 ps either side. On the extracted core at tt nominal its zero, interpolated between the two nearest probes, lay within 0.21 ps of the threshold found by bisecting the decision (BIT 3 ns after CLK) to 0.2 ps, at codes 0, 8 and 15 on both edges; the same time on na and nb at 0.75 VDD lay 0.3 to 2.3 ps from it and is used only to steer. Two probes that straddle the threshold, at most 3 ps apart, give tau by interpolation, and a lone probe whose readout is under 12 ps (0.1 to 0.4 ps from the threshold) is taken with the slope of the last pair. Codes after midscale start from the line through their measured neighbours, so most take two probes.
 
 The first sweep of the 40 samples with probes (commit 15188d9) stopped at ss_cold samples 1, 2 and 8 with "no threshold within 8 probes" at midscale. There xa-xb was read only within about 2.5 ps of the threshold, so the bracket's far end held na-nb alone, and na-nb had already changed sign inside the bracket, its zero lying a ps or two before the threshold. Interpolating on na-nb then put the next probe outside the bracket, the clip held it to a tenth of the bracket, and the search crept. Now inside a bracket na-nb never interpolates: the last probe's readouts steer while they point inside the bracket, and otherwise the bracket is halved (commit abcd875, with a test on the probes of sample 2).
