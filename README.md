@@ -18,7 +18,7 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 
 The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off runs on its extracted netlist. On that netlist the front end, the down-shifter and the flip-flop do their job at every corner. The first drawn latch was too slow and too skewed, and it has since been redrawn with a stronger tail and larger, unequal base caps (design notes on the latch's decision time and extracted skew). The limits are the specification's, and the rows that still fail stand in `signoff/pending`.
 
-`.ci/run` on commit 574559f in a fresh clone, with the specification's files beside it and an empty HOME, took 34 minutes on this 8-core machine and exited 0: SIGNOFF OPEN for twirlq (every failure on the pending list) and SIGNOFF PASS for twirlq_core. An earlier run on commit d018737, the same circuit and benches, took 41 minutes with one more simulation on the machine at its start, and gave the same figures. The figures below come from these runs unless the row says otherwise, all on the extracted core.
+`.ci/run` on commit b4e480f in a fresh clone, with the specification's files beside it and an empty HOME, took 40 minutes on this 8-core machine and exited 0: SIGNOFF OPEN for twirlq (every failure on the pending list) and SIGNOFF PASS for twirlq_core. Earlier runs on commits d018737 and 574559f, the same circuit and benches, took 41 and 34 minutes and gave the same figures. The figures below come from these runs unless the row says otherwise, all on the extracted core.
 
 | Figure | Limit | Result | Netlist | Where |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 - The drawn latch. The first drawn latch decided 2.5 to 4.5 ns after the CLK edge and moved the untrimmed skew by up to +248 ps. The redrawn latch decides within 2 ns except for a sample taken close to a q crossing at ss_cold, and its untrimmed skew lies within -11 to +65 ps over the corners at nominal before centring (design notes on the latch's extracted skew and decision time). The trim step at ss_cold rose with the tail current.
 - The spread of the untrimmed skew, -52.6 to +83.9 ps over the 40 samples and mostly from the flip-flop's mismatch and the corner drift, is about as wide as the trim's reach, even on the schematic. The residual misses at 2 of the 40 samples and the range at 5, and the step exceeds 15 ps at four ss_cold samples.
 - The timed SystemVerilog model and its rows, the health tests with their flow, their two planted faults, and the datasheet.
-- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 134 to 241 CPU s a run against 150 s, capture about three times its budget and the channel about two and a half times. CI fits its 45 minutes on 8 cores, but its 210 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
+- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 143 to 312 CPU s a run against 150 s, capture about three times its budget and the channel nearly three times. CI fits its 45 minutes on 8 cores, but its 240 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
 
 ## Repository
 
@@ -105,14 +105,14 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | Bench | Form | What it runs | Corners | Budget per run | Measured per run |
 |---|---|---|---|---|---|
 | dead_time | deck | twirlq_core with the SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 30 s | not printed by a deck; 24 s at tt for the schematic core on a loaded machine (`signoff sim`) |
-| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 240 s | 611 to 693 s, 1299 s at sf (one solver retry) |
-| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1477 s |
+| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 240 s | 629 to 712 s, 1444 s at sf (one solver retry) |
+| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1659 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone, delay from the CLK edge to clki and to BIT with q 0.3 V off VREF; no row uses it, so the sign-off skips it | while designing (`make sim BENCH=latch_decision`) | | about 95 CPU s at tt |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 134 to 241 s at tt, ff_hot, sf and fs (57 to 88 probes), 177 to 236 s at ss_cold; 1017 to 1622 s with the periodic bisection before |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 143 to 312 s at tt, ff_hot, sf and fs (57 to 88 probes), 192 to 267 s at ss_cold; 1017 to 1622 s with the periodic bisection before |
 | model, model_sweep, health, health_reset, flow | command | not built yet | | | |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit 574559f, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine (the periodic bisection's figures are from the stopped CI run on commit 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 2 to 3 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 6,980 CPU s, the five capture runs 3,880 s and the channel 1,480 s, about 210 CPU minutes with the rest, against the plan's 200. CI took 34 minutes of wall time on 8 cores (the models configuration's rows 29 minutes of it), inside the 45 minutes asked; the sign-off run on commit ca8515f had taken 91 minutes, and the CI run on commit f21a778 did not finish within 120.
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit b4e480f, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine (the periodic bisection's figures are from the stopped CI run on commit 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 2 to 3 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 8,450 CPU s, the five capture runs 4,120 s and the channel 1,660 s, about 240 CPU minutes with the rest, against the plan's 200. CI took 40 minutes of wall time on 8 cores (the models configuration's rows 34 minutes of it), inside the 45 minutes asked (34 and 41 minutes in the runs on 574559f and d018737); the sign-off run on commit ca8515f had taken 91 minutes, and the CI run on commit f21a778 did not finish within 120.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
