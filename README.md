@@ -112,7 +112,7 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 143 to 312 s at tt, ff_hot, sf and fs (57 to 88 probes), 192 to 267 s at ss_cold; 1017 to 1622 s with the periodic bisection before |
 | model, model_sweep, health, health_reset, flow | command | not built yet | | | |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit b4e480f, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine (the periodic bisection's figures are from the stopped CI run on commit 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 2 to 3 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 8,450 CPU s, the five capture runs 4,120 s and the channel 1,660 s, about 240 CPU minutes with the rest, against the plan's 200. CI took 40 minutes of wall time on 8 cores (the models configuration's rows 34 minutes of it), inside the 45 minutes asked (34 and 41 minutes in the runs on 574559f and d018737); the sign-off run on commit ca8515f had taken 91 minutes, and the CI run on commit f21a778 did not finish within 120.
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit b4e480f, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine (the periodic bisection's figures are from the stopped CI run on commit 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 8,450 CPU s, the five capture runs 4,120 s and the channel 1,660 s, about 240 CPU minutes with the rest, against the plan's 200. CI took 40 minutes of wall time on 8 cores (the models configuration's rows 34 minutes of it), inside the 45 minutes asked (34 and 41 minutes in the runs on 574559f and d018737); the sign-off run on commit ca8515f had taken 91 minutes, and the CI run on commit f21a778 did not finish within 120.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
