@@ -478,6 +478,16 @@ def interpolated(taus, code):
     return taus[a] + (taus[b] - taus[a]) * (code - a) / (b - a)
 
 
+def checked_restart(prober, settled):
+    """q's crossing in a probe from the snapshot against the settling run's, which
+    must agree within RESTART_TOLERANCE."""
+    error = prober.restart_error(settled)
+    if abs(error) > RESTART_TOLERANCE:
+        raise TrimBenchError(f"a probe from the snapshot moved q's crossing by "
+                             f"{error * 1e12:.2f} ps against the settling run")
+    return error
+
+
 def trim_table(corner, folder):
     """Skew at every code; returns (skews, {code: (tau_r, tau_f)}, counts)."""
     settled = settle(corner, folder)
@@ -486,11 +496,8 @@ def trim_table(corner, folder):
     for direction in (1, -1):
         prober = Prober(corner, folder, direction, settled[direction])
         try:
-            error = prober.restart_error(settled[direction])
+            error = checked_restart(prober, settled[direction])
             counts["restart_error_ps"] = max(counts["restart_error_ps"], abs(error) * 1e12)
-            if abs(error) > RESTART_TOLERANCE:
-                raise TrimBenchError(f"a probe from the snapshot moved q's crossing by "
-                                     f"{error * 1e12:.2f} ps against the settling run")
             for code, tau in search_direction(prober, settled[direction].crossing).items():
                 taus[(code, direction)] = tau
         finally:
