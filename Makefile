@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all deps channel build test sim pending check clean layout layout-png crossings
+.PHONY: all deps channel build test sim pending check clean layout layout-png crossings plots
 
 all: channel
 
@@ -58,6 +58,14 @@ build/gds/%.gds: layout/%.tcl layout/fix_resistors.py
 
 layout-png: build/gds/twirlq_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< -o doc/twirlq_core_layout.png
+
+# Datasheet plots from a sign-off run's folder; PLOTS_OPTIONS=--skip-missing makes
+# the plots whose runs exist and names the others.
+SIGNOFF_OUT ?= build/signoff
+PLOTS_OPTIONS ?=
+
+plots: deps
+	$(PYTHON) doc/plots.py $(SIGNOFF_OUT) $(PLOTS_OPTIONS)
 
 pending:
 	@echo "Open items, from signoff/pending:"
