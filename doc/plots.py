@@ -269,7 +269,7 @@ def draw_bias(plt, fig, data):
     axes = fig.add_subplot()
     sigma = 1 / (2 * math.sqrt(SWEEP_BITS))
     axes.errorbar(data["rates"], data["biases"], yerr=sigma, fmt="o", color="tab:blue",
-                  capsize=3, label=f"model, {SWEEP_BITS:.0e} bits a point, error bars 1 sigma")
+                  capsize=3, label=f"model, 1 sigma of {SWEEP_BITS:.0e} bits".replace("e+0", "e"))
     low, high = min(data["rates"]), max(data["rates"])
     span = [low - 0.05 * (high - low), high + 0.05 * (high - low)]
     axes.plot(span, [data["slope"] * rate + data["intercept"] for rate in span], color="tab:red",
