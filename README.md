@@ -59,6 +59,7 @@ Other targets:
 | `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner while working, nominal unless `SAMPLES=8` asks for mismatch samples |
 | `make layout` | draws every leaf and the core with Magic into `build/gds/`, then adds the resistor layers that Magic leaves out |
 | `make layout-png` | the picture of the core's layout in `doc/twirlq_core_layout.png` |
+| `make plots` | the datasheet's plots in `doc/` from a sign-off run's folder (`SIGNOFF_OUT`, default `build/signoff`); `PLOTS_OPTIONS=--skip-missing` draws only the plots whose runs exist and names the others |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`) |
 
 The project needs these tools on the machine:
@@ -78,7 +79,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 
 - The drawn latch. The first drawn latch decided 2.5 to 4.5 ns after the CLK edge and moved the untrimmed skew by up to +248 ps. The redrawn latch decides within 2 ns except for a sample taken close to a q crossing at ss_cold, and its untrimmed skew lies within -11 to +65 ps over the corners at nominal before centring (design notes on the latch's extracted skew and decision time). The trim step at ss_cold rose with the tail current.
 - The spread of the untrimmed skew, -52.6 to +83.9 ps over the 40 samples and mostly from the flip-flop's mismatch and the corner drift, is about as wide as the trim's reach, even on the schematic. The residual misses at 2 of the 40 samples and the range at 5, and the step exceeds 15 ps at four ss_cold samples.
-- The timed SystemVerilog model and its rows, the health tests with their flow, their two planted faults, and the datasheet.
+- The timed SystemVerilog model and its rows, the health tests with their flow, and their two planted faults. The datasheet gives these rows as not yet run, and its plot of bias against detected rate waits for the model sweep.
 - The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 143 to 312 CPU s a run against 150 s, capture about three times its budget and the channel nearly three times. CI fits its 45 minutes on 8 cores, but its 240 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
 
 ## Repository
@@ -92,7 +93,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 | `tests/` | unit tests of the measurement code and layout scripts, and `tests/faults/` with the planted faults |
 | `signoff/` | `twirlq.toml` (kind models, every row), `twirlq_core.toml` (kind analog, the drawn core), their locked limits and `pending` |
 | `crossings/` | the configuration of the crossings runs, outside CI |
-| `doc/` | `design_review.rst`, `crossings.rst`, the layout picture and `notes/`, one note for each design failure met |
+| `doc/` | `datasheet.rst` with its plots and `plots.py`, which draws them, `design_review.rst`, `crossings.rst`, the layout picture and `notes/`, one note for each design failure met |
 
 ## Layout
 
