@@ -44,7 +44,7 @@ Operating conditions
      - 80 Mc/s, set by the illumination
    * - SPAD
      - off chip, 1 pF on ANODE with pad and ESD, biased 3 V above breakdown
-       from its own cathode supply
+       from a separate cathode supply
 
 Pins
 ----
@@ -178,11 +178,10 @@ Trim
 
 The trim array sits on the latch's two integrating nodes. Each bit owns 2^k
 cmim units on each node, and its code bit decides which side's group is
-grounded, so the total load stays constant and the steps are even. The
-imbalance acts as an input offset, which moves eta. Raising the code lowers
+grounded, so the total load is the same at every code. The imbalance acts as an input offset, which moves eta. Raising the code lowers
 the skew at every corner and sample, by 6.2 to 9.2 ps a code on average, with
 single steps from 2.3 to 16.7 ps (extracted core). Before trim the skew lies
-between -53 and +84 ps, so every channel needs its own code.
+between -53 and +84 ps, so the code is set for each channel.
 
 The code is found by a binary search from midscale, on the measured skew or on
 the bias. Start from code 0 and try the bits from the top:
@@ -414,27 +413,29 @@ Generator" (section IV-A) to IHP SG13G2 as one channel for a sensor-node
 chip.
 
 - **The SPAD is off chip.** The original places the SPAD in each pixel. The
-  kit's models include no SPAD, so ours is a separate part on ANODE, and the front
-  end must quench and recharge 1 pF of SPAD, pad and ESD rather than a
-  pixel's own node. That sets the size of the recharge NMOS and the 0.7 ns
+  kit's models include no SPAD, so ours is a separate part on ANODE, and the
+  front end must quench and recharge 1 pF of SPAD, pad and ESD rather than a
+  pixel's small node. That sets the size of the recharge NMOS and the 0.7 ns
   from the onset to the sense threshold.
 - **The supplies are split.** The anode swings by the 3 V excess bias, more
   than the 1.2 V devices take, and the original guards its pixel with a
   thick-oxide cascode. We build the front end in sg13_hv on VDDHV (3.3 V) and
   the flip-flop and latch in sg13_lv on VDD (1.2 V), where they are faster
-  and draw less power. The down-shifter joins the two rails. The hold-off is
-  fixed by IBIAS and a kit capacitor, where the original tunes it through
-  control voltages.
+  and draw less power. The down-shifter joins the two rails.
 - **The trim acts on eta through a capacitor array.** The original sets its
   sampling threshold with a global voltage shared by the whole array. We keep
   VREF at VDD/2 and unbalance the latch's integrating nodes with a 4-bit
-  code, which moves the threshold of each channel on its own. The code is
+  code, which moves the threshold of each channel separately. The code is
   static, the binary search finds it in five measurements, and no reference
   voltage or DAC has to reach the channel.
+- **The hold-off is fixed.** The original tunes its hold-off and recharge
+  through control voltages. Ours is set by IBIAS charging a kit capacitor, so
+  the dead time has no pin.
 
-A later design tiles independent channels into an array. Each channel keeps
-its own SPAD, IBIAS and trim code, because the untrimmed skew differs from
-sample to sample by tens of ps (-15.1 to +37.4 ps over the eight tt samples).
+A later design tiles independent channels into an array. Each channel has a
+SPAD, an IBIAS source and a trim code of its own, because the untrimmed skew
+differs from sample to sample by tens of ps (-15.1 to +37.4 ps over the eight
+tt samples).
 
 twirlq has no feedback amplifier and no self-biased block. Every bias comes
 from the bench current IBIAS (10 uA), so there is no loop stability or
