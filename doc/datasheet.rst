@@ -178,9 +178,10 @@ Trim
 
 The trim array sits on the latch's two integrating nodes. Each bit owns 2^k
 cmim units on each node, and its code bit decides which side's group is
-grounded, so the total load is the same at every code. The imbalance acts as an input offset, which moves eta. Raising the code lowers
-the skew at every corner and sample, by 6.2 to 9.2 ps a code on average, with
-single steps from 2.3 to 16.7 ps (extracted core). Before trim the skew lies
+grounded, so the total load is the same at every code. The imbalance acts
+as an input offset, which moves eta. Raising the code lowers the skew at
+every corner and sample, by 6.2 to 9.2 ps a code on average, with single
+steps from 2.3 to 16.7 ps (extracted core). Before trim the skew lies
 between -53 and +84 ps, so the code is set for each channel.
 
 The code is found by a binary search from midscale, on the measured skew or on
