@@ -6,6 +6,10 @@ CONFIG := signoff/twirlq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
+VERILATOR ?= verilator
+MODEL := build/model/Vtwirlq_model
+VERILATOR_FLAGS := --binary -O3 -Wall --build-jobs 2 \
+	-MAKEFLAGS OPT_FAST=-O2 -MAKEFLAGS OPT_SLOW=-O2 -MAKEFLAGS OPT_GLOBAL=-O2
 
 .PHONY: all deps channel build test sim pending check clean layout layout-png crossings
 
@@ -19,7 +23,7 @@ deps:
 channel: deps build
 	$(SIGNOFF) sim $(CONFIG) capture --corner tt
 
-build: layout
+build: layout $(MODEL)
 	$(PYTHON) -m compileall -q twirlq benches tests layout
 
 test: deps build
@@ -34,6 +38,14 @@ sim: build
 crossings: build
 	$(SIGNOFF) sim crossings/twirlq_crossings.toml dead_time latch_eta capture \
 		--corner slow_cold,fast_hot_low,ss_bcs,ff_wcs --out build/crossings
+
+# The timed model, built once with Verilator. Plain -O2 and no -march flags, so
+# the bits it writes do not depend on the host.
+$(MODEL): model/twirlq_model.sv
+	rm -rf build/model && mkdir -p build/model
+	$(VERILATOR) $(VERILATOR_FLAGS) --Mdir build/model/obj -o ../Vtwirlq_model $< >build/model/verilator.log 2>&1 \
+		&& test -x $@ \
+		|| { tail -20 build/model/verilator.log >&2; echo "model: Verilator failed on $< (build/model/verilator.log)" >&2; exit 1; }
 
 # Layouts: Magic draws each cell from layout/CELL.tcl in a fresh folder under
 # build/magic, then fix_resistors.py adds the resistor implants that Magic leaves
