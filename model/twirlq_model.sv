@@ -82,11 +82,11 @@ module twirlq_model;
   endfunction
 
   // Natural log for the arrival intervals, in plain arithmetic so that the bits do not
-  // depend on the C library, and about twice as fast as its log. The mantissa is split
-  // by its top 8 bits, ln(m) = ln(1/w) + ln(m w) with w near 1/m, and ln(m w) is a short
-  // series good to 1e-19 because |m w - 1| < 2e-3.
-  real log_table [256];
-  real log_scale [256];
+  // depend on the C library, and faster than its log. The mantissa m is split by its
+  // top 10 bits, ln(m) = ln(1/w) + ln(m w) with w near 1/m, and ln(m w) is a short
+  // series because |m w - 1| < 5e-4. -ln(u) comes within 2e-15 of the C library's.
+  real log_table [1024];
+  real log_scale [1024];
 
   function automatic real series_log(real x);
     real y = (x - 1.0) / (x + 1.0);
@@ -100,8 +100,8 @@ module twirlq_model;
   endfunction
 
   task automatic fill_log_table();
-    for (int j = 0; j < 256; j++) begin
-      log_scale[j] = 1.0 / (1.0 + (real'(j) + 0.5) / 256.0);
+    for (int j = 0; j < 1024; j++) begin
+      log_scale[j] = 1.0 / (1.0 + (real'(j) + 0.5) / 1024.0);
       log_table[j] = -series_log(log_scale[j]);
     end
   endtask
@@ -109,9 +109,10 @@ module twirlq_model;
   function automatic real minus_log(real u);
     logic [62:0] pattern = 63'($realtobits(u));
     logic [10:0] exponent = pattern[62:52];
-    logic [7:0] j = pattern[51:44];
+    logic [9:0] j = pattern[51:42];
     real r = $bitstoreal({12'h3ff, pattern[51:0]}) * log_scale[j] - 1.0;
-    real series = r * (1.0 + r * (-0.5 + r * (1.0 / 3.0 + r * (-0.25 + r * (0.2 + r * (-1.0 / 6.0))))));
+    real r2 = r * r;
+    real series = (r + r2 * (-0.5 + r * (1.0 / 3.0))) - 0.25 * (r2 * r2);
     return -(real'(int'(exponent) - 1023) * LN2 + log_table[j] + series);
   endfunction
 
