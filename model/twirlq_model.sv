@@ -224,7 +224,8 @@ module twirlq_model;
       // the branch predictor, so that a wrong guess does not wait for the log.
       interval = exponential() * mean_interval;
 
-      // CLK edges before this arrival
+      // CLK edges before this arrival. q's edges never overlap, so q against eta*VDD
+      // comes down to the age of the last toggle against its crossing delay.
       while (t >= next_edge) begin
         age = next_edge - last_detection;
         sample = high ? age >= tau_rise : age < tau_fall;
@@ -322,7 +323,7 @@ module twirlq_model;
       seed = count_value(text);
       if (!$value$plusargs("bits=%s", text) || !is_count(text)) fail("no +bits=N given (a decimal integer)");
       wanted = count_value(text);
-      if (wanted == 0) fail("+bits must be at least 1");
+      if (wanted == 0 || wanted > 64'd100_000_000_000) fail("+bits must lie from 1 to 1e11");
       if (!$value$plusargs("out=%s", out_path)) fail("no +out=FILE given for the bits");
       run_generator(seed, wanted, out_path);
     end
