@@ -48,6 +48,10 @@ def test_params_round_trip(tmp_path, tt):
     assert ModelParams.read(tmp_path / "copy.params") == tt
     assert (tmp_path / "copy.params").read_text().startswith("# twirlq model parameters")
     assert abs(tt.skew()) < 0.1e-12
+    # values straight from NumPy are written as plain numbers
+    numpy_values = replace(tt, vdd=np.float64(1.2), rise=EdgeShape(np.float64(1.25e-9), 0.37, 1.6e9))
+    numpy_values.write(tmp_path / "numpy.params")
+    assert ModelParams.read(tmp_path / "numpy.params") == tt
 
 
 def bad_files(folder):

@@ -15,7 +15,7 @@ BINARY = ROOT / "build" / "model" / "Vtwirlq_model"
 KEYS = ("vdd", "dead_time", "arrival_rate", "rise_delay", "rise_step", "rise_slope",
         "fall_delay", "fall_step", "fall_slope", "eta", "clock_period")
 SUMMARY = ("arrivals", "detections", "toggles", "bits", "ones", "simulated_s")
-# A 1e7-bit run takes some 15 CPU s; this only catches a hung binary.
+# A 1e7-bit run takes about 10 CPU s, so this only catches a hung binary.
 RUN_LIMIT_S = 3600
 
 
@@ -98,7 +98,7 @@ class ModelParams:
 
     def write(self, path):
         lines = ["# twirlq model parameters in SI units, written by twirlq.model"]
-        lines += [f"{name} = {value!r}" for name, value in self._values().items()]
+        lines += [f"{name} = {float(value)!r}" for name, value in self._values().items()]
         Path(path).write_text("\n".join(lines) + "\n")
 
     @classmethod
