@@ -16,11 +16,14 @@ def main():
     parser.add_argument("--bits", type=int, required=True, help="bit periods to check")
     parser.add_argument("--seed", type=int, required=True, help="seed of the arrival times")
     parser.add_argument("--power", action="store_true", help="also report supply power")
+    parser.add_argument("--model", action="store_true",
+                        help="also count the timed model's toggles on the same arrivals")
     args = parser.parse_args()
     if args.bits < 1:
         parser.error("--bits must be at least 1")
     corner = Corner.from_env()
-    figures = channel_run(corner, corner.folder, args.bits, args.seed, with_power=args.power)
+    figures = channel_run(corner, corner.folder, args.bits, args.seed, with_power=args.power,
+                          with_model=args.model)
     figures["bench_cpu_s"] = cpu_seconds()
     print_figures(figures)
 

@@ -2,21 +2,21 @@
 // Number Generator", sections II-B and III. SPAD arrivals come from a seeded Poisson
 // generator or from an arrival file, and every arrival within a dead time of the last
 // detection is dropped. Each detection toggles q, whose edges are a step followed by
-// the mid-rail slope, and the latch compares q with eta*VDD at every rising CLK edge,
-// so the bits carry the bias of equation (1).
+// the mid-rail slope. The latch holds q a fixed time after every rising CLK edge and
+// compares it with eta*VDD, so the bits carry the bias of equation (1).
 module twirlq_model;
 
   localparam int STDERR = 32'h8000_0002;
   localparam real UNIT = 1.0 / 9007199254740992.0;
   localparam real LN2 = 0.6931471805599453094;
-  localparam int KEY_COUNT = 11;
+  localparam int KEY_COUNT = 12;
 
   // channel parameters, SI units
   string keys [KEY_COUNT] = '{"vdd", "dead_time", "arrival_rate", "rise_delay", "rise_step",
                               "rise_slope", "fall_delay", "fall_step", "fall_slope", "eta",
-                              "clock_period"};
+                              "clock_period", "hold"};
   real values [string];
-  real vdd, dead_time, arrival_rate, eta, clock_period;
+  real vdd, dead_time, arrival_rate, eta, clock_period, hold;
   real rise_delay, rise_step, rise_slope;
   real fall_delay, fall_step, fall_slope;
   real tau_rise, tau_fall;
@@ -157,19 +157,22 @@ module twirlq_model;
     fall_slope = values["fall_slope"];
     eta = values["eta"];
     clock_period = values["clock_period"];
+    hold = values["hold"];
 
     if (!(vdd > 0)) fail($sformatf("%s: vdd must be positive", path));
     if (!(dead_time > 0)) fail($sformatf("%s: dead_time must be positive", path));
     if (!(arrival_rate > 0)) fail($sformatf("%s: arrival_rate must be positive", path));
     if (!(clock_period > 0)) fail($sformatf("%s: clock_period must be positive", path));
     if (!(eta > 0 && eta < 1)) fail($sformatf("%s: eta must lie between 0 and 1", path));
+    if (!(hold > -0.5 * clock_period && hold < 0.5 * clock_period))
+      fail($sformatf("%s: hold must lie within half a clock period of the edge", path));
     if (!(rise_slope > 0 && fall_slope > 0)) fail($sformatf("%s: edge slopes must be positive", path));
     if (!(rise_delay >= 0 && fall_delay >= 0)) fail($sformatf("%s: edge delays must not be negative", path));
     if (!(rise_step >= 0 && rise_step < vdd && fall_step >= 0 && fall_step < vdd))
       fail($sformatf("%s: edge steps must lie from 0 up to vdd", path));
 
     // Crossing delays of eta*VDD. Below an edge's step the bracket goes negative and
-    // the crossing comes before the step, as eta carries the latch's hold instant.
+    // the crossing comes before the step, as eta carries the latch's own threshold.
     tau_rise = rise_delay + (eta * vdd - rise_step) / rise_slope;
     tau_fall = fall_delay + ((1.0 - eta) * vdd - fall_step) / fall_slope;
 
@@ -205,6 +208,7 @@ module twirlq_model;
     real ready = 0.0;
     real last_detection = -1.0;
     real next_edge = clock_period;
+    real held = clock_period + hold;
     real never = 1.0e300;
     real age;
     bit high = 0;
@@ -224,10 +228,10 @@ module twirlq_model;
       // the branch predictor, so that a wrong guess does not wait for the log.
       interval = exponential() * mean_interval;
 
-      // CLK edges before this arrival. q's edges never overlap, so q against eta*VDD
-      // comes down to the age of the last toggle against its crossing delay.
-      while (t >= next_edge) begin
-        age = next_edge - last_detection;
+      // Hold instants before this arrival. q's edges never overlap, so q against
+      // eta*VDD comes down to the age of the last toggle against its crossing delay.
+      while (t >= held) begin
+        age = held - last_detection;
         sample = high ? age >= tau_rise : age < tau_fall;
         word = word | (longint'(sample) << count[5:0]);
         ones += longint'(sample);
@@ -237,6 +241,7 @@ module twirlq_model;
           word = 0;
         end
         next_edge = count < wanted ? real'(count + 1) * clock_period : never;
+        held = next_edge + hold;
       end
       if (count == wanted) break;
 

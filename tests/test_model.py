@@ -183,6 +183,22 @@ def test_same_seed_same_bits(tmp_path, tt):
                                   model.read_bits(first.bits_path, 1000)[:100])
 
 
+def test_hold_instant_equals_earlier_edges(tmp_path, tt):
+    # holding q 80 ps after the edge is the same as edges 80 ps earlier
+    hold = 80e-12
+    held = replace(tt, hold=hold)
+    shifted = replace(tt, rise=replace(tt.rise, delay=tt.rise.delay - hold),
+                      fall=replace(tt.fall, delay=tt.fall.delay - hold))
+    first = model.run_model(held, tmp_path / "held", seed=11, bits=20_000)
+    second = model.run_model(shifted, tmp_path / "shifted", seed=11, bits=20_000)
+    plain = model.run_model(tt, tmp_path / "plain", seed=11, bits=20_000)
+    bits = model.read_bits(first.bits_path, first.bits)
+    assert np.array_equal(bits, model.read_bits(second.bits_path, second.bits))
+    assert not np.array_equal(bits, model.read_bits(plain.bits_path, plain.bits))
+    with pytest.raises(ModelError):
+        replace(tt, hold=150e-9)
+
+
 def test_bits_file_format(tmp_path, tt):
     result = model.run_model(tt, tmp_path, seed=10, bits=100)
     lines = result.bits_path.read_text().splitlines()

@@ -161,7 +161,7 @@ def measure_dead_time(corner, folder, arrival=20e-9):
     return float(checks.dead_times(onsets, waves.time, waves["anode"])[0])
 
 
-def channel_run(corner, folder, bits, seed, code=8, with_power=False):
+def channel_run(corner, folder, bits, seed, code=8, with_power=False, with_model=False):
     """Whole channel at DETECTED_RATE for a number of bit periods; returns its figures."""
     folder = Path(folder)
     figures = {}
@@ -203,6 +203,10 @@ def channel_run(corner, folder, bits, seed, code=8, with_power=False):
     figures["extra_toggles"] = count.extra
     figures["toggles_in_dead_time"] = count.in_dead_time
     figures["detected_rate_mcps"] = count.events / (stop - start) * 1e-6
+    if with_model:
+        from .model_bench import capture_agreement
+        figures.update(capture_agreement(corner, folder / "model", folder / "arrivals.txt",
+                                         start, stop, count.toggles))
 
     # latched bits against q at each edge
     edges = checks.rising_edges(waves.time, waves["clk"], corner.vdd)

@@ -13,7 +13,7 @@ from . import arrivals as arrival_files
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "Vtwirlq_model"
 KEYS = ("vdd", "dead_time", "arrival_rate", "rise_delay", "rise_step", "rise_slope",
-        "fall_delay", "fall_step", "fall_slope", "eta", "clock_period")
+        "fall_delay", "fall_step", "fall_slope", "eta", "clock_period", "hold")
 SUMMARY = ("arrivals", "detections", "toggles", "bits", "ones", "simulated_s")
 # A 1e7-bit run takes about 10 CPU s, so this only catches a hung binary.
 RUN_LIMIT_S = 3600
@@ -41,6 +41,8 @@ class ModelParams:
     fall: EdgeShape
     eta: float
     clock_period: float = 200e-9
+    # the latch holds q this long after each rising CLK edge
+    hold: float = 0.0
 
     def __post_init__(self):
         for edge in (self.rise, self.fall):
@@ -56,6 +58,8 @@ class ModelParams:
                 raise ModelError(f"model parameter {name} must be positive, got {values[name]!r}")
         if not 0 < self.eta < 1:
             raise ModelError(f"eta must lie between 0 and 1, got {self.eta!r}")
+        if not abs(self.hold) < 0.5 * self.clock_period:
+            raise ModelError(f"hold must lie within half a clock period of the edge, got {self.hold!r}")
         for edge, shape in (("rise", self.rise), ("fall", self.fall)):
             if shape.delay < 0:
                 raise ModelError(f"{edge} delay must not be negative, got {shape.delay!r}")
@@ -72,14 +76,14 @@ class ModelParams:
             "vdd": self.vdd, "dead_time": self.dead_time, "arrival_rate": self.arrival_rate,
             "rise_delay": self.rise.delay, "rise_step": self.rise.step, "rise_slope": self.rise.slope,
             "fall_delay": self.fall.delay, "fall_step": self.fall.step, "fall_slope": self.fall.slope,
-            "eta": self.eta, "clock_period": self.clock_period,
+            "eta": self.eta, "clock_period": self.clock_period, "hold": self.hold,
         }
 
     def tau(self, direction, eta=None):
         """Delay from the avalanche onset to q crossing eta*VDD, rising (+1) or falling (-1).
 
         Where eta*VDD lies below the edge's step the bracket goes negative and the
-        crossing comes before the step, because eta carries the latch's hold instant.
+        crossing comes before the step, because eta carries the latch's own threshold.
         """
         eta = self.eta if eta is None else eta
         if direction == 1:
@@ -131,7 +135,7 @@ class ModelParams:
             vdd=values["vdd"], dead_time=values["dead_time"], arrival_rate=values["arrival_rate"],
             rise=EdgeShape(values["rise_delay"], values["rise_step"], values["rise_slope"]),
             fall=EdgeShape(values["fall_delay"], values["fall_step"], values["fall_slope"]),
-            eta=values["eta"], clock_period=values["clock_period"],
+            eta=values["eta"], clock_period=values["clock_period"], hold=values["hold"],
         )
 
 

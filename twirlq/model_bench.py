@@ -16,6 +16,7 @@ import numpy as np
 from . import checks, skew
 from .core_bench import DETECTED_RATE, probe_names
 from .arrivals import arrival_rate
+from .model import EdgeShape, ModelParams, run_model
 from .trim_bench import (Prober, avalanche_times, checked_restart, find, interpolated,
                          pair_slope, q_crossing, settle)
 from .waveform import crossings, read_raw
@@ -211,3 +212,42 @@ def model_parameters(corner, folder, codes=None):
 
 def arrival_rate_for(blocks):
     return arrival_rate(DETECTED_RATE, blocks.dead_time)
+
+
+def eta_for_skew(blocks, target):
+    """eta at which the model's skew, tau_f - tau_r, is target (it falls linearly in eta)."""
+    vdd, rise, fall = blocks.vdd, blocks.rise, blocks.fall
+
+    def model_skew(eta):
+        return fall.swing_time((1 - eta) * vdd) - rise.swing_time(eta * vdd)
+
+    per_eta = model_skew(1.0) - model_skew(0.0)
+    return (target - model_skew(0.0)) / per_eta
+
+
+def model_params(blocks, hold, eta, rate=None):
+    """The timed model's parameters from the block figures."""
+    return ModelParams(
+        vdd=blocks.vdd, dead_time=blocks.dead_time,
+        arrival_rate=arrival_rate_for(blocks) if rate is None else rate,
+        rise=EdgeShape(blocks.rise.delay, blocks.rise.step, blocks.rise.slope),
+        fall=EdgeShape(blocks.fall.delay, blocks.fall.step, blocks.fall.slope),
+        eta=eta, hold=hold)
+
+
+def capture_agreement(corner, folder, arrivals, start, stop, toggles):
+    """The model's toggles on the capture bench's own arrivals, with its own block
+    figures, against the transistors' count. The count rests on the dead time alone,
+    so the threshold and hold instant are left at mid-rail and zero."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    _, blocks = settled_blocks(corner, folder)
+    params = model_params(blocks, 0.0, 0.5)
+    result = run_model(params, folder, 0, arrivals=arrivals, start=start, stop=stop)
+    if toggles < 1:
+        raise ModelBenchError("the transistors made no toggle to compare with")
+    return {
+        "model_dead_time_ns": blocks.dead_time * 1e9,
+        "model_toggles": result.toggles,
+        "toggle_error_pct": abs(result.toggles - toggles) / toggles * 100,
+    }
