@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all deps channel build test sim pending check clean layout layout-png crossings
+.PHONY: all deps channel build test sim pending check clean layout layout-png crossings health FORCE
 
 all: channel
 
@@ -19,7 +19,7 @@ deps:
 channel: deps build
 	$(SIGNOFF) sim $(CONFIG) capture --corner tt
 
-build: layout
+build: layout health
 	$(PYTHON) -m compileall -q twirlq benches tests layout
 
 test: deps build
@@ -55,6 +55,31 @@ build/gds/%.gds: layout/%.tcl layout/fix_resistors.py
 		&& test -s $*.gds && ! grep -q "^Error parsing" magic.log \
 		|| { tail -20 magic.log >&2; echo "layout: Magic failed on $* or wrote no $*.gds (build/magic/$*/magic.log)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/fix_resistors.py build/magic/$*/$*.gds -o $@
+
+# Health tests: the Verilator bench and the Icarus reset test. The stamp changes only
+# with the sources' contents, so a patched copy of the project rebuilds whatever the
+# files' times say.
+VERILATOR ?= verilator
+IVERILOG ?= iverilog
+HEALTH_RTL := rtl/health_tests.sv rtl/health_cutoffs.svh
+
+health: build/health/health_tb build/health/health_reset.vvp
+
+build/health/sources.sha256: FORCE
+	@mkdir -p build/health
+	@sha256sum $(HEALTH_RTL) tb/health_tb.sv tb/health_reset_tb.sv >$@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+build/health/health_tb: build/health/sources.sha256
+	$(PYTHON) -m twirlq.health_cutoffs --check
+	rm -rf build/health/verilator
+	$(VERILATOR) --binary -j 2 --timescale 1ns/1ps --Mdir build/health/verilator -Irtl \
+		--top-module health_tb -o health_tb tb/health_tb.sv rtl/health_tests.sv >build/health/verilator.log 2>&1 \
+		|| { tail -20 build/health/verilator.log >&2; echo "health: Verilator failed (build/health/verilator.log)" >&2; exit 1; }
+	cp build/health/verilator/health_tb $@
+
+build/health/health_reset.vvp: build/health/sources.sha256
+	$(IVERILOG) -g2012 -Irtl -s health_reset_tb -o $@ tb/health_reset_tb.sv rtl/health_tests.sv
 
 layout-png: build/gds/twirlq_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< -o doc/twirlq_core_layout.png
