@@ -37,7 +37,9 @@ The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off
 | Largest eta step, latch alone (own stretch row) | 0.010 | 0.0073 to 0.0085 | extracted latch | as above |
 | DRC and LVS of twirlq_core | 0 errors, match | 0 errors, 170 devices and 11 ports match, 32,191 um2, 977 fF of wiring | layout | twirlq_core.toml |
 | Bias, lag-1 correlation, model rate and bits, linearity, model agreement | specification | not built yet | model | model |
-| Health tests, reset test, flow | specification | not built yet | | health_tests |
+| Health bench: mismatches against the reference model, stuck and P(1) = 0.6 streams flagged, alarms on the clean stream | 0, flagged, flagged, 0 | not measured: the clean stream comes from the timed model, which is not built yet (with a seeded stand-in bit file: 0 mismatches in 53,825 bit periods, both flagged, 0 alarms) | RTL | health |
+| Outputs unknown after reset | 0 | 0 of 32,836 output checks (`signoff sim` on the tree of commit 0ee9a4e) | RTL | health_reset |
+| Worst setup and hold slack at the slow and fast corners with a 5 % derate, violations after detailed routing | 0 ns or more, 0 | +39.30 ns setup (the reset's recovery check at the slow corner), +0.070 ns hold (an output at the fast corner), 0 violations (same run) | routed | flow |
 
 Both planted faults were caught in that run: the one-shot's timing capacitor left out of the front end (schematic and layout) took the dead time to 16.7 to 25.2 ns and failed the dead_time row, and a trim switch's drain left open in the layout failed LVS of the analog configuration.
 
@@ -71,6 +73,8 @@ The project needs these tools on the machine:
 | KLayout's Python module (`$PYTHON_EXE`) | adds the resistor layers to Magic's GDS and draws the layout picture |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, Magic generators, DRC and LVS decks, and the kit's standard cells for bench drivers and loads |
 | Python 3 with NumPy and pytest | measurement code and tests (`requirements.txt`) |
+| Verilator 5.046 and Icarus Verilog 13 | the health tests' testbench and their reset test |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | the stock flow of the health tests for the kit |
 
 ## Open items
 
@@ -78,7 +82,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 
 - The drawn latch. The first drawn latch decided 2.5 to 4.5 ns after the CLK edge and moved the untrimmed skew by up to +248 ps. The redrawn latch decides within 2 ns except for a sample taken close to a q crossing at ss_cold, and its untrimmed skew lies within -11 to +65 ps over the corners at nominal before centring (design notes on the latch's extracted skew and decision time). The trim step at ss_cold rose with the tail current.
 - The spread of the untrimmed skew, -52.6 to +83.9 ps over the 40 samples and mostly from the flip-flop's mismatch and the corner drift, is about as wide as the trim's reach, even on the schematic. The residual misses at 2 of the 40 samples and the range at 5, and the step exceeds 15 ps at four ss_cold samples.
-- The timed SystemVerilog model and its rows, the health tests with their flow, their two planted faults, and the datasheet.
+- The timed SystemVerilog model and its rows, its planted fault, and the datasheet. The health bench and its planted fault also wait for the model, which supplies the bench's clean stream.
 - The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 143 to 312 CPU s a run against 150 s, capture about three times its budget and the channel nearly three times. CI fits its 45 minutes on 8 cores, but its 240 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
 
 ## Repository
@@ -89,6 +93,9 @@ Everything of the specification that is not met or not built yet stands in `sign
 | `layout/` | one Magic Tcl script a cell, the core's script that places and wires the four leaves, `fix_resistors.py` and `plot_layout.py` |
 | `benches/` | the SPAD bench model, the plain ngspice decks (`dead_time.sp`, `latch_eta.sp`, and `latch_decision.sp`, which no row uses) and the command benches (`channel.py` for capture and channel, `trim.py`) |
 | `twirlq/` | measurement code: seeded arrivals, waveform reading, toggle, dead-time and bit checks, the skew search, power, and the ngspice runner |
+| `rtl/` | `health_tests.sv` and its generated `health_cutoffs.svh` (`python3 -m twirlq.health_cutoffs`) |
+| `tb/` | the health tests' Verilator testbench and Icarus reset test |
+| `flow/health/` | the stock OpenROAD flow's configuration, constraints and hooks for health_tests |
 | `tests/` | unit tests of the measurement code and layout scripts, and `tests/faults/` with the planted faults |
 | `signoff/` | `twirlq.toml` (kind models, every row), `twirlq_core.toml` (kind analog, the drawn core), their locked limits and `pending` |
 | `crossings/` | the configuration of the crossings runs, outside CI |
@@ -110,7 +117,10 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone, delay from the CLK edge to clki and to BIT with q 0.3 V off VREF; no row uses it, so the sign-off skips it | while designing (`make sim BENCH=latch_decision`) | | about 95 CPU s at tt |
 | trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 143 to 312 s at tt, ff_hot, sf and fs (57 to 88 probes), 192 to 267 s at ss_cold; 1017 to 1622 s with the periodic bisection before |
-| model, model_sweep, health, health_reset, flow | command | not built yet | | | |
+| health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 1.6 to 2.2 CPU s with a stand-in clean stream |
+| health_reset | command | the Icarus reset test | once | 5 s | 0.4 CPU s |
+| flow | command | the stock OpenROAD flow of health_tests, slow and fast corners | once | 5 min | 173 CPU s, 135 s of wall time on 2 cores |
+| model, model_sweep | command | not built yet | | | |
 
 The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit b4e480f, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine (the periodic bisection's figures are from the stopped CI run on commit 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 8,450 CPU s, the five capture runs 4,120 s and the channel 1,660 s, about 240 CPU minutes with the rest, against the plan's 200. CI took 40 minutes of wall time on 8 cores (the models configuration's rows 34 minutes of it), inside the 45 minutes asked (34 and 41 minutes in the runs on 574559f and d018737); the sign-off run on commit ca8515f had taken 91 minutes, and the CI run on commit f21a778 did not finish within 120.
 
@@ -119,6 +129,22 @@ The dead time runs from the avalanche onset (the arrival that starts it) to the 
 The capture and channel benches measure their own dead time first and set the arrival rate from it as lambda_A = lambda_D / (1 - lambda_D tau_d) for 80 Mc/s detected. Arrivals come from a seeded Poisson generator. Each avalanche of the SPAD model must toggle q exactly once, and no second toggle may fall before that avalanche's re-arm. Each latched bit is compared with q taken against VREF at the rising CLK edge. A sample whose edge lies within 250 ps of a q crossing is counted as ambiguous and not judged, but BIT must still hold a full logic level from 2 ns after the edge to the next one.
 
 The trim bench finds, for each code, the CLK delay after the avalanche at which the latch's decision turns, tau_r for a rising q and tau_f for a falling one, and the skew is tau_f - tau_r. A settling run fires one avalanche per 200 ns clock period from the operating point with CLK parked, and saves every node voltage 5 ns before the avalanches of its second and third periods, while the latch is precharged: one state before a rising q and one before a falling q. Each probe is then one short transient from one of these states, with `.ic` on every node except the trim pins and the array, which the operating point sets for the probe's code because all their nodes are driven while CLK is low. The probe fires the avalanche, puts the CLK edge at its delay and ends 1.5 ns later. So every measured edge follows the same preceding period, as in steady operation, and a decision costs one q edge rather than a whole clock period. Restarted with CLK held low, a probe repeats the settling run's q crossing to within 1e-5 ps (extracted core, tt nominal, a script around the bench's own functions on the tree of commit 15188d9), and the bench stops if it ever misses by 0.5 ps. Each probe reads the decision as it forms: xa and xb both start to fall from VDD, and the time by which xa falls through 0.9 VDD before xb is zero where the latch is balanced and moves steadily for some 8 ps either side. Two probes that straddle the threshold, at most 3 ps apart, give tau by interpolation, and a lone probe within a few tenths of a ps is taken with the slope of the last pair; further out the same time on na and nb steers the next probe. Midscale starts from q's crossing in the settling run, code 9 a typical step from it, codes 10, 12 and 0 on ever longer baselines, and every other code from the line through its measured neighbours, so most codes take two probes. A transient that stops with "timestep too small" is repeated with shorter step limits. The binary search then picks the code from the 16 measured skews (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes, the range margin, its probes, retries and the restart check (design note on the trim search's cost).
+
+## Health tests
+
+health_tests watches the latched bits with the repetition count and adaptive proportion tests of NIST SP 800-90B, section 4.4. BIT is valid only from 2 ns after the rising CLK edge, so we register it once on the falling edge, and both tests count from that register on the next rising edge. The cutoffs follow from a claimed min-entropy of 0.99 bit per bit and alpha = 2^-20. A run of 22 equal samples sets rct_fail, and 593 samples equal to the first sample of a 1024-sample window (that sample included) set apt_fail. Both alarms hold until reset. `python3 -m twirlq.health_cutoffs` computes the cutoffs, the APT one from log-space binomial sums, and writes `rtl/health_cutoffs.svh`, and `make build` stops if the committed header differs from its output.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | in | 5 MHz sample clock |
+| RST_N | in | asynchronous active-low reset, released 40 to 60 ns after a rising CLK edge (the flow's constraints) |
+| BIT | in | latched bit, valid from 2 ns after the rising CLK edge until the next one |
+| rct_fail | out | repetition count alarm, sticky |
+| apt_fail | out | adaptive proportion alarm, sticky |
+
+The Verilator testbench drives BIT 2 ns after each rising edge, with the wrong value for the half nanosecond before, so a register that took BIT at the rising edge would be caught. Twice a period it compares both outputs with a behavioural model that recounts the current run and window from the stream's history. The streams are stuck at 1, P(1) = 0.6 and the clean stream, 10 windows each, then streams that turn stuck or biased in the middle of a window, a reset in the middle of a window, windows with exactly 592 and 593 matches (also after the reference changes from 1 to 0), runs of exactly 21 and 22, and a run of 22 across a window boundary. They come from a seeded generator, except the clean stream, which is 10240 bits of the timed model at typical (`run_model` on `tests/cases/model_tt.params`, seed 90). The bench also checks that its model alarms where each directed stream is built to alarm, and counts a miss there as a failure. Six RTL mutants were run once on copies outside the project, with a seeded stand-in clean stream: the APT count not restarted at the window boundary, a window of 1023, a reference sample loaded once after reset, BIT taken on the rising edge, an RCT cutoff of 21 and a window count that leaves out its reference sample. Each gave between 7 and 18,029 failures. The Icarus reset test starts with CLK, BIT, RST_N and every register unknown, and again from a running state with every register forced unknown. It applies reset, clocks with BIT unknown, releases reset and runs a stream that sets both alarms, and counts every check at which an output is X or Z.
+
+`benches/flow.py` runs the kit's stock OpenROAD-flow-scripts on health_tests into `build/flow/` with the configuration in `flow/health/`: a 100 um core, CORNERS = slow fast with 0.1 ns of hold margin, clock-tree clusters of 8, routing tracks on the cells' grid, a layer adjustment of 0.3 and no decap fill. The SDC sets the 200 ns clock and a 5 % derate (0.95 early, 1.05 late), and the bench checks that the final SDC still carries it. A hook after the final report writes the worst setup and hold slack of each corner. The routing violations are the route step's metric, which must agree with its DRC report.
 
 ## Deviations from the plan
 
