@@ -87,7 +87,14 @@ def test_missing_files_fail(tmp_path, monkeypatch):
         health_bench.run_health(tmp_path / "run", clean)
 
 
-def test_model_missing_is_an_error(tmp_path, monkeypatch):
-    monkeypatch.setitem(sys.modules, "twirlq.model", None)
-    with pytest.raises(BenchError, match="twirlq.model is missing"):
+def test_missing_model_parameters_are_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(health_bench, "MODEL_PARAMS", health_bench.ROOT / "tests" / "cases" / "nothing.params")
+    with pytest.raises(BenchError, match="parameter file"):
         health_bench.model_clean_stream(tmp_path)
+
+
+def test_clean_stream_comes_from_the_model(tmp_path):
+    path = health_bench.model_clean_stream(tmp_path)
+    stream = health_bench.read_bit_file(path, health_bench.CLEAN_BITS)
+    assert len(stream) == health_bench.CLEAN_BITS
+    assert 0.45 < sum(stream) / len(stream) < 0.55

@@ -1,6 +1,5 @@
 """Runs the health tests' simulations that `make build` leaves under build/health/."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -76,20 +75,11 @@ def read_bit_file(path, bits):
 
 def model_clean_stream(folder, seed=CLEAN_SEED, bits=CLEAN_BITS):
     """The clean stream from the timed model at typical, as its hex bit file."""
-    try:
-        from twirlq.model import ModelParams, run_model
-    except ImportError as error:
-        raise BenchError(f"the clean stream comes from the timed model, and twirlq.model is missing ({error})") from None
+    from .model import ModelParams, run_model
     if not MODEL_PARAMS.is_file():
         raise BenchError(f"the model's parameter file {MODEL_PARAMS.relative_to(ROOT)} is missing")
-    params = ModelParams.read(MODEL_PARAMS)
-    result = run_model(params, folder, seed, bits=bits)
-    if isinstance(result, (str, os.PathLike)):
-        return Path(result)
-    written = sorted(Path(folder).glob("*.hex"))
-    if len(written) != 1:
-        raise BenchError(f"run_model returned {type(result).__name__} and left {len(written)} .hex files in {folder}")
-    return written[0]
+    result = run_model(ModelParams.read(MODEL_PARAMS), folder, seed, bits=bits)
+    return Path(result.bits_path)
 
 
 def need_built(path):
