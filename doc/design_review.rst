@@ -78,10 +78,11 @@ Plan review
      - serious
      - A sweep at 50 ps of skew has an expected r^2 of 0.97 from sampling
        noise, so the linearity row fails on most seeds.
-     - The sweep fixes eta at 0.1 (about 250 ps of skew) and runs 1e7 bits at
-       five rates, printing the expected r^2 beside the measured one.
-     - Not built yet: the model and its sweep are listed in
-       ``signoff/pending``.
+     - The sweep sets eta for 250 ps of model skew (eta 0.25 at tt with the
+       measured step-and-slope edges, where eta 0.1 would give over 600 ps)
+       and runs 1e7 bits at five rates from 20 to 100 Mc/s, printing the
+       expected r^2 beside the measured one.
+     - ``model_sweep`` at tt (``model_linearity``).
    * - R6
      - serious
      - A dead-time deck on VDDHV alone never uses ``{vdd}``, so the row could
@@ -92,16 +93,20 @@ Plan review
      - minor
      - The stored copy of the paper's lag correlation, equation (4),
        subtracts the sum of squares and gives about 1 for a fair stream.
-     - The statistics will use the standard serial correlation
-       (n S_k - S^2) / (n S_2 - S^2).
-     - Not built yet, with the statistics of the model.
+     - The statistics use the standard serial correlation
+       (n S_k - S^2) / (n S_2 - S^2) over the n - k pairs.
+     - Unit tests of ``twirlq.stats``: known answers, an alternating stream
+       at -1, a seeded fair stream under 3/sqrt(n), an i.i.d. stream at
+       P(1) = 0.6 near 0; ``model`` prints ``lag1_correlation``.
    * - R8
      - minor
      - Health streams that all start at reset never cross a window boundary,
        so a window of 1023 or 1025 passes half the time.
      - Streams turning bad mid-window, a reset mid-window, and directed
        windows at 592 and 593 and runs of 21 and 22.
-     - Not built yet, with the health tests.
+     - ``health`` (``health_bench``), compared cycle by cycle with the
+       testbench's own reference model, and the planted fault
+       ``apt_window_restart``.
    * - R9
      - minor
      - The CPU table left out the fault re-runs and the all-code trim.
@@ -263,10 +268,14 @@ schematic unless they say the extracted core.
      - A model that takes eta from the latch alone with a static input
        misses the hold instant and q's 0.37 V step, and comes out about 18 %
        low in picoseconds per code.
-     - Not built yet: the model is to take tau_r and tau_f per code, or eta
-       with the hold instant, from the flip-flop and latch with real q edges
-       on the extracted core.
-     - Not built yet: listed in ``signoff/pending`` with the model.
+     - The model takes each q edge as a step and its mid-rail slope from a
+       core transient, the latch's hold instant from the rising and falling
+       thresholds at midscale, and eta at every other code from the rising
+       threshold, all on the extracted core with real q edges.
+     - ``model_check`` predicts the falling thresholds at codes 0 and 15
+       (own row ``model_edge_prediction``, 2 ps). It misses by 2.5 to 14 ps
+       over the corners (design note on the model's edge prediction), and is
+       listed in ``signoff/pending``.
    * - R10
      - serious
      - trim_step failed at every sample, 15.3 to 22.6 ps.

@@ -1,0 +1,17 @@
+# The model's falling thresholds miss the transistors' at the end codes
+
+**Seen.** The model takes q's edges as a step and the mid-rail slope, the latch's hold instant from the rising and falling thresholds at midscale, and eta at every other code from the rising threshold alone. Its falling thresholds at codes 0 and 15 are then predictions, and model_check compares them with the transistors' (`signoff sim` of model_check at the five corners, nominal, extracted core, on the commit that added the model benches):
+
+| corner | hold after CLK | code 0, model - transistors | code 15, model - transistors |
+|---|---|---|---|
+| tt | 72.7 ps | +2.5 ps | 0.0 ps |
+| ss_cold | 80.3 ps | +9.0 ps | -14.0 ps |
+| ff_hot | 73.9 ps | -2.7 ps | +3.5 ps |
+| sf | 64.9 ps | -2.9 ps | +2.7 ps |
+| fs | 79.8 ps | +7.6 ps | -3.3 ps |
+
+Against the 2 ps of the model_edge_prediction row, every corner misses.
+
+**Cause.** From code 0 to code 15 at ss_cold the rising threshold moves 81.0 ps and the falling one 49.6 ps. A pure shift of the latch's threshold on the modelled edges would move the falling one by 81.0 ps times the ratio of the two mid-rail slopes, 73 ps. So the trim moves the decision on a rising q about 1.6 times as far, in volts at the held node, as on a falling one there, and by smaller factors at the other corners. The trim caps load the integrating nodes, and the held input moves while the hold switches turn off, so the trim acts on more than the threshold. A threshold and a fixed hold instant cannot carry that.
+
+**Fix.** None yet, and the row stays in `signoff/pending`. The model's own code search uses its falling thresholds near the zero of its skew, where the codes lie close to midscale and the error is a few ps, so its picked code and bias figures stand. A model that takes tau_f per code from the transistors, as well as tau_r, would lose this prediction and need another figure that none of its parameters came from.
