@@ -168,8 +168,9 @@ module twirlq_model;
       fail($sformatf("%s: hold must lie within half a clock period of the edge", path));
     if (!(rise_slope > 0 && fall_slope > 0)) fail($sformatf("%s: edge slopes must be positive", path));
     if (!(rise_delay >= 0 && fall_delay >= 0)) fail($sformatf("%s: edge delays must not be negative", path));
-    if (!(rise_step >= 0 && rise_step < vdd && fall_step >= 0 && fall_step < vdd))
-      fail($sformatf("%s: edge steps must lie from 0 up to vdd", path));
+    // A step below zero is an edge that starts slower than its mid-rail slope.
+    if (!(rise_step > -vdd && rise_step < vdd && fall_step > -vdd && fall_step < vdd))
+      fail($sformatf("%s: edge steps must lie within vdd of zero", path));
 
     // Crossing delays of eta*VDD. Below an edge's step the bracket goes negative and
     // the crossing comes before the step, as eta carries the latch's own threshold.

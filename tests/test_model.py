@@ -226,3 +226,12 @@ def test_read_bits_rejects_short_or_garbled_files(tmp_path):
         model.read_bits(path, 10)
     with pytest.raises(ModelError, match="missing"):
         model.read_bits(tmp_path / "none.hex", 10)
+
+
+def test_step_below_zero_is_a_slow_start(tmp_path, tt):
+    # a slightly negative step is an edge that starts slower than its mid-rail slope
+    slow = replace(tt, rise=replace(tt.rise, step=-0.02), eta=0.55)
+    result = model.run_model(slow, tmp_path, seed=12, bits=1000)
+    assert result.bits == 1000
+    with pytest.raises(ModelError):
+        replace(tt, fall=replace(tt.fall, step=-1.2))

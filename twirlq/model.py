@@ -63,8 +63,9 @@ class ModelParams:
         for edge, shape in (("rise", self.rise), ("fall", self.fall)):
             if shape.delay < 0:
                 raise ModelError(f"{edge} delay must not be negative, got {shape.delay!r}")
-            if not 0 <= shape.step < self.vdd:
-                raise ModelError(f"{edge} step must lie from 0 up to vdd, got {shape.step!r}")
+            # a step below zero is an edge that starts slower than its mid-rail slope
+            if not -self.vdd < shape.step < self.vdd:
+                raise ModelError(f"{edge} step must lie within vdd of zero, got {shape.step!r}")
         for direction in (1, -1):
             tau = self.tau(direction)
             if not 0 <= tau < self.dead_time:

@@ -92,8 +92,9 @@ Everything of the specification that is not met or not built yet stands in `sign
 |---|---|
 | `spice/` | one hand-written subcircuit a block: `twirlq_frontend`, `twirlq_shifter`, `twirlq_tff`, `twirlq_latch` with `twirlq_trim`, and `twirlq_core`, which wires them |
 | `layout/` | one Magic Tcl script a cell, the core's script that places and wires the four leaves, `fix_resistors.py` and `plot_layout.py` |
-| `benches/` | the SPAD bench model, the plain ngspice decks (`dead_time.sp`, `latch_eta.sp`, and `latch_decision.sp`, which no row uses) and the command benches (`channel.py` for capture and channel, `trim.py`) |
-| `twirlq/` | measurement code: seeded arrivals, waveform reading, toggle, dead-time and bit checks, the skew search, power, and the ngspice runner |
+| `benches/` | the SPAD bench model, the plain ngspice decks (`dead_time.sp`, `latch_eta.sp`, and `latch_decision.sp`, which no row uses) and the command benches (`channel.py` for capture and channel, `trim.py`, `model.py` for model and model_check, `model_sweep.py`, `health.py`, `health_reset.py`, `flow.py`) |
+| `model/` | `twirlq_model.sv`, the timed model |
+| `twirlq/` | measurement code: seeded arrivals, waveform reading, toggle, dead-time and bit checks, the skew search, power, the ngspice runner, the model's block simulations and its Verilator runs, the bit-stream statistics, the health cutoffs and the health and flow benches' readers |
 | `rtl/` | `health_tests.sv` and its generated `health_cutoffs.svh` (`python3 -m twirlq.health_cutoffs`) |
 | `tb/` | the health tests' Verilator testbench and Icarus reset test |
 | `flow/health/` | the stock OpenROAD flow's configuration, constraints and hooks for health_tests |
@@ -118,10 +119,12 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone, delay from the CLK edge to clki and to BIT with q 0.3 V off VREF; no row uses it, so the sign-off skips it | while designing (`make sim BENCH=latch_decision`) | | about 95 CPU s at tt |
 | trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 143 to 312 s at tt, ff_hot, sf and fs (57 to 88 probes), 192 to 267 s at ss_cold; 1017 to 1622 s with the periodic bisection before |
-| health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 1.6 to 2.2 CPU s with a stand-in clean stream |
+| health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 2.4 CPU s |
 | health_reset | command | the Icarus reset test | once | 5 s | 0.4 CPU s |
 | flow | command | the stock OpenROAD flow of health_tests, slow and fast corners | once | 5 min | 173 CPU s, 135 s of wall time on 2 cores |
-| model, model_sweep | command | not built yet | | | |
+| model | command | the trim bench's settling run and probes on twirlq_core for the model's parameters, the model's own code search, then 1e7 model bits | all five, 8 samples each | 60 s | 80 CPU s at tt nominal (`signoff sim`, 18 probes and 10 s of model) |
+| model_check | command | as model, with the rising and falling thresholds at codes 0, 8 and 15; prints the model's falling thresholds at codes 0 and 15 against the transistors' | all five | none in the plan | 84 to 101 CPU s |
+| model_sweep | command | the settling run on twirlq_core, then 1e7 model bits at each of five detected rates at 250 ps of skew | tt | 5 min | 63 CPU s |
 
 The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit b4e480f, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine (the periodic bisection's figures are from the stopped CI run on commit 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 8,450 CPU s, the five capture runs 4,120 s and the channel 1,660 s, about 240 CPU minutes with the rest, against the plan's 200. CI took 40 minutes of wall time on 8 cores (the models configuration's rows 34 minutes of it), inside the 45 minutes asked (34 and 41 minutes in the runs on 574559f and d018737); the sign-off run on commit ca8515f had taken 91 minutes, and the CI run on commit f21a778 did not finish within 120.
 
@@ -130,6 +133,12 @@ The dead time runs from the avalanche onset (the arrival that starts it) to the 
 The capture and channel benches measure their own dead time first and set the arrival rate from it as lambda_A = lambda_D / (1 - lambda_D tau_d) for 80 Mc/s detected. Arrivals come from a seeded Poisson generator. Each avalanche of the SPAD model must toggle q exactly once, and no second toggle may fall before that avalanche's re-arm. Each latched bit is compared with q taken against VREF at the rising CLK edge. A sample whose edge lies within 250 ps of a q crossing is counted as ambiguous and not judged, but BIT must still hold a full logic level from 2 ns after the edge to the next one.
 
 The trim bench finds, for each code, the CLK delay after the avalanche at which the latch's decision turns, tau_r for a rising q and tau_f for a falling one, and the skew is tau_f - tau_r. A settling run fires one avalanche per 200 ns clock period from the operating point with CLK parked, and saves every node voltage 5 ns before the avalanches of its second and third periods, while the latch is precharged: one state before a rising q and one before a falling q. Each probe is then one short transient from one of these states, with `.ic` on every node except the trim pins and the array, which the operating point sets for the probe's code because all their nodes are driven while CLK is low. The probe fires the avalanche, puts the CLK edge at its delay and ends 1.5 ns later. So every measured edge follows the same preceding period, as in steady operation, and a decision costs one q edge rather than a whole clock period. Restarted with CLK held low, a probe repeats the settling run's q crossing to within 1e-5 ps (extracted core, tt nominal, a script around the bench's own functions on the tree of commit 15188d9), and the bench stops if it ever misses by 0.5 ps. Each probe reads the decision as it forms: xa and xb both start to fall from VDD, and the time by which xa falls through 0.9 VDD before xb is zero where the latch is balanced and moves steadily for some 8 ps either side. Two probes that straddle the threshold, at most 3 ps apart, give tau by interpolation, and a lone probe within a few tenths of a ps is taken with the slope of the last pair; further out the same time on na and nb steers the next probe. Midscale starts from q's crossing in the settling run, code 9 a typical step from it, codes 10, 12 and 0 on ever longer baselines, and every other code from the line through its measured neighbours, so most codes take two probes. A transient that stops with "timestep too small" is repeated with shorter step limits. The binary search then picks the code from the 16 measured skews (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes, the range margin, its probes, retries and the restart check (design note on the trim search's cost).
+
+## Timed model
+
+`model/twirlq_model.sv` is a behavioural model of the channel in SystemVerilog, built once by `make build` with Verilator into `build/model/`. Arrivals come from a seeded Poisson generator (splitmix64 and its own logarithm, so the bits do not depend on the C library) or from an arrival file. An arrival within the dead time of the last detection is dropped, and each detection toggles q. Each q edge is its old rail until a delay after the avalanche onset, then a step and the mid-rail slope. At every rising CLK edge the latch holds q a fixed time later and compares it with eta VDD, so a rising q is read high from tau_r = d_r + (eta VDD - s_r) / k_r after the onset and a falling q low from tau_f = d_f + ((1 - eta) VDD - s_f) / k_f. The skew is tau_f - tau_r and the bias is the skew times the detected rate over two, as in equation 1 of the paper. The bits go to `twirlq.stats`: the bias, the SP 800-22 frequency and runs tests, and the serial correlation (n S_k - S^2) / (n S_2 - S^2) over the n - k pairs, not equation 4 as printed in the stored copy of the paper.
+
+The model bench takes every parameter from twirlq_core's extracted netlist at its own corner and sample. The trim bench's settling run gives the dead time (onset to re-arm, for the avalanche of the second period) and both q edges: the delay to 5 % of the swing, the slope from 0.4 to 0.6 VDD and the step that puts the line through mid-rail at its crossing. The trim bench's probes give the decision delays at midscale on both edges, and with the edges they fix the latch's hold instant (about 65 to 80 ps after the CLK source's edge over the corners) and eta at midscale. Every other code visited gets its eta from its rising threshold alone. The model then runs its own binary search on its skew, four decisions from midscale and a comparison with the neighbour, and runs 1e7 bits at 80 Mc/s detected with lambda_A from its own dead time. model_check measures the falling thresholds at codes 0 and 15 as well and compares them with the model's, which none of its parameters came from. model_sweep sets eta for 250 ps of model skew and runs 1e7 bits at five detected rates from 20 to 100 Mc/s. The capture bench runs the model on its own arrival file with the dead time of its own settling run and compares the toggle counts.
 
 ## Health tests
 
