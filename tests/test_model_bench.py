@@ -82,3 +82,23 @@ def test_pick_visits_at_most_five_codes():
     trim = FixedTrim(taus)
     trim.pick()
     assert len(set(trim.visited)) <= 5
+
+
+def test_eta_for_skew_gives_the_skew_in_the_model():
+    b = blocks()
+    for target in (0.0, 250e-12, -40e-12):
+        eta = mb.eta_for_skew(b, target)
+        params = mb.model_params(b, 75e-12, eta, rate=160e6)
+        assert params.skew() == pytest.approx(target, abs=1e-16)
+
+
+def test_model_params_carry_the_block_figures():
+    b = blocks()
+    params = mb.model_params(b, 75e-12, 0.5)
+    assert params.dead_time == b.dead_time
+    assert params.hold == 75e-12
+    assert params.rise.step == b.rise.step and params.fall.slope == b.fall.slope
+    # 80 Mc/s detected through the dead time
+    assert params.arrival_rate == pytest.approx(80e6 / (1 - 80e6 * b.dead_time))
+    # the model's crossing agrees with the block figures' own
+    assert params.tau(-1) - params.hold == pytest.approx(mb.tau_fall_model(b, 75e-12, 0.5))
