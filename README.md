@@ -83,7 +83,8 @@ Everything of the specification that is not met or not built yet stands in `sign
 
 - The drawn latch. The first drawn latch decided 2.5 to 4.5 ns after the CLK edge and moved the untrimmed skew by up to +248 ps. The redrawn latch decides within 2 ns except for a sample taken close to a q crossing at ss_cold, and its untrimmed skew lies within -11 to +65 ps over the corners at nominal before centring (design notes on the latch's extracted skew and decision time). The trim step at ss_cold rose with the tail current.
 - The spread of the untrimmed skew, -52.6 to +83.9 ps over the 40 samples and mostly from the flip-flop's mismatch and the corner drift, is about as wide as the trim's reach, even on the schematic. The residual misses at 2 of the 40 samples and the range at 5, and the step exceeds 15 ps at four ss_cold samples.
-- The timed SystemVerilog model and its rows, the health tests with their flow, and their two planted faults. The datasheet gives these rows as not yet run, and its plot of bias against detected rate waits for the model sweep.
+- The model's own check. Its falling thresholds at codes 0 and 15, predicted from the rising ones and the hold instant at midscale, miss the transistors' by 2.5 to 14 ps against 2 ps, because the trim moves the decision on a rising q further than on a falling one (design note on the model's edge prediction).
+- The planted fault on the timer's reset. A reset device cut to 0.15 um shortens the dead time of close events, but moves the model's toggle count by less than the 2 % that model_agreement allows, and a weaker reset holds the next avalanche instead (design note on the timer fault).
 - The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 143 to 312 CPU s a run against 150 s, capture about three times its budget and the channel nearly three times. CI fits its 45 minutes on 8 cores, but its 240 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
 
 ## Repository
