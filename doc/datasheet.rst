@@ -124,10 +124,13 @@ health_tests:
        equal the window's first bit. It stays high until reset.
 
 Both cutoffs follow from a claimed min-entropy of 0.99 bit per bit and a
-false alarm probability of 2^-20 (NIST SP 800-90B, section 4.4). Its bench
-must show that a stuck stream and a stream at P(1) = 0.6 are flagged and a
-clean stream is not. health_tests is not in this tree yet, so the pins above
-are those it is specified with.
+false alarm probability of 2^-20 (NIST SP 800-90B, section 4.4). The
+repetition count test counts equal consecutive bits. The adaptive proportion
+test takes the first bit of each 1024-bit window as its reference and counts
+the bits of the window equal to it, the reference included. Both count from
+the falling-edge register on the next rising CLK edge. health_tests
+(``rtl/health_tests.sv``) is about 31 flip-flops and closes timing at 5 MHz
+with wide margins in the kit's stock flow.
 
 Operation
 ---------
@@ -204,6 +207,24 @@ bits. At 80 Mc/s one ps of skew is 4e-5 of bias, so 1e8 bits a decision
 rate. How far the trimmed skew drifts with temperature and supply after trim
 has not been simulated, so the search should be repeated after a large
 change of either.
+
+Timed model
+-----------
+
+A bias of 1e-3 takes about 1e6 bits to see, far more than a transistor
+simulation can give, so the bias and correlation figures come from a timed
+model in SystemVerilog (``model/twirlq_model.sv``, run in Verilator). Its
+arrivals are Poisson, with a non-paralyzable dead time. Each detection
+toggles q, and each q edge is a step followed by its mid-rail slope. The
+latch holds q a fixed time after the CLK edge and compares it with
+eta x VDD. Every parameter comes from the extracted core at the same corner
+and mismatch sample: the dead time and both q edges from a short core
+transient, and the hold instant and eta from the decision delays of the
+trim bench's probes (both edges at midscale, rising edges at the other codes
+the search visits). The model then runs the binary search above on its own
+skew and 1e7 bits at 80 Mc/s and 5 MHz, and the project's statistics give
+the bias, the serial correlation and the SP 800-22 frequency and runs
+tests.
 
 Results
 -------
@@ -400,9 +421,18 @@ rest of the open work.
   skew moves by +2.1 to +6.1 ps at tt on the extracted core, so the trim
   figures are repeatable but not shown to be converged (design note on the
   trim figures and the solver's tolerance).
-- **Model, health tests and flow.** The timed SystemVerilog model, its sweep,
-  health_tests and its flow script are not in this tree yet, so their rows
-  above are not yet run.
+- **Model bias at sf sample 2** (model_bias). The model's own trim ends at
+  code 15 with 25.6 ps of model skew left, because that sample's untrimmed
+  skew lies beyond the trim's reach, as trim_residual shows on the
+  transistors, and the bias comes to 1.22e-3 against 1e-3.
+- **The model's edge prediction** (own row). The model's falling thresholds
+  at codes 0 and 15, predicted from the rising thresholds and the hold
+  instant at midscale, miss the transistors' by 2.5 to 14 ps against 2 ps.
+  The trim moves the decision on a rising q further than on a falling one,
+  which a single threshold and hold instant cannot carry.
+- **Timer fault not caught.** A planted fault that cuts the timer's reset
+  device shortens the dead time of close events, but moves the model's
+  toggle count by less than the 2 % that model_agreement allows.
 - **eta range of the latch alone** (stretch row). 0.031 to 0.035 against
   0.040.
 
