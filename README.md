@@ -169,3 +169,7 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The q stage's references and the bias chain feeding them are four units each, which halves their threshold sigma for about 36 uW more bias power.
 - The base caps on na and nb are about 150 fF and 120 fF (11.6u and 9.4u by 8.4u) rather than the first cut's 39 fF. They grew with the latch's tail current (215 uA, 1.5 times the first cut's), which the drawn latch needs to decide within 2 ns at ss_cold, so that the step stays near 12 ps at tt. The plan has equal base caps. They differ by about 28 fF to move the drawn core's untrimmed skew, +26 ps at tt and -11 to +65 ps over the corners with equal caps, by about -27 ps to the middle of its spread (design notes on the latch's decision time and extracted skew).
 - The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew (first trim run on the assembled core at tt, schematic). The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps (flip-flop with the final latch over the five corners, schematic). Edge speed no longer sets the skew, but each code moved the skew by about 18 ps until the base caps grew (see the design notes).
+- health_tests registers BIT once on the falling CLK edge and both tests count from that register, where the plan has it sampled on the rising edge after the latch decides. BIT is valid only from 2 ns after the rising edge, so a rising-edge register would need a delayed clock, and the second review asks for the falling edge.
+- The model sweep sets eta for 250 ps of model skew rather than at 0.1. With the measured step-and-slope edges eta 0.1 lies below the rising step and gives over 600 ps (about 0.25 at tt gives 250 ps), and the review's reason for the sweep, a skew near 250 ps, is what the figure needs.
+- The model holds q a fixed time after the CLK edge (the hold instant, 63 to 106 ps over the corners and samples), found from the two thresholds at midscale. A model that samples at the edge itself would put the hold instant into eta, where it moves a rising and a falling decision in opposite directions.
+- The planted timer fault cuts the timer's reset device to 0.15 um. It shortens the dead time of close events as the plan's fault table describes, but does not move the model's toggle count by 2 % (design note on the timer fault).
