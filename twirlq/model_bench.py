@@ -11,13 +11,11 @@ threshold alone.
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import checks, skew
 from .core_bench import DETECTED_RATE, probe_names
 from .arrivals import arrival_rate
 from .model import EdgeShape, ModelParams, run_model
-from .trim_bench import (Prober, avalanche_times, checked_restart, find, interpolated,
+from .trim_bench import (APERTURE_GUESS, Prober, avalanche_times, checked_restart, find, interpolated,
                          pair_slope, q_crossing, settle)
 from .waveform import crossings, read_raw
 
@@ -171,9 +169,9 @@ class ModelTrim:
 def model_parameters(corner, folder, codes=None):
     """Block figures, hold instant and the model's trim on twirlq_core.
 
-    Returns (blocks, hold, trim, picked code, counts). With codes given, the rising
-    and falling thresholds of those codes are measured too (for the model check),
-    and no code is picked.
+    Returns (blocks, hold, trim, falling thresholds by code, picked code, counts).
+    With codes given, the rising and falling thresholds of those codes are measured
+    too (for the model check), and no code is picked.
     """
     folder = Path(folder)
     settled, blocks = settled_blocks(corner, folder)
@@ -187,10 +185,10 @@ def model_parameters(corner, folder, codes=None):
             checked_restart(prober, settled[direction])
         fall_code = [skew.MIDSCALE] + [c for c in (codes or []) if c != skew.MIDSCALE]
         tau_r8, found_r = find(probers[1], skew.MIDSCALE,
-                               settled[1].crossing - 100e-12)
+                               settled[1].crossing - APERTURE_GUESS)
         fall_slope = None
         for code in fall_code:
-            start = (settled[-1].crossing - 100e-12 if not taus_fall
+            start = (settled[-1].crossing - APERTURE_GUESS if not taus_fall
                      else taus_fall[skew.MIDSCALE] - (code - skew.MIDSCALE) * TAU_STEP_GUESS)
             taus_fall[code], found_f = find(probers[-1], code, start, fall_slope)
             fall_slope = pair_slope(found_f) or fall_slope
