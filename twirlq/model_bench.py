@@ -15,8 +15,8 @@ from . import checks, skew
 from .core_bench import DETECTED_RATE, probe_names
 from .arrivals import arrival_rate
 from .model import EdgeShape, ModelParams, run_model
-from .trim_bench import (APERTURE_GUESS, Prober, avalanche_times, checked_restart, find, interpolated,
-                         pair_slope, q_crossing, settle)
+from .trim_bench import (APERTURE_GUESS, Prober, avalanche_times, checked_restart, find,
+                         interpolated, pair_slope, q_crossing, settle)
 from .waveform import crossings, read_raw
 
 # where an edge starts, as a fraction of the swing from its old rail
