@@ -196,7 +196,7 @@ the bias. Start from code 0 and try the bits from the top:
 #. After four bits, measure the code one above the result (unless it is 15)
    and keep whichever of the two is closer to zero.
 
-For example, tt sample 1 in the sign-off run on commit b4e480f gives +10.8 ps
+For example, tt sample 1 in the sign-off run on commit 1d788b5 gives +10.8 ps
 at code 8 (keep), -18.1 ps at 12 (drop), -0.9 ps at 10 (drop) and +6.1 ps at
 9 (keep). Code 10 is closer to zero than code 9, so the search ends at code
 10, with -0.9 ps, or a bias of -3.6e-5 at 80 Mc/s.
@@ -229,10 +229,12 @@ tests.
 Results
 -------
 
-Every transistor figure below comes from the sign-off run of ``.ci/run`` on
-commit b4e480f, on the extracted layout of twirlq_core (or of twirlq_latch
-for its own rows). The trim rows cover eight mismatch samples at each of the
-five corners, and the other rows run at nominal. In that run's tables the
+Every figure below comes from the sign-off run of ``.ci/run`` on commit
+1d788b5, on the extracted layout of twirlq_core (or of twirlq_latch
+for its own rows). The model rows take their parameters from the same
+extracted core, the health rows from the RTL and the flow rows from the kit's
+stock flow. The trim and model rows cover eight mismatch samples at each of
+the five corners, and the other rows run at nominal. In that run's tables the
 deck rows (dead_time and the latch_eta pair) are labelled "on the schematic",
 because the kit's driver cells in those benches come from their SPICE
 netlists. The cells under test are extracted.
@@ -251,139 +253,147 @@ netlists. The cells under test are extracted.
      - 4 to 8 ns
      - 6.43 to 6.58 ns, met
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - Dead time in the core's own configuration (core_dead_time), tt,
        ss_cold, ff_hot
      - 4 to 8 ns
      - 6.45 to 6.50 ns, met
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - Missed toggles, extra toggles and toggles inside a dead time, 20 bit
        periods at 80 Mc/s, five corners
      - 0
      - 0 at every corner (315 to 327 events), met
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - Detected rate of that run
      - 70 to 90 Mc/s
      - 77.2 to 80.1 Mc/s, met
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - Latched bits wrong or not at a full level 2 ns after the edge, of 20
      - 0
      - 0 at tt, ff_hot, sf and fs, 1 at ss_cold, missed
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - Latched bits wrong, 50 bit periods at tt
      - 0
      - 0 (797 events, 79.1 Mc/s), met
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - Power from VDD and VDDHV at tt and 80 Mc/s, SPAD supply excluded
      - 350 uW
      - 297.0 uW (VDD 117.4 uW, VDDHV 179.6 uW), met
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - Residual skew after trim, 40 samples
      - 10 ps
      - 0.3 to 7.0 ps at 38 samples, 19.9 ps at ss_cold sample 2 and 26.7 ps
        at sf sample 2, missed
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - Largest skew step between adjacent codes, 40 samples
      - 15 ps
      - 10.0 to 14.9 ps at 36 samples, 15.1 to 16.7 ps at ss_cold samples 3
        to 6, missed
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - Range margin of the end codes about zero skew, 40 samples
      - 0 ps or more
      - +1.8 to +53.2 ps at 35 samples, below zero at sf samples 2, 4 and 6,
        fs sample 5 and ss_cold sample 2 (worst -26.7 ps), missed
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - Untrimmed skew at code 8, 40 samples
      - reported
      - -52.6 to +83.9 ps
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - eta range about code 8, latch alone, five corners (stretch)
      - 0.040
      - 0.031 to 0.035, missed
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - Largest eta step, latch alone, five corners (stretch)
      - 0.010
      - 0.0073 to 0.0085, met
      - extracted layout
-     - sign-off, b4e480f
+     - sign-off, 1d788b5
    * - DRC and LVS of twirlq_core
      - 0 errors, match
      - no violation, 170 devices and 11 ports match, 32,191 um2, 977 fF of
        wiring
      - layout
-     - sign-off, b4e480f
-   * - Bias after trim, 1e7 bits at 80 Mc/s and 5 MHz, worst corner and
-       sample
+     - sign-off, 1d788b5
+   * - Bias after the model's own trim, 1e7 bits at 80 Mc/s and 5 MHz,
+       40 samples
      - 0.001
-     - not yet run
+     - 3.4e-6 to 4.6e-4 at 39 samples, 1.22e-3 at sf sample 2, missed
      - model
-     -
-   * - Lag-1 correlation, same conditions
+     - sign-off, 1d788b5
+   * - Lag-1 correlation, same runs
      - 0.002
-     - not yet run
+     - 4.9e-6 to 6.4e-4, met
      - model
-     -
+     - sign-off, 1d788b5
    * - Bits and detected rate of the model run
      - 1e7 bits, 78 to 82 Mc/s
-     - not yet run
+     - 1e7 bits, 80.00 Mc/s at every sample, met
      - model
-     -
-   * - Linearity of bias against detected rate at eta = 0.1, r^2
+     - sign-off, 1d788b5
+   * - Linearity of bias against detected rate at 250 ps of model skew,
+       20 to 100 Mc/s, r^2
      - 0.99
-     - not yet run
+     - 0.99997 (0.99877 expected from sampling noise), met
      - model
-     -
-   * - Model toggle count against the transistors, same arrival file
+     - sign-off, 1d788b5
+   * - Model toggle count against the transistors, same arrival file, five
+       corners
      - 2 %
-     - not yet run
-     - model
-     -
+     - 0.31 to 1.27 %, met
+     - model and extracted layout
+     - sign-off, 1d788b5
+   * - Falling thresholds at codes 0 and 15 predicted by the model, five
+       corners (own row)
+     - 2 ps
+     - 2.5 to 14.0 ps, missed
+     - model and extracted layout
+     - sign-off, 1d788b5
    * - Health bench mismatches, stuck and P(1) = 0.6 streams flagged, clean
        stream alarms
      - 0, flagged, flagged, 0
-     - not yet run
+     - 0 in 53,825 bit periods, flagged, flagged, 0, met
      - RTL
-     -
+     - sign-off, 1d788b5
    * - Unknown outputs after reset
      - 0
-     - not yet run
+     - 0 of 32,836 output checks, met
      - RTL
-     -
+     - sign-off, 1d788b5
    * - Setup and hold slack at slow and fast corners with 5 % derate,
        violations after routing
      - 0 ns or more, 0
-     - not yet run
+     - +39.30 ns setup, +0.070 ns hold, 0 violations, met
      - flow
-     -
+     - sign-off, 1d788b5
 
 .. figure:: dead_time.png
 
    Dead time at each corner: the dead_time row (worst case), one isolated
    avalanche, and core_dead_time. The band is the 4 to 8 ns limit. Generated
-   by doc/plots.py (``make plots``) from the sign-off run on commit b4e480f.
+   by doc/plots.py (``make plots``) from the sign-off run on commit 1d788b5.
 
 .. figure:: skew_codes.png
 
    Skew against trim code, one thin line per mismatch sample, the shaded area
    spanning the eight samples, and a dot at each sample's picked code. The
    green band is the 10 ps residual limit. Generated by doc/plots.py
-   (``make plots``) from the sign-off run on commit b4e480f.
+   (``make plots``) from the sign-off run on commit 1d788b5.
 
 .. figure:: power_rails.png
 
    Power by rail at tt and 80 Mc/s, 50 bit periods. Generated by
-   doc/plots.py (``make plots``) from the sign-off run on commit b4e480f.
+   doc/plots.py (``make plots``) from the sign-off run on commit 1d788b5.
 
 .. figure:: twirlq_core_layout.png
 
@@ -391,14 +401,17 @@ netlists. The cells under test are extracted.
    flip-flop and latch from left to right. Generated by layout/plot_layout.py
    (``make layout-png``).
 
-The plot of bias against detected rate (bias_rate.png) comes from the model
-sweep, which has not run yet. ``make plots`` will draw it from the next
-sign-off run, with error bars of 1/(2 sqrt(1e7)) and the straight-line fit.
+.. figure:: bias_rate.png
+
+   Bias of the model against its detected rate at 250 ps of model skew
+   (eta 0.247 at tt), 1e7 bits a point with error bars of 1/(2 sqrt(1e7)),
+   and the straight-line fit. Generated by doc/plots.py (``make plots``) from
+   the sign-off run on commit 1d788b5.
 
 Open items
 ----------
 
-These rows are not met or not run yet. ``signoff/pending`` lists them with the
+These rows are not met. ``signoff/pending`` lists them with the
 rest of the open work.
 
 - **Latched bit at ss_cold** (capture_bit_errors). One bit of 20 fails at

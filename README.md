@@ -18,7 +18,7 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 
 The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off runs on its extracted netlist. On that netlist the front end, the down-shifter and the flip-flop do their job at every corner. The first drawn latch was too slow and too skewed, and it has since been redrawn with a stronger tail and larger, unequal base caps (design notes on the latch's decision time and extracted skew). The limits are the specification's, and the rows that still fail stand in `signoff/pending`.
 
-`.ci/run` on commit b4e480f in a fresh clone, with the specification's files beside it and an empty HOME, took 40 minutes on this 8-core machine and exited 0: SIGNOFF OPEN for twirlq (every failure on the pending list) and SIGNOFF PASS for twirlq_core. Earlier runs on commits d018737 and 574559f, the same circuit and benches, took 41 and 34 minutes and gave the same figures. The figures below come from these runs unless the row says otherwise, all on the extracted core.
+`.ci/run` on commit 1d788b5 in a fresh clone, with the specification's files beside it and an empty HOME, took 64 minutes on this 8-core machine and exited 0: SIGNOFF OPEN for twirlq (every failure on the pending list) and SIGNOFF PASS for twirlq_core. The transistor figures are the same as in the earlier runs on commits b4e480f, d018737 and 574559f, which had the same circuit and benches without the model. The figures below come from the run on 1d788b5, all on the extracted core, and the model's parameters come from the same extracted core.
 
 | Figure | Limit | Result | Netlist | Where |
 |---|---|---|---|---|
@@ -36,12 +36,17 @@ The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off
 | eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.031 to 0.035, missed | extracted latch (signoff says "on the schematic" because the bench's kit driver cells come from their SPICE netlists) | latch_eta, five corners |
 | Largest eta step, latch alone (own stretch row) | 0.010 | 0.0073 to 0.0085 | extracted latch | as above |
 | DRC and LVS of twirlq_core | 0 errors, match | 0 errors, 170 devices and 11 ports match, 32,191 um2, 977 fF of wiring | layout | twirlq_core.toml |
-| Bias, lag-1 correlation, model rate and bits, linearity, model agreement | specification | not built yet | model | model |
-| Health bench: mismatches against the reference model, stuck and P(1) = 0.6 streams flagged, alarms on the clean stream | 0, flagged, flagged, 0 | not measured: the clean stream comes from the timed model, which is not built yet (with a seeded stand-in bit file: 0 mismatches in 53,825 bit periods, both flagged, 0 alarms) | RTL | health |
-| Outputs unknown after reset | 0 | 0 of 32,836 output checks (`signoff sim` on the tree of commit 0ee9a4e) | RTL | health_reset |
-| Worst setup and hold slack at the slow and fast corners with a 5 % derate, violations after detailed routing | 0 ns or more, 0 | +39.30 ns setup (the reset's recovery check at the slow corner), +0.070 ns hold (an output at the fast corner), 0 violations (same run) | routed | flow |
+| Bias after the model's own trim, 1e7 bits at 80 Mc/s and 5 MHz | 1e-3 | 3.4e-6 to 4.6e-4 at 39 of 40 samples; 1.22e-3 at sf sample 2, fails (the model's search ends at code 15 with 25.6 ps of model skew, beyond the trim's reach as on the transistors) | model on the extracted core's figures | model, eight samples at each corner |
+| Lag-1 correlation, same runs | 2e-3 | 4.9e-6 to 6.4e-4 | model | as above |
+| Bits and detected rate of the model run | 1e7, 78 to 82 Mc/s | 1e7 and 80.00 Mc/s at every sample | model | as above |
+| Bias against detected rate at 250 ps of model skew, r^2 of a straight line over 20 to 100 Mc/s | 0.99 | 0.99997, with 0.99877 expected from the sampling noise of 1e7 bits a point; slope 1.233e-4 per Mc/s against 1.25e-4 from equation 1 | model | model_sweep, tt |
+| Model toggle count against the transistors on the capture bench's own arrivals | 2 % | 0.63 % at tt, 0.61 % at ss_cold, 1.27 % at ff_hot, 0.31 % at sf, 1.26 % at fs | model and extracted | capture, five corners |
+| Falling thresholds at codes 0 and 15 predicted by the model from its rising ones (own row) | 2 ps | 2.5 ps at tt, 14.0 ps at ss_cold, 3.5 ps at ff_hot, 2.9 ps at sf, 7.6 ps at fs, fails (design note on the model's edge prediction) | model and extracted | model_check, five corners |
+| Health bench: mismatches against the reference model, stuck and P(1) = 0.6 streams flagged, alarms on the clean stream | 0, flagged, flagged, 0 | 0 mismatches in 53,825 bit periods, both flagged (P(1) = 0.6 in its first window), 0 alarms on 10,240 bits of the model at typical | RTL | health |
+| Outputs unknown after reset | 0 | 0 of 32,836 output checks | RTL | health_reset |
+| Worst setup and hold slack at the slow and fast corners with a 5 % derate, violations after detailed routing | 0 ns or more, 0 | +39.30 ns setup (the reset's recovery check at the slow corner), +0.070 ns hold (an output at the fast corner), 0 violations | routed | flow |
 
-Both planted faults were caught in that run: the one-shot's timing capacitor left out of the front end (schematic and layout) took the dead time to 16.7 to 25.2 ns and failed the dead_time row, and a trim switch's drain left open in the layout failed LVS of the analog configuration.
+Three of the four planted faults were caught in that run: the one-shot's timing capacitor left out of the front end (schematic and layout) took the dead time to 16.7 to 25.2 ns and failed the dead_time row, the adaptive proportion count not restarted at the window boundary gave 18,000 mismatches in the health bench, and a trim switch's drain left open in the layout failed LVS of the analog configuration. The timer's reset device cut to 0.15 um was not caught: the model's toggle count against the transistors' came to 0.31 to 1.87 % over the five corners, inside the 2 % of model_agreement (design note on the timer fault, listed in `signoff/pending`).
 
 On the schematic the same design meets most of the trim rows. The trim rows through `signoff sim` on commit aba5341 (schematic, with the first cut's latch tail and equal 8.4u base caps) gave a residual of 0.0 to 6.4 ps at all 40 samples, a largest step of 9.7 to 15.6 ps (over 15 ps only at ss_cold sample 5), a range margin of -0.5 to 64.6 ps (below zero only at sf sample 5) and an untrimmed skew of -70.7 to +58.4 ps. The capture bench on the schematic at tt (`signoff sim` on the tree of commit f144b52) had no bit error.
 
@@ -85,7 +90,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 - The spread of the untrimmed skew, -52.6 to +83.9 ps over the 40 samples and mostly from the flip-flop's mismatch and the corner drift, is about as wide as the trim's reach, even on the schematic. The residual misses at 2 of the 40 samples and the range at 5, and the step exceeds 15 ps at four ss_cold samples.
 - The model's own check. Its falling thresholds at codes 0 and 15, predicted from the rising ones and the hold instant at midscale, miss the transistors' by 2.5 to 14 ps against 2 ps, because the trim moves the decision on a rising q further than on a falling one (design note on the model's edge prediction).
 - The planted fault on the timer's reset. A reset device cut to 0.15 um shortens the dead time of close events, but moves the model's toggle count by less than the 2 % that model_agreement allows, and a weaker reset holds the next avalanche instead (design note on the timer fault).
-- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 143 to 312 CPU s a run against 150 s, capture about three times its budget and the channel nearly three times. CI fits its 45 minutes on 8 cores, but its 240 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
+- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 129 to 252 CPU s a run against 150 s, the model 52 to 100 s against 60 s, capture 567 to 1229 s against 240 s and the channel 1405 s against 600 s. CI takes 64 minutes on 8 cores against the 45 asked, a quarter of it the timer fault's capture runs, and its 300 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
 
 ## Repository
 
@@ -115,19 +120,19 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | Bench | Form | What it runs | Corners | Budget per run | Measured per run |
 |---|---|---|---|---|---|
 | dead_time | deck | twirlq_core with the SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 30 s | not printed by a deck; 24 s at tt for the schematic core on a loaded machine (`signoff sim`) |
-| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s | all five | 240 s | 629 to 712 s, 1444 s at sf (one solver retry) |
-| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1659 s |
+| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s, then the trim bench's settling run for the model's dead time and the model on the same arrivals | all five | 240 s | 567 to 630 s, 1229 s at sf (one solver retry) |
+| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1405 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone, delay from the CLK edge to clki and to BIT with q 0.3 V off VREF; no row uses it, so the sign-off skips it | while designing (`make sim BENCH=latch_decision`) | | about 95 CPU s at tt |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 143 to 312 s at tt, ff_hot, sf and fs (57 to 88 probes), 192 to 267 s at ss_cold; 1017 to 1622 s with the periodic bisection before |
-| health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 2.4 CPU s |
-| health_reset | command | the Icarus reset test | once | 5 s | 0.4 CPU s |
-| flow | command | the stock OpenROAD flow of health_tests, slow and fast corners | once | 5 min | 173 CPU s, 135 s of wall time on 2 cores |
-| model | command | the trim bench's settling run and probes on twirlq_core for the model's parameters, the model's own code search, then 1e7 model bits | all five, 8 samples each | 60 s | 80 CPU s at tt nominal (`signoff sim`, 18 probes and 10 s of model) |
-| model_check | command | as model, with the rising and falling thresholds at codes 0, 8 and 15; prints the model's falling thresholds at codes 0 and 15 against the transistors' | all five | none in the plan | 84 to 101 CPU s |
-| model_sweep | command | the settling run on twirlq_core, then 1e7 model bits at each of five detected rates at 250 ps of skew | tt | 5 min | 63 CPU s |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 129 to 214 s at tt, ff_hot, sf and fs (57 to 88 probes), 186 to 252 s at ss_cold |
+| health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 0.9 CPU s |
+| health_reset | command | the Icarus reset test | once | 5 s | 0.3 CPU s |
+| flow | command | the stock OpenROAD flow of health_tests, slow and fast corners | once | 5 min | 112 CPU s |
+| model | command | the trim bench's settling run and probes on twirlq_core for the model's parameters, the model's own code search, then 1e7 model bits | all five, 8 samples each | 60 s | 52 to 100 s (65 to 97 s at ss_cold), about 10 s of it the model's 1e7 bits |
+| model_check | command | as model, with the rising and falling thresholds at codes 0, 8 and 15; prints the model's falling thresholds at codes 0 and 15 against the transistors' | all five | none in the plan | 56 to 68 s |
+| model_sweep | command | the settling run on twirlq_core, then 1e7 model bits at each of five detected rates at 250 ps of skew | tt | 5 min | 52 s |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit b4e480f, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine (the periodic bisection's figures are from the stopped CI run on commit 5592f79 and `signoff sim` on 6fbb6a8 and 8738f39). A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 8,450 CPU s, the five capture runs 4,120 s and the channel 1,660 s, about 240 CPU minutes with the rest, against the plan's 200. CI took 40 minutes of wall time on 8 cores (the models configuration's rows 34 minutes of it), inside the 45 minutes asked (34 and 41 minutes in the runs on 574559f and d018737); the sign-off run on commit ca8515f had taken 91 minutes, and the CI run on commit f21a778 did not finish within 120.
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit 1d788b5, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine. A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection that it replaced, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 6,768 CPU s, the 40 model runs 2,838 s, the five capture runs 3,591 s, the channel 1,405 s, model_check 306 s, the flow 112 s and the model sweep 52 s, and the timer fault's five capture runs another 2,758 s: about 300 CPU minutes with the decks, against the plan's 200. CI took 64 minutes of wall time on 8 cores (the models configuration's rows 34 minutes of it and its planted faults 27), over the 45 minutes asked. The CI run on commit b4e480f, before the model, health tests and flow, took 40 minutes.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
