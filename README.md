@@ -56,7 +56,7 @@ Two commands do everything on a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: installs the Python packages, draws the layout, and runs the whole channel on the extracted core at typical for 20 bit periods (the capture bench) and prints its figures; it took 10 min 39 s from a clean clone of commit 520791e with an empty HOME (598 CPU s of it the capture bench), and exits non-zero while a row it prints is missed (none at tt now) |
+| `make` | the main job: installs the Python packages, draws the layout, and runs the whole channel on the extracted core at typical for 20 bit periods (the capture bench) and prints its figures; it took 10 min 39 s from a clean clone of commit f317c6b with an empty HOME (598 CPU s of it the capture bench), and exits non-zero while a row it prints is missed (none at tt now) |
 | `make check` | installs the Python packages, draws the layout, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Other targets:
