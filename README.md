@@ -56,7 +56,7 @@ Two commands do everything on a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: installs the Python packages, draws the layout, and runs the whole channel on the extracted core at typical for 20 bit periods (the capture bench) and prints its figures; it took 10 min 39 s from a clean clone of commit f317c6b with an empty HOME (598 CPU s of it the capture bench), and exits non-zero while a row it prints is missed (none at tt now) |
+| `make` | the main job: installs the Python packages, draws the layout, builds the model and the health tests' testbenches, and runs the whole channel on the extracted core at typical for 20 bit periods (the capture bench) and prints its figures; it took 10 min 39 s from a clean clone of commit f317c6b with an empty HOME (598 CPU s of it the capture bench), and exits non-zero while a row it prints is missed (none at tt now) |
 | `make check` | installs the Python packages, draws the layout, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Other targets:
@@ -65,6 +65,7 @@ Other targets:
 |---|---|
 | `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner while working, nominal unless `SAMPLES=8` asks for mismatch samples |
 | `make layout` | draws every leaf and the core with Magic into `build/gds/`, then adds the resistor layers that Magic leaves out |
+| `make build` | the layout, the model's Verilator binary in `build/model/`, and the health tests' Verilator testbench and Icarus reset test in `build/health/` |
 | `make layout-png` | the picture of the core's layout in `doc/twirlq_core_layout.png` |
 | `make plots` | the datasheet's plots in `doc/` from a sign-off run's folder (`SIGNOFF_OUT`, default `build/signoff`); `PLOTS_OPTIONS=--skip-missing` draws only the plots whose runs exist and names the others |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`) |
