@@ -18,7 +18,7 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 
 The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off runs on its extracted netlist. On that netlist the front end, the down-shifter and the flip-flop do their job at every corner. The first drawn latch was too slow and too skewed, and it has since been redrawn with a stronger tail and larger, unequal base caps (design notes on the latch's decision time and extracted skew). The limits are the specification's, and the rows that still fail stand in `signoff/pending`.
 
-`.ci/run` on commit 1d788b5 in a fresh clone, with the specification's files beside it and an empty HOME, took 64 minutes on this 8-core machine and exited 0: SIGNOFF OPEN for twirlq (every failure on the pending list) and SIGNOFF PASS for twirlq_core. The transistor figures are the same as in the earlier runs on commits b4e480f, d018737 and 574559f, which had the same circuit and benches without the model. The figures below come from the run on 1d788b5, all on the extracted core, and the model's parameters come from the same extracted core.
+`.ci/run` on commit 1d788b5 in a fresh clone, with the specification's files beside it and an empty HOME, took 64 minutes on this 8-core machine and exited 0: SIGNOFF OPEN for twirlq (every failure on the pending list) and SIGNOFF PASS for twirlq_core. A second run on commit 7597629, after changes to documents and pending reasons only and a behaviour-neutral tidy of the model's block-simulation code, took 71 minutes and gave the same verdicts and failing items. The transistor figures are the same as in the earlier runs on commits b4e480f, d018737 and 574559f, which had the same circuit and benches without the model. The figures below come from the run on 1d788b5, all on the extracted core, and the model's parameters come from the same extracted core.
 
 | Figure | Limit | Result | Netlist | Where |
 |---|---|---|---|---|
@@ -91,7 +91,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 - The spread of the untrimmed skew, -52.6 to +83.9 ps over the 40 samples and mostly from the flip-flop's mismatch and the corner drift, is about as wide as the trim's reach, even on the schematic. The residual misses at 2 of the 40 samples and the range at 5, and the step exceeds 15 ps at four ss_cold samples.
 - The model's own check. Its falling thresholds at codes 0 and 15, predicted from the rising ones and the hold instant at midscale, miss the transistors' by 2.5 to 14 ps against 2 ps, because the trim moves the decision on a rising q further than on a falling one (design note on the model's edge prediction).
 - The planted fault on the timer's reset. A reset device cut to 0.15 um shortens the dead time of close events, but moves the model's toggle count by less than the 2 % that model_agreement allows, and a weaker reset holds the next avalanche instead (design note on the timer fault).
-- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 129 to 252 CPU s a run against 150 s, the model 52 to 100 s against 60 s, capture 567 to 1229 s against 240 s and the channel 1405 s against 600 s. CI takes 64 minutes on 8 cores against the 45 asked, a quarter of it the timer fault's capture runs, and its 300 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
+- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 129 to 252 CPU s a run against 150 s, the model 52 to 100 s against 60 s, capture 567 to 1229 s against 240 s and the channel 1405 s against 600 s. CI takes 64 to 71 minutes on 8 cores against the 45 asked, a quarter of it the timer fault's capture runs, and its 300 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
 
 ## Repository
 
@@ -133,7 +133,7 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | model_check | command | as model, with the rising and falling thresholds at codes 0, 8 and 15; prints the model's falling thresholds at codes 0 and 15 against the transistors' | all five | none in the plan | 56 to 68 s |
 | model_sweep | command | the settling run on twirlq_core, then 1e7 model bits at each of five detected rates at 250 ps of skew | tt | 5 min | 52 s |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit 1d788b5, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine. A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection that it replaced, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 6,768 CPU s, the 40 model runs 2,838 s, the five capture runs 3,591 s, the channel 1,405 s, model_check 306 s, the flow 112 s and the model sweep 52 s, and the timer fault's five capture runs another 2,758 s: about 300 CPU minutes with the decks, against the plan's 200. CI took 64 minutes of wall time on 8 cores (the models configuration's rows 34 minutes of it and its planted faults 27), over the 45 minutes asked. The CI run on commit b4e480f, before the model, health tests and flow, took 40 minutes.
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit 1d788b5, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine. A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection that it replaced, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 6,768 CPU s, the 40 model runs 2,838 s, the five capture runs 3,591 s, the channel 1,405 s, model_check 306 s, the flow 112 s and the model sweep 52 s, and the timer fault's five capture runs another 2,758 s: about 300 CPU minutes with the decks, against the plan's 200. CI took 64 minutes of wall time on 8 cores (the models configuration's rows 34 minutes of it and its planted faults 27), and 71 minutes in the run on 7597629, over the 45 minutes asked. The CI run on commit b4e480f, before the model, health tests and flow, took 40 minutes.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
