@@ -141,13 +141,16 @@ the SPAD. The rhigh quench resistor lets the avalanche die with the anode near
 cmim timing cap to an sg13_hv inverter threshold, holds the SPAD off. Then
 the recharge NMOS pulls ANODE below 0.3 V, where the SPAD is armed again. We
 count the dead time from the avalanche onset to that re-arm. It is 6.4 to
-6.6 ns at every corner. Arrivals inside it are lost and do not extend it, so
+6.6 ns at every corner (dead_time row, sign-off run on commit 1d788b5,
+extracted core). Arrivals inside it are lost and do not extend it, so
 the detector is non-paralyzable and the detected rate is
 lambda_D = lambda_A / (1 + lambda_A tau_d). For 80 Mc/s detected with 6.5 ns
 of dead time the photon arrival rate must be about 167 Mc/s.
 
-**Toggling.** The down-shifter turns det into clkt on the 1.2 V rail (1.2 ns
-after the onset at tt), and the TSPC flip-flop toggles q once for each clkt
+**Toggling.** The down-shifter turns det into clkt on the 1.2 V rail, and q
+starts to move about 1.45 ns after the onset at tt (the model sweep's
+settling run in the sign-off run on commit 7597629, extracted core). The TSPC
+flip-flop toggles q once for each clkt
 edge. q comes from a current-starved stage whose pull-up and pull-down
 currents are both copied from IBIAS, so its edges track the bench current
 rather than the raw NMOS and PMOS strength. The edges are deliberately slow
@@ -184,8 +187,8 @@ cmim units on each node, and its code bit decides which side's group is
 grounded, so the total load is the same at every code. The imbalance acts
 as an input offset, which moves eta. Raising the code lowers the skew at
 every corner and sample, by 6.2 to 9.2 ps a code on average, with single
-steps from 2.3 to 16.7 ps (extracted core). Before trim the skew lies
-between -53 and +84 ps, so the code is set for each channel.
+steps from 2.3 to 16.7 ps (trim bench, sign-off run on commit 1d788b5,
+extracted core). Before trim the skew lies between -53 and +84 ps (same run), so the code is set for each channel.
 
 The code is found by a binary search from midscale, on the measured skew or on
 the bias. Start from code 0 and try the bits from the top:
@@ -479,7 +482,7 @@ chip.
 A later design tiles independent channels into an array. Each channel has a
 SPAD, an IBIAS source and a trim code of its own, because the untrimmed skew
 differs from sample to sample by tens of ps (-15.1 to +37.4 ps over the eight
-tt samples).
+tt samples, trim bench, sign-off run on commit 1d788b5, extracted core).
 
 twirlq has no feedback amplifier and no self-biased block. Every bias comes
 from the bench current IBIAS (10 uA), so there is no loop stability or

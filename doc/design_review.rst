@@ -78,8 +78,9 @@ Plan review
      - serious
      - A sweep at 50 ps of skew has an expected r^2 of 0.97 from sampling
        noise, so the linearity row fails on most seeds.
-     - The sweep sets eta for 250 ps of model skew (eta 0.25 at tt with the
-       measured step-and-slope edges, where eta 0.1 would give over 600 ps)
+     - The sweep sets eta for 250 ps of model skew (eta 0.247 at tt with the
+       measured step-and-slope edges, where eta 0.1 would give 392 ps;
+       model_sweep in the CI run on commit 7597629, extracted core)
        and runs 1e7 bits at five rates from 20 to 100 Mc/s, printing the
        expected r^2 beside the measured one.
      - ``model_sweep`` at tt (``model_linearity``).

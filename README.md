@@ -91,7 +91,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 - The spread of the untrimmed skew, -52.6 to +83.9 ps over the 40 samples and mostly from the flip-flop's mismatch and the corner drift, is about as wide as the trim's reach, even on the schematic. The residual misses at 2 of the 40 samples and the range at 5, and the step exceeds 15 ps at four ss_cold samples.
 - The model's own check. Its falling thresholds at codes 0 and 15, predicted from the rising ones and the hold instant at midscale, miss the transistors' by 2.5 to 14 ps against 2 ps, because the trim moves the decision on a rising q further than on a falling one (design note on the model's edge prediction).
 - The planted fault on the timer's reset. A reset device cut to 0.15 um shortens the dead time of close events, but moves the model's toggle count by less than the 2 % that model_agreement allows, and a weaker reset holds the next avalanche instead (design note on the timer fault).
-- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 129 to 252 CPU s a run against 150 s, the model 52 to 100 s against 60 s, capture 567 to 1229 s against 240 s and the channel 1405 s against 600 s. CI takes 64 to 71 minutes on 8 cores against the 45 asked, a quarter of it the timer fault's capture runs, and its 300 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
+- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 129 to 317 CPU s a run against 150 s, the model 51 to 87 s against 60 s, capture 680 to 1445 s against 240 s and the channel 1620 s against 600 s (CI run on commit 7597629). CI takes 64 to 71 minutes on 8 cores against the 45 asked, a quarter of it the timer fault's capture runs, and its 300 to 330 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
 
 ## Repository
 
@@ -121,19 +121,19 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | Bench | Form | What it runs | Corners | Budget per run | Measured per run |
 |---|---|---|---|---|---|
 | dead_time | deck | twirlq_core with the SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 30 s | not printed by a deck; 24 s at tt for the schematic core on a loaded machine (`signoff sim`) |
-| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s, then the trim bench's settling run for the model's dead time and the model on the same arrivals | all five | 240 s | 567 to 630 s, 1229 s at sf (one solver retry) |
-| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1405 s |
+| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s, then the trim bench's settling run for the model's dead time and the model on the same arrivals | all five | 240 s | 680 to 777 s, 1445 s at sf (one solver retry) |
+| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1620 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone, delay from the CLK edge to clki and to BIT with q 0.3 V off VREF; no row uses it, so the sign-off skips it | while designing (`make sim BENCH=latch_decision`) | | about 95 CPU s at tt |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 129 to 214 s at tt, ff_hot, sf and fs (57 to 88 probes), 186 to 252 s at ss_cold |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 129 to 222 s at tt, ff_hot, sf and fs (57 to 88 probes), 239 to 317 s at ss_cold |
 | health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 0.9 CPU s |
-| health_reset | command | the Icarus reset test | once | 5 s | 0.3 CPU s |
-| flow | command | the stock OpenROAD flow of health_tests, slow and fast corners | once | 5 min | 112 CPU s |
-| model | command | the trim bench's settling run and probes on twirlq_core for the model's parameters, the model's own code search, then 1e7 model bits | all five, 8 samples each | 60 s | 52 to 100 s (65 to 97 s at ss_cold), about 10 s of it the model's 1e7 bits |
-| model_check | command | as model, with the rising and falling thresholds at codes 0, 8 and 15; prints the model's falling thresholds at codes 0 and 15 against the transistors' | all five | none in the plan | 56 to 68 s |
-| model_sweep | command | the settling run on twirlq_core, then 1e7 model bits at each of five detected rates at 250 ps of skew | tt | 5 min | 52 s |
+| health_reset | command | the Icarus reset test | once | 5 s | 0.4 CPU s |
+| flow | command | the stock OpenROAD flow of health_tests, slow and fast corners | once | 5 min | 121 CPU s |
+| model | command | the trim bench's settling run and probes on twirlq_core for the model's parameters, the model's own code search, then 1e7 model bits | all five, 8 samples each | 60 s | 51 to 87 s (66 to 87 s at ss_cold), about 10 s of it the model's 1e7 bits (9.8 to 10.2 CPU s for 1e7 bits of `tests/cases/model_tt.params` alone, on the tree of commit bcc73c1) |
+| model_check | command | as model, with the rising and falling thresholds at codes 0, 8 and 15; prints the model's falling thresholds at codes 0 and 15 against the transistors' | all five | none in the plan | 57 to 77 s |
+| model_sweep | command | the settling run on twirlq_core, then 1e7 model bits at each of five detected rates at 250 ps of skew | tt | 5 min | 50 s |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit 1d788b5, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine. A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection that it replaced, which needed 115 to 166 of them (design note on the trim search's cost). The 40 trim runs took 6,768 CPU s, the 40 model runs 2,838 s, the five capture runs 3,591 s, the channel 1,405 s, model_check 306 s, the flow 112 s and the model sweep 52 s, and the timer fault's five capture runs another 2,758 s: about 300 CPU minutes with the decks, against the plan's 200. CI took 64 minutes of wall time on 8 cores (the models configuration's rows 34 minutes of it and its planted faults 27), and 71 minutes in the run on 7597629, over the 45 minutes asked. The CI run on commit b4e480f, before the model, health tests and flow, took 40 minutes.
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the last sign-off run, `.ci/run` on commit 7597629, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine. A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection that it replaced, which needed 115 to 166 of them (design note on the trim search's cost). In that run the 40 trim runs took 7,719 CPU s, the 40 model runs 2,485 s, the five capture runs 4,353 s, the channel 1,620 s, model_check 326 s, the flow 121 s and the model sweep 50 s, and the timer fault's five capture runs another 3,059 s: about 330 CPU minutes with the decks, against the plan's 200 CPU minutes (45 minutes on 8 cores). CI took 71 minutes of wall time on 8 cores. The run on commit 1d788b5, the same benches, took 64 minutes and about 300 CPU minutes (the models configuration's rows 34 minutes and its planted faults 27). The CI run on commit b4e480f, before the model, health tests and flow, took 40 minutes.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
@@ -145,7 +145,7 @@ The trim bench finds, for each code, the CLK delay after the avalanche at which 
 
 `model/twirlq_model.sv` is a behavioural model of the channel in SystemVerilog, built once by `make build` with Verilator into `build/model/`. Arrivals come from a seeded Poisson generator (splitmix64 and its own logarithm, so the bits do not depend on the C library) or from an arrival file. An arrival within the dead time of the last detection is dropped, and each detection toggles q. Each q edge is its old rail until a delay after the avalanche onset, then a step and the mid-rail slope. At every rising CLK edge the latch holds q a fixed time later and compares it with eta VDD, so a rising q is read high from tau_r = d_r + (eta VDD - s_r) / k_r after the onset and a falling q low from tau_f = d_f + ((1 - eta) VDD - s_f) / k_f. The skew is tau_f - tau_r and the bias is the skew times the detected rate over two, as in equation 1 of the paper. The bits go to `twirlq.stats`: the bias, the SP 800-22 frequency and runs tests, and the serial correlation (n S_k - S^2) / (n S_2 - S^2) over the n - k pairs, not equation 4 as printed in the stored copy of the paper.
 
-The model bench takes every parameter from twirlq_core's extracted netlist at its own corner and sample. The trim bench's settling run gives the dead time (onset to re-arm, for the avalanche of the second period) and both q edges: the delay to 5 % of the swing, the slope from 0.4 to 0.6 VDD and the step that puts the line through mid-rail at its crossing. The trim bench's probes give the decision delays at midscale on both edges, and with the edges they fix the latch's hold instant (about 65 to 80 ps after the CLK source's edge over the corners) and eta at midscale. Every other code visited gets its eta from its rising threshold alone. The model then runs its own binary search on its skew, four decisions from midscale and a comparison with the neighbour, and runs 1e7 bits at 80 Mc/s detected with lambda_A from its own dead time. model_check measures the falling thresholds at codes 0 and 15 as well and compares them with the model's, which none of its parameters came from. model_sweep sets eta for 250 ps of model skew and runs 1e7 bits at five detected rates from 20 to 100 Mc/s. The capture bench runs the model on its own arrival file with the dead time of its own settling run and compares the toggle counts.
+The model bench takes every parameter from twirlq_core's extracted netlist at its own corner and sample. The trim bench's settling run gives the dead time (onset to re-arm, for the avalanche of the second period) and both q edges: the delay to 5 % of the swing, the slope from 0.4 to 0.6 VDD and the step that puts the line through mid-rail at its crossing. The trim bench's probes give the decision delays at midscale on both edges, and with the edges they fix the latch's hold instant (63 to 106 ps after the CLK source's edge over the corners and samples in the CI run on commit 1d788b5, extracted core) and eta at midscale. Every other code visited gets its eta from its rising threshold alone. The model then runs its own binary search on its skew, four decisions from midscale and a comparison with the neighbour, and runs 1e7 bits at 80 Mc/s detected with lambda_A from its own dead time. model_check measures the falling thresholds at codes 0 and 15 as well and compares them with the model's, which none of its parameters came from. model_sweep sets eta for 250 ps of model skew and runs 1e7 bits at five detected rates from 20 to 100 Mc/s. The capture bench runs the model on its own arrival file with the dead time of its own settling run and compares the toggle counts.
 
 ## Health tests
 
@@ -159,7 +159,7 @@ health_tests watches the latched bits with the repetition count and adaptive pro
 | rct_fail | out | repetition count alarm, sticky |
 | apt_fail | out | adaptive proportion alarm, sticky |
 
-The Verilator testbench drives BIT 2 ns after each rising edge, with the wrong value for the half nanosecond before, so a register that took BIT at the rising edge would be caught. Twice a period it compares both outputs with a behavioural model that recounts the current run and window from the stream's history. The streams are stuck at 1, P(1) = 0.6 and the clean stream, 10 windows each, then streams that turn stuck or biased in the middle of a window, a reset in the middle of a window, windows with exactly 592 and 593 matches (also after the reference changes from 1 to 0), runs of exactly 21 and 22, and a run of 22 across a window boundary. They come from a seeded generator, except the clean stream, which is 10240 bits of the timed model at typical (`run_model` on `tests/cases/model_tt.params`, seed 90). The bench also checks that its model alarms where each directed stream is built to alarm, and counts a miss there as a failure. Six RTL mutants were run once on copies outside the project, with a seeded stand-in clean stream: the APT count not restarted at the window boundary, a window of 1023, a reference sample loaded once after reset, BIT taken on the rising edge, an RCT cutoff of 21 and a window count that leaves out its reference sample. Each gave between 7 and 18,029 failures. The Icarus reset test starts with CLK, BIT, RST_N and every register unknown, and again from a running state with every register forced unknown. It applies reset, clocks with BIT unknown, releases reset and runs a stream that sets both alarms, and counts every check at which an output is X or Z.
+The Verilator testbench drives BIT 2 ns after each rising edge, with the wrong value for the half nanosecond before, so a register that took BIT at the rising edge would be caught. Twice a period it compares both outputs with a behavioural model that recounts the current run and window from the stream's history. The streams are stuck at 1, P(1) = 0.6 and the clean stream, 10 windows each, then streams that turn stuck or biased in the middle of a window, a reset in the middle of a window, windows with exactly 592 and 593 matches (also after the reference changes from 1 to 0), runs of exactly 21 and 22, and a run of 22 across a window boundary. They come from a seeded generator, except the clean stream, which is 10240 bits of the timed model at typical (`run_model` on `tests/cases/model_tt.params`, seed 90). The bench also checks that its model alarms where each directed stream is built to alarm, and counts a miss there as a failure. Six RTL mutants were run once on copies of the RTL of commit f47255a outside the project, with a seeded stand-in clean stream: the APT count not restarted at the window boundary, a window of 1023, a reference sample loaded once after reset, BIT taken on the rising edge, an RCT cutoff of 21 and a window count that leaves out its reference sample. Each gave between 7 and 18,029 failures. The Icarus reset test starts with CLK, BIT, RST_N and every register unknown, and again from a running state with every register forced unknown. It applies reset, clocks with BIT unknown, releases reset and runs a stream that sets both alarms, and counts every check at which an output is X or Z.
 
 `benches/flow.py` runs the kit's stock OpenROAD-flow-scripts on health_tests into `build/flow/` with the configuration in `flow/health/`: a 100 um core, CORNERS = slow fast with 0.1 ns of hold margin, clock-tree clusters of 8, routing tracks on the cells' grid, a layer adjustment of 0.3 and no decap fill. The SDC sets the 200 ns clock and a 5 % derate (0.95 early, 1.05 late), and the bench checks that the final SDC still carries it. A hook after the final report writes the worst setup and hold slack of each corner. The routing violations are the route step's metric, which must agree with its DRC report.
 
@@ -176,6 +176,6 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The base caps on na and nb are about 150 fF and 120 fF (11.6u and 9.4u by 8.4u) rather than the first cut's 39 fF. They grew with the latch's tail current (215 uA, 1.5 times the first cut's), which the drawn latch needs to decide within 2 ns at ss_cold, so that the step stays near 12 ps at tt. The plan has equal base caps. They differ by about 28 fF to move the drawn core's untrimmed skew, +26 ps at tt and -11 to +65 ps over the corners with equal caps, by about -27 ps to the middle of its spread (design notes on the latch's decision time and extracted skew).
 - The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew (first trim run on the assembled core at tt, schematic). The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps (flip-flop with the final latch over the five corners, schematic). Edge speed no longer sets the skew, but each code moved the skew by about 18 ps until the base caps grew (see the design notes).
 - health_tests registers BIT once on the falling CLK edge and both tests count from that register, where the plan has it sampled on the rising edge after the latch decides. BIT is valid only from 2 ns after the rising edge, so a rising-edge register would need a delayed clock, and the second review asks for the falling edge.
-- The model sweep sets eta for 250 ps of model skew rather than at 0.1. With the measured step-and-slope edges eta 0.1 lies below the rising step and gives over 600 ps (about 0.25 at tt gives 250 ps), and the review's reason for the sweep, a skew near 250 ps, is what the figure needs.
-- The model holds q a fixed time after the CLK edge (the hold instant, 63 to 106 ps over the corners and samples), found from the two thresholds at midscale. A model that samples at the edge itself would put the hold instant into eta, where it moves a rising and a falling decision in opposite directions.
+- The model sweep sets eta for 250 ps of model skew rather than at 0.1. With the step-and-slope edges measured at tt, eta 0.1 lies below the rising step and gives 392 ps, and eta 0.247 gives 250 ps (model_sweep in the CI run on commit 7597629, extracted core), and the review's reason for the sweep, a skew near 250 ps, is what the figure needs.
+- The model holds q a fixed time after the CLK edge (the hold instant, 63 to 106 ps over the corners and samples in the CI run on commit 1d788b5, extracted core), found from the two thresholds at midscale. A model that samples at the edge itself would put the hold instant into eta, where it moves a rising and a falling decision in opposite directions.
 - The planted timer fault cuts the timer's reset device to 0.15 um. It shortens the dead time of close events as the plan's fault table describes, but does not move the model's toggle count by 2 % (design note on the timer fault).

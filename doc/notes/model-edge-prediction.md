@@ -1,6 +1,6 @@
 # The model's falling thresholds miss the transistors' at the end codes
 
-**Seen.** The model takes q's edges as a step and the mid-rail slope, the latch's hold instant from the rising and falling thresholds at midscale, and eta at every other code from the rising threshold alone. Its falling thresholds at codes 0 and 15 are then predictions, and model_check compares them with the transistors' (`signoff sim` of model_check at the five corners, nominal, extracted core, on the commit that added the model benches):
+**Seen.** The model takes q's edges as a step and the mid-rail slope, the latch's hold instant from the rising and falling thresholds at midscale, and eta at every other code from the rising threshold alone. Its falling thresholds at codes 0 and 15 are then predictions, and model_check compares them with the transistors' (`signoff sim` of model_check at the five corners, nominal, extracted core, on the tree of commit 0cbae0c; the CI runs on commits 1d788b5 and 7597629 gave the same figures):
 
 | corner | hold after CLK | code 0, model - transistors | code 15, model - transistors |
 |---|---|---|---|
