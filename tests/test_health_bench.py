@@ -1,4 +1,3 @@
-import sys
 
 import pytest
 
@@ -60,8 +59,8 @@ def test_bit_file_order(tmp_path):
 
 @pytest.mark.parametrize("text, bits, message", [
     ("0000000000000001\n", 128, "1 lines, expected 2"),
-    ("000000000000001\n", 64, "not 16 hex digits"),
-    ("00000000000000g1\n", 64, "not 16 hex digits"),
+    ("000000000000001\n", 64, "not a 16-digit hex word"),
+    ("00000000000000g1\n", 64, "not a 16-digit hex word"),
     ("0000000000000001\n\n", 64, "2 lines"),
     ("0000000000000004\n", 2, "padding"),
 ])

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .model import ModelError, ModelParams, read_bits, run_model
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "health"
 WINDOW = 1024
@@ -51,8 +53,8 @@ def parse_figures(text, required, source, trailer=None):
 
 
 def read_bit_file(path, bits):
-    """The bits of a hex bit file: one 64-bit word a line, 16 hex digits, bit i of the
-    stream is bit i mod 64 of word i div 64, and the last word is padded with zeros."""
+    """The bits of a model bits file, which the testbench reads whole with $readmemh,
+    so it must hold exactly the words for `bits` with the last one padded with zeros."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"bit file {path} is missing")
@@ -62,20 +64,17 @@ def read_bit_file(path, bits):
     expected = -(-bits // 64)
     if len(words) != expected:
         raise BenchError(f"{path} holds {len(words)} lines, expected {expected} words for {bits} bits")
-    stream = []
-    for number, word in enumerate(words, 1):
-        if not re.fullmatch(r"[0-9a-fA-F]{16}", word):
-            raise BenchError(f"{path} line {number} is not 16 hex digits: {word[:40]!r}")
-        value = int(word, 16)
-        stream.extend((value >> k) & 1 for k in range(64))
-    if any(stream[bits:]):
+    try:
+        stream = read_bits(path, 64 * expected)
+    except ModelError as error:
+        raise BenchError(str(error)) from None
+    if stream[bits:].any():
         raise BenchError(f"{path}: the padding after bit {bits} is not zero")
-    return stream[:bits]
+    return [int(bit) for bit in stream[:bits]]
 
 
 def model_clean_stream(folder, seed=CLEAN_SEED, bits=CLEAN_BITS):
     """The clean stream from the timed model at typical, as its hex bit file."""
-    from .model import ModelParams, run_model
     if not MODEL_PARAMS.is_file():
         raise BenchError(f"the model's parameter file {MODEL_PARAMS.relative_to(ROOT)} is missing")
     result = run_model(ModelParams.read(MODEL_PARAMS), folder, seed, bits=bits)
