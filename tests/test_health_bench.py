@@ -1,4 +1,3 @@
-
 import pytest
 
 from twirlq import health_bench
