@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from twirlq import model_bench as mb
+from twirlq.model import EdgeShape
 
 VDD = 1.2
 
@@ -30,7 +31,7 @@ def test_edge_shape_without_an_edge_fails():
 
 
 def blocks():
-    return mb.Blocks(6.2e-9, mb.Edge(1.46e-9, 0.13, 2.27e9), mb.Edge(1.47e-9, 0.10, 2.55e9), VDD)
+    return mb.Blocks(6.2e-9, EdgeShape(1.46e-9, 0.13, 2.27e9), EdgeShape(1.47e-9, 0.10, 2.55e9), VDD)
 
 
 def test_hold_instant_puts_both_edges_at_one_level():

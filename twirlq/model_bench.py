@@ -33,19 +33,6 @@ class ModelBenchError(RuntimeError):
     pass
 
 
-@dataclass
-class Edge:
-    """q's edge after an avalanche: its old rail until delay, then a step and the
-    mid-rail slope (V/s), as a swing from the old rail."""
-    delay: float
-    step: float
-    slope: float
-
-    def swing_time(self, swing):
-        """Time after the avalanche at which the edge has swung this far from its rail."""
-        return self.delay + (swing - self.step) / self.slope
-
-
 def edge_shape(time, q, arrival, vdd, direction, window=18e-9):
     """Step-and-slope shape of the q edge that follows the avalanche at arrival."""
     inside = (time > arrival) & (time < arrival + window)
@@ -58,16 +45,23 @@ def edge_shape(time, q, arrival, vdd, direction, window=18e-9):
                               f"edge after the avalanche at {arrival * 1e9:.1f} ns")
     slope = (SLOPE_LEVELS[1] - SLOPE_LEVELS[0]) * vdd / (high[0] - low[0])
     step = 0.5 * vdd - slope * (middle[0] - start[0])
-    return Edge(float(start[0] - arrival), float(step), float(slope))
+    return EdgeShape(float(start[0] - arrival), float(step), float(slope))
 
 
 @dataclass
 class Blocks:
     """The settling run's figures: dead time and the two q edges."""
     dead_time: float
-    rise: Edge
-    fall: Edge
+    rise: EdgeShape
+    fall: EdgeShape
     vdd: float
+
+    def params(self, hold=0.0, eta=0.5, rate=None):
+        """The timed model's parameters from these figures."""
+        return ModelParams(
+            vdd=self.vdd, dead_time=self.dead_time,
+            arrival_rate=arrival_rate(DETECTED_RATE, self.dead_time) if rate is None else rate,
+            rise=self.rise, fall=self.fall, eta=eta, hold=hold)
 
 
 def settled_blocks(corner, folder):
@@ -110,17 +104,16 @@ def hold_instant(blocks, tau_rise, tau_fall):
 
 def eta_from_rise(blocks, hold, tau_rise):
     """Threshold over VDD at which the modelled rising q turns the decision at tau_rise."""
-    rise = blocks.rise
-    return (rise.step + rise.slope * (tau_rise + hold - rise.delay)) / blocks.vdd
+    return blocks.params().eta_from_rise(tau_rise + hold)
 
 
 def tau_fall_model(blocks, hold, eta):
     """CLK delay after the avalanche at which the modelled falling q turns the decision."""
-    return blocks.fall.swing_time((1 - eta) * blocks.vdd) - hold
+    return blocks.params().tau(-1, eta) - hold
 
 
 def tau_rise_model(blocks, hold, eta):
-    return blocks.rise.swing_time(eta * blocks.vdd) - hold
+    return blocks.params().tau(1, eta) - hold
 
 
 class ModelTrim:
@@ -208,29 +201,16 @@ def model_parameters(corner, folder, codes=None):
     return blocks, hold, trim, taus_fall, picked, counts
 
 
-def arrival_rate_for(blocks):
-    return arrival_rate(DETECTED_RATE, blocks.dead_time)
-
-
 def eta_for_skew(blocks, target):
     """eta at which the model's skew, tau_f - tau_r, is target (it falls linearly in eta)."""
-    vdd, rise, fall = blocks.vdd, blocks.rise, blocks.fall
-
-    def model_skew(eta):
-        return fall.swing_time((1 - eta) * vdd) - rise.swing_time(eta * vdd)
-
-    per_eta = model_skew(1.0) - model_skew(0.0)
-    return (target - model_skew(0.0)) / per_eta
+    params = blocks.params()
+    low, high = params.skew(0.0), params.skew(1.0)
+    return (target - low) / (high - low)
 
 
 def model_params(blocks, hold, eta, rate=None):
     """The timed model's parameters from the block figures."""
-    return ModelParams(
-        vdd=blocks.vdd, dead_time=blocks.dead_time,
-        arrival_rate=arrival_rate_for(blocks) if rate is None else rate,
-        rise=EdgeShape(blocks.rise.delay, blocks.rise.step, blocks.rise.slope),
-        fall=EdgeShape(blocks.fall.delay, blocks.fall.step, blocks.fall.slope),
-        eta=eta, hold=hold)
+    return blocks.params(hold, eta, rate)
 
 
 def capture_agreement(corner, folder, arrivals, start, stop, toggles):
