@@ -1,9 +1,9 @@
 # twirlq_latch: track-and-hold, StrongARM latch, VREF divider and trim array
 # Run by make from a fresh folder under build/magic; draws twirlq_trim first and writes both cells.
 
-set base_cap 8.4
-set base_cap_w 11.6
-set base_cap_nb_w 9.4
+set base_cap 7.0
+set base_cap_w 8.2
+set base_cap_nb_w 6.6
 set hold_cap 6.0
 set lift_cap 4.0
 set ref_cap 18.0
@@ -16,12 +16,13 @@ set track_pitch 0.6
 # Trim array first, as its own cell, with the base-cap slot sized here
 set in_latch 1
 source [file join [file dirname [file normalize [info script]]] twirlq_trim.tcl]
-set trim_dy 23.0
+# the array's axis stays where the comparator halves expect it
+set trim_dy [expr {74.7 - $array_axis}]
 set trim_na_y [expr {($na_bus_y1 + $na_bus_y2) / 2.0 + $trim_dy}]
 set trim_nb_y [expr {($nb_bus_y1 + $nb_bus_y2) / 2.0 + $trim_dy}]
 set trim_top [expr {$na_bus_y2 + $trim_dy}]
 set trim_nb_bottom [expr {$nb_bus_y1 + $trim_dy}]
-set trim_array_y [expr {[row_y 0] + 1.5 * $row_pitch + $trim_dy}]
+set trim_array_y [expr {$array_axis + $trim_dy}]
 set trim_dx [expr {-$bus_x1}]
 set trim_right [expr {$bus_x2 + 3.0 + $trim_dx}]
 set trim_row_x2 [expr {$row_x2 + $trim_dx}]

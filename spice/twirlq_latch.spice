@@ -61,12 +61,11 @@ XMP8 nb clki VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * level and gives the threshold a memory of the previous sample.
 XMP9 tail clki VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* base load, grown with the tail current to hold the skew step. na's cap is
-* about 28 fF larger than nb's, which is meant to move the drawn core's
-* untrimmed skew by about -27 ps, to the middle of its spread over the corners
-* (+26 ps at tt and -11 to +65 ps over the five corners with equal caps).
-XCA na VSS cap_cmim w=11.6u l=8.4u
-XCB nb VSS cap_cmim w=9.4u l=8.4u
+* base load, cut with the 1.55u trim unit. na's cap is about 17 fF larger
+* than nb's, which is meant to move the drawn core's untrimmed skew by about
+* -27 ps, to the middle of its spread over the corners.
+XCA na VSS cap_cmim w=8.2u l=7u
+XCB nb VSS cap_cmim w=6.6u l=7u
 
 * trim array, released by CLK ahead of the buffered evaluation edge
 XTRIM na nb CLK TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS twirlq_trim
