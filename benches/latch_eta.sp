@@ -52,15 +52,15 @@ while code < 16
   if code = 0
     let center = 0.5 * vddv
     let half = 0.2 * vddv
-    let steps = 10
+    let steps = 14
   else
     if code = 1
-      let center = threshold[0] + 0.011 * vddv
+      let center = threshold[0] + 0.005 * vddv
     else
       let center = 2 * threshold[code - 1] - threshold[code - 2]
     end
     let half = 0.005 * vddv
-    let steps = 4
+    let steps = 6
   end
 
   let tries = 0

@@ -1,9 +1,9 @@
 # twirlq_latch: track-and-hold, StrongARM latch, VREF divider and trim array
 # Run by make from a fresh folder under build/magic; draws twirlq_trim first and writes both cells.
 
-set base_cap 7.0
-set base_cap_w 8.2
-set base_cap_nb_w 6.6
+set base_cap 4.2
+set base_cap_w 6.0
+set base_cap_nb_w 3.8
 set hold_cap 6.0
 set lift_cap 4.0
 set ref_cap 18.0
@@ -388,7 +388,7 @@ foreach side {1 -1} {
     foreach name $names {
         set x [expr {$bias_x0 + $k * $bias_pitch}]
         # the narrower reference sets the 1:21 tail ratio
-        set width [expr {$name eq "XMNB" ? 1.3 : 2}]
+        set width [expr {$name eq "XMNB" ? 0.9 : 2}]
         half_mos nmos $name $x $gate_in $width 1 in
         set bias_dev_x($name) $x
         incr k

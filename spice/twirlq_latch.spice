@@ -4,8 +4,8 @@
 
 * tail bias from ibq
 XMPB nbias ibq VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copies the 2u/1u ibq diode, 10 uA
-XMNB nbias nbias VSS VSS sg13_lv_nmos w=1.3u l=1u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u $ narrower than its copies
-XMNT tailb nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=14 $ 1.3:28, 215 uA tail for a 2 ns decision at ss_cold
+XMNB nbias nbias VSS VSS sg13_lv_nmos w=0.9u l=1u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ narrower than its copies
+XMNT tailb nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=14 $ 0.9:28, 310 uA tail for a 1.3 ns decision at ss_cold
 
 * reference at VDD/2
 XRT VDD vref VSS rhigh w=2u l=220u $ 150 kOhm each, 4 uA, wide for VREF matching
@@ -61,11 +61,12 @@ XMP8 nb clki VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * level and gives the threshold a memory of the previous sample.
 XMP9 tail clki VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* base load, cut with the 1.55u trim unit. na's cap is about 17 fF larger
-* than nb's, which is meant to move the drawn core's untrimmed skew by about
-* -27 ps, to the middle of its spread over the corners.
-XCA na VSS cap_cmim w=8.2u l=7u
-XCB nb VSS cap_cmim w=6.6u l=7u
+* base load, cut with the 1.55u trim unit. na's cap is about 15 fF larger
+* than nb's, the same share of the node as before, which is meant to move the
+* drawn core's untrimmed skew by about -27 ps, to the middle of its spread
+* over the corners.
+XCA na VSS cap_cmim w=6u l=4.2u
+XCB nb VSS cap_cmim w=3.8u l=4.2u
 
 * trim array, released by CLK ahead of the buffered evaluation edge
 XTRIM na nb CLK TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS twirlq_trim
