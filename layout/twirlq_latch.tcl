@@ -739,10 +739,8 @@ rect m5 [expr {$slot_x - $base_plate_nb_w}] [expr {$xcb_y + $base_plate}] [expr 
 rect m6 [expr {$slot_x - 1.0}] $xca_y [expr {$slot_x + 1.0}] $trim_top
 rect m6 [expr {$slot_x - 1.0}] $trim_nb_bottom [expr {$slot_x + 1.0}] $xcb_y
 set base_gnd_x [expr {$slot_x - $base_plate_nb_w + 0.2}]
-foreach y [list $xca_y $xcb_y] {
-    via via4 $base_gnd_x $y
-}
-rect m4 [expr {$base_gnd_x - 0.2}] [expr {$trim_vss_y - 0.2}] [expr {$base_gnd_x + 0.2}] [expr {$xca_y + 0.2}]
+via via4 $base_gnd_x $xcb_y
+rect m4 [expr {$base_gnd_x - 0.2}] [expr {$trim_vss_y - 0.2}] [expr {$base_gnd_x + 0.2}] [expr {$xcb_y + 0.2}]
 pad m3 $base_gnd_x $trim_vss_y 0.4
 via via3 $base_gnd_x $trim_vss_y
 via via2 $base_gnd_x $trim_vss_y

@@ -37,7 +37,9 @@ proc col_x {c} {
 }
 proc row_y {r} {return [expr {$::row0_y + $r * $::row_pitch}]}
 proc band_y {r net} {
-    return [expr {[row_y $r] + $::band_dy + [lsearch $::band_nets $net] * $::track_pitch}]
+    set y [expr {[row_y $r] + $::band_dy + [lsearch $::band_nets $net] * $::track_pitch}]
+    if {$net eq "CLK"} {set y [expr {$y + 0.4}]}
+    return $y
 }
 
 cellname rename (UNNAMED) twirlq_trim
@@ -279,6 +281,8 @@ proc cell {kind name cx r sel {out {}}} {
     set ty [band_y $r CLK]
     rect m1 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $y
     band_via $x $r CLK
+    pad m3 $x $ty 0.4
+    via via3 $x $ty
 }
 
 # Placement, point-symmetric about the array's centre. Columns 0, 3, 4, 7
@@ -289,6 +293,10 @@ set rows {
     {a3_4 b3_4 b3_5 a3_5 a2_2 b2_2 bd   a0_0 a1_1 b1_1 b2_3 a2_3 a3_6 b3_6 b3_7 a3_7}
 }
 set row_x1 [expr {$spine_x - 0.5}]
+
+# CLK leaves the dense Metal3 band for Metal4 past the spines, which keeps the
+# CLK pin's load close to the old array's
+set clk_x [expr {$spine_x + 11.0}]
 set row_x2 [expr {[col_x 15] + 1.8}]
 set centre_x [expr {([col_x 7] + [col_x 8]) / 2.0}]
 set bus_x1 0.0
@@ -301,7 +309,14 @@ foreach r {0 1} {
     rect nwell [expr {$row_x1 - 0.4}] [expr {$ry + $p_gate_dy - 0.5}] [expr {$row_x2 + 0.4}] [expr {$ry + $vdd_dy + 0.6}]
     foreach net $band_nets {
         set y [band_y $r $net]
-        rect m3 $row_x1 [expr {$y - 0.15}] $row_x2 [expr {$y + 0.15}]
+        if {$net eq "CLK"} {
+            rect m3 $row_x1 [expr {$y - 0.15}] $clk_x [expr {$y + 0.15}]
+            pad m3 $clk_x $y 0.4
+            via via3 $clk_x $y
+            rect m4 [expr {$clk_x - 0.2}] [expr {$y - 0.15}] $row_x2 [expr {$y + 0.15}]
+        } else {
+            rect m3 $row_x1 [expr {$y - 0.15}] $row_x2 [expr {$y + 0.15}]
+        }
     }
     for {set c 0} {$c < 16} {incr c} {
         set u [lindex $rows $r $c]
