@@ -388,7 +388,7 @@ foreach side {1 -1} {
     foreach name $names {
         set x [expr {$bias_x0 + $k * $bias_pitch}]
         # the narrower reference sets the 1:21 tail ratio
-        set width [expr {$name eq "XMNB" ? 0.9 : 2}]
+        set width [expr {$name eq "XMNB" ? 1.0 : 2}]
         half_mos nmos $name $x $gate_in $width 1 in
         set bias_dev_x($name) $x
         incr k

@@ -4,8 +4,8 @@
 
 * tail bias from ibq
 XMPB nbias ibq VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copies the 2u/1u ibq diode, 10 uA
-XMNB nbias nbias VSS VSS sg13_lv_nmos w=0.9u l=1u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ narrower than its copies
-XMNT tailb nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=14 $ 0.9:28, 310 uA tail for a 1.3 ns decision at ss_cold
+XMNB nbias nbias VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrower than its copies
+XMNT tailb nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=14 $ 1:28, 280 uA tail for a 1.3 ns decision at ss_cold
 
 * reference at VDD/2
 XRT VDD vref VSS rhigh w=2u l=220u $ 150 kOhm each, 4 uA, wide for VREF matching
