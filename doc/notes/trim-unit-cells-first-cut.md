@@ -4,6 +4,6 @@
 
 **Cause.** A floating unit still leaves its residual on the node. Each bottom plate carries about 3 fF of wiring and some 0.5 fF of junctions, so a 3.9 fF unit leaves about 1.8 fF when it floats and counts for only about 2.1 fF. The fixed parts of the node (the pair's drain, the precharge devices, about 40 fF of wiring, 10 fF of it to nb between neighbouring columns of na and nb plates) do not shrink with the unit either, so each node still carried about 190 fF.
 
-**Fix.** The base caps were cut further, to 6u and 3.8u by 4.2u, and the tail raised to 310 uA, the least of the tried currents that decides within 1.3 ns (note on the unit cells, with the steps tried). eta now rises by 5.5e-3 a unit of bit 3 at tt. A variant with a 4 um column pitch and 2 um between the slot and its neighbours spread the weights over 6.4 % (tt) and 8.6 % (ss_cold) against 8.8 % and 9.1 %, which was not worth 15 um of width, so it was not kept.
+**Fix.** The base caps were cut further, to 6u and 3.8u by 4.2u, and the tail raised to 310 uA, and then set back to 280 uA once the array's CLK load was cut (note on the unit cells, with the steps tried). eta now rises by 5.25e-3 a unit of bit 3 at tt. A variant with a 4 um column pitch and 2 um between the slot and its neighbours spread the weights over 6.4 % (tt) and 8.6 % (ss_cold) against 8.8 % and 9.1 %, which was not worth 15 um of width, so it was not kept.
 
 **Runs.** latch_eta and latch_decision at tt and ss_cold on the extracted latch through `signoff sim` for commit cda943b, the intermediate sizes listed in the note on the unit cells, commit a0f4c5f and the wider-pitch copy of it.
