@@ -387,7 +387,7 @@ foreach side {1 -1} {
     set k 0
     foreach name $names {
         set x [expr {$bias_x0 + $k * $bias_pitch}]
-        # the narrower reference sets the 1:21 tail ratio
+        # the narrower reference sets the 1:28 tail ratio
         set width [expr {$name eq "XMNB" ? 1.0 : 2}]
         half_mos nmos $name $x $gate_in $width 1 in
         set bias_dev_x($name) $x

@@ -182,8 +182,8 @@ proc cell_mos {type name gx gy w top} {
     identify $name
 }
 
-# Bottom plate down to (bx, vy). Via4 sits under the cap's centre, where the
-# kit's rules allow it.
+# Bottom plate down to (bx, vy), with Via4 under the cap's centre as in the
+# old array. Magic's own deck flags MIM.i there; the kit's KLayout deck passes it.
 proc plate_link {cx ry bx vy from} {
     set cy [expr {$ry + $::cap_dy}]
     stack $bx $vy $from m4
