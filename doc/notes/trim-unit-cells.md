@@ -68,6 +68,8 @@ The 16 skews, code 0 to 15, in ps:
 
 At tt the steps are now 5.4 to 9.4 ps, against 4.0 to 10.7 ps, and at ss_cold 7.5 to 12.0 ps, against 4.5 to 15.1 ps. The core has 323 MOS against 257, so each transient costs more, but the faster latch's probes land closer, and the search took fewer of them.
 
+At ss_cold with the eight fixed-seed mismatch samples (`--samples 8`, the same scratch copy of fe12dfe), the largest step was 11.4 to 13.6 ps (over 13 ps at samples 7 and 8), the range margin 13.8 to 68.4 ps, the residual 0.5 to 4.6 ps and the untrimmed skew +5.2 to +56.5 ps, with 53 to 58 probes and 110 to 123 CPU s a run. The README's CI run on the old latch gave 12.5 to 16.7 ps, -19.9 to +53.2 ps, 1.1 to 19.9 ps and -26.4 to +83.9 ps for the same samples.
+
 The untrimmed skew moved by -9 ps at tt and by +23 ps at ss_cold, which takes 14 ps off the range margin at ss_cold. In the latch alone eta(8) rose by 0.011 (tt) and 0.009 (ss_cold), the base caps' offset in the stronger latch, which on its own would move the skew by about +16 and +18 ps. The rest, about -25 ps at tt and +5 ps at ss_cold, comes with the latch's timing in the core (CLK load and faster evaluation, note on the array's CLK load) and was not separated further.
 
 ## Power
