@@ -392,11 +392,11 @@ set band_tracks(pb) {pbias mbias nbias ibq}
 # widest bar reach of each band, from the cells it holds
 set band_cells(nb) {{sg13_lv_nmos 0.5 4 10} {sg13_lv_nmos 2 4 2}}
 set band_cells(nq0) {{sg13_lv_nmos 0.25 1 26}}
-set band_cells(nq1) {{sg13_lv_nmos 0.25 1 26} {sg13_lv_nmos 1 0.13 1} {sg13_lv_nmos 1.1 0.13 1}
-    {sg13_lv_nmos 0.45 0.13 1} {sg13_lv_nmos 0.15 0.5 1} {sg13_lv_nmos 2 0.13 2}}
+set band_cells(nq1) {{sg13_lv_nmos 0.25 1 26} {sg13_lv_nmos 1 0.13 1} {sg13_lv_nmos 2 0.13 1}
+    {sg13_lv_nmos 2.2 0.13 1} {sg13_lv_nmos 0.15 0.5 1} {sg13_lv_nmos 2 0.13 2}}
 set band_cells(pq) {{sg13_lv_pmos 0.8 0.4 48} {sg13_lv_pmos 0.5 0.13 1} {sg13_lv_pmos 0.4 0.13 1}
-    {sg13_lv_pmos 0.6 0.13 1} {sg13_lv_pmos 0.15 0.5 1} {sg13_lv_pmos 1.5 0.13 1}
-    {sg13_lv_pmos 2 0.13 2}}
+    {sg13_lv_pmos 1 0.13 1} {sg13_lv_pmos 0.15 0.5 1} {sg13_lv_pmos 3 0.13 1}
+    {sg13_lv_pmos 3 0.13 2} {sg13_lv_pmos 4 0.13 2}}
 set band_cells(pb) {{sg13_lv_pmos 1 1 12} {sg13_lv_pmos 2 4 2}}
 
 set y [expr {$port_h / 2.0}]
@@ -458,7 +458,7 @@ set x_array_end [expr {max([lindex [dict get [lindex $nq_rows end] strips] end],
 # Switches: source | stateb | q | stateb | source
 set x_sw [on_grid [expr {$x_array_end + 1.2}]]
 set mnw [place sg13_lv_nmos 2 0.13 2 $x_sw nq1]
-set mpw [place sg13_lv_pmos 2 0.13 2 $x_sw pq]
+set mpw [place sg13_lv_pmos 3 0.13 2 $x_sw pq]
 foreach {d src} [list $mnw xn $mpw xp] {
     to_track $d 0 $src
     to_track $d 1 q
@@ -472,12 +472,12 @@ set p 1.25
 set x_tspc [on_grid [expr {[lindex [dict get $mnw strips] end] + 1.6}]]
 set x [expr {$x_tspc + 0.4}]
 set mn1 [place sg13_lv_nmos 1 0.13 1 $x nq1]
-set mn2 [place sg13_lv_nmos 1 0.13 1 [expr {$x + $p}] nq1]
-set mn3 [place sg13_lv_nmos 1 0.13 1 [expr {$x + 2 * $p}] nq1]
-set mn5 [place sg13_lv_nmos 0.45 0.13 1 [expr {$x + 3 * $p}] nq1]
-set mn4 [place sg13_lv_nmos 0.45 0.13 1 [expr {$x + 4 * $p}] nq1]
+set mn2 [place sg13_lv_nmos 2 0.13 1 [expr {$x + $p}] nq1]
+set mn3 [place sg13_lv_nmos 2 0.13 1 [expr {$x + 2 * $p}] nq1]
+set mn5 [place sg13_lv_nmos 1 0.13 1 [expr {$x + 3 * $p}] nq1]
+set mn4 [place sg13_lv_nmos 1 0.13 1 [expr {$x + 4 * $p}] nq1]
 set mn7 [place sg13_lv_nmos 0.15 0.5 1 [expr {$x + 5 * $p}] nq1]
-set mn6 [place sg13_lv_nmos 1.1 0.13 1 [expr {$x + 6 * $p + 0.3}] nq1]
+set mn6 [place sg13_lv_nmos 2.2 0.13 1 [expr {$x + 6 * $p + 0.3}] nq1]
 
 # MN1: VSS | state | a
 to_rail $mn1 0
@@ -509,11 +509,11 @@ to_track $mn6 1 stateb
 set x [expr {$x_tspc + 0.4 + 1.3}]
 set mp1 [place sg13_lv_pmos 0.5 0.13 1 $x pq]
 set mp2 [place sg13_lv_pmos 0.4 0.13 1 [expr {$x + 1.1}] pq]
-set mp3 [place sg13_lv_pmos 0.6 0.13 1 [expr {$x + 2.5}] pq]
+set mp3 [place sg13_lv_pmos 1 0.13 1 [expr {$x + 2.5}] pq]
 set mpk [place sg13_lv_pmos 0.15 0.5 1 [expr {$x + 3.6}] pq]
-set mp4 [place sg13_lv_pmos 1.5 0.13 1 [expr {$x + 5.1}] pq]
+set mp4 [place sg13_lv_pmos 3 0.13 1 [expr {$x + 5.1}] pq]
 set mp7 [place sg13_lv_pmos 0.15 0.5 1 [expr {$x + 6.2}] pq]
-set mp6 [place sg13_lv_pmos 2 0.13 2 [expr {$x + 7.7}] pq]
+set mp6 [place sg13_lv_pmos 4 0.13 2 [expr {$x + 7.7}] pq]
 
 # MP1: VDD | state | n1, MP2: n1 | clkt | a
 to_rail $mp1 0
