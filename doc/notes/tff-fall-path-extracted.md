@@ -1,0 +1,34 @@
+# Flip-flop's state fall slowed by the drawn wiring
+
+**Seen.** On the extracted core stateb's share of q's skew (q_skew bench, stateb_skew_ps) was +11.5 to +44.9 ps at tt and +39.5 to +119.1 ps at ss_cold over the eight samples, while the schematic gave -8.6 ps at tt and -1.7 ps at ss_cold at nominal. At tt nominal on the extracted core, state fell with a 321 ps 10-90 % edge and rose with a 158 ps one.
+
+**Cause.** The TSPC's falling path (MN4 and MN5, 0.45 by 0.13 um) was made weak on the schematic so that its one stage matched the two-stage rising path (MN2 and MN3 pulling b down, then MP4). The drawn wiring on state loads that weak stack far more than it loads MP4, so the fall was slow, and slower still at ss_cold. A slow edge turns the stack's threshold mismatch (about 16 mV per device) and the mismatch of the stateb inverter into tens of ps.
+
+**Fix.** Both paths were made strong and the stateb inverter faster, so that neither edge is slow anywhere:
+
+| Device | Before | After |
+|---|---|---|
+| MN4, MN5 (falling path) | 0.45 um | 1 um |
+| MN2, MN3 (evaluate) | 1 um | 2 um |
+| MP4 (rising path) | 1.5 um | 3 um |
+| MP3 (precharge of b) | 0.6 um | 1 um |
+| MN6, MP6 (stateb inverter) | 1.1 um, 4 um | 2.2 um, 8 um |
+
+State now falls in 191 ps and rises in 109 ps, and stateb takes 78 and 58 ps (10-90 %, tt nominal, extracted), and stateb's share of the skew is -5.3 to +6.7 ps at tt and -0.7 to +24.7 ps at ss_cold over the eight samples. The flip-flop still toggles on clkt phases of 0.5 ns at ss, ff, sf and fs (the flip-flop alone on the schematic). The leaf is 1.2 um taller and the core 536 um2 larger.
+
+Over the five corners and eight samples q's skew now spans 81.6 ps against 155.3 ps before, that is within +-41 ps of its centre (q_skew_ps, extracted core):
+
+| Corner | Before: min, max, centre | After: min, max, centre |
+|---|---|---|
+| tt | -10.4, +30.2, +9.9 ps | +7.7, +19.5, +13.6 ps |
+| ss_cold | +4.9, +98.7, +51.8 ps | +11.5, +33.5, +22.5 ps |
+| ff_hot | -0.2, +24.5, +12.1 ps | +16.8, +25.1, +20.9 ps |
+| sf | +36.4, +78.1, +57.2 ps | +41.1, +54.9, +48.0 ps |
+| fs | -56.6, -15.5, -36.1 ps | -26.7, -13.7, -20.2 ps |
+| all 40 | -56.6, +98.7, +21.0 ps | -26.7, +54.9, +14.1 ps |
+
+What is left is mostly the q stage's drift between sf and fs (note on the q stage's corner drift). The held node's skew (qs_skew_ps) spans -27.2 to +31.7 ps against -54.6 to +77.5 ps.
+
+A stronger TSPC alone (without the faster stateb inverter) moved the skew to -37.5 ps at tt and -57.6 ps at ss_cold at nominal, and its settling run at ff_hot stopped with "timestep too small" at node ibias. The trim bench's settling run has no retry, so the same stop there would fail the trim rows. The final sizes ran at every corner and sample.
+
+**Runs.** q_skew at the five corners with eight samples on the extracted core, `signoff sim` on commit 0b9aa35 (before) and 9b85adb (after); q_skew at the five corners, nominal, on the schematic of 0b9aa35; q_skew at the five corners, nominal, on the extracted core for each step in between (uncommitted trees); the flip-flop alone in a transient deck outside the repository with clkt phases of 10 ns and then 0.5 ns.
