@@ -29,6 +29,20 @@ Over the five corners and eight samples q's skew now spans 81.6 ps against 155.3
 
 What is left is mostly the q stage's drift between sf and fs (note on the q stage's corner drift). The held node's skew (qs_skew_ps) spans -27.2 to +31.7 ps against -54.6 to +77.5 ps.
 
+The trim bench over the same eight samples confirms it:
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| Untrimmed skew at code 8 | -15.1 to +37.4 ps | +5.0 to +19.5 ps | -26.4 to +83.9 ps | -2.9 to +24.4 ps |
+| Residual after trim | 0.3 to 5.1 ps | 0.0 to 4.1 ps | 1.1 to 19.9 ps | 0.6 to 4.9 ps |
+| Range margin | +15.7 to +47.4 ps | +31.8 to +45.6 ps | -19.9 to +53.2 ps | +36.0 to +63.7 ps |
+| Largest step | 10.8 to 14.9 ps | 10.9 to 13.6 ps | 12.5 to 16.7 ps | 13.0 to 15.5 ps |
+| bench_cpu_s | 100 to 128 | 107 to 130 | 123 to 179 | 147 to 205 |
+
+The step at ss_cold is the trim array's (finding D1 of the review) and still exceeds 15 ps. The capture bench at ss_cold nominal gave 326 events with no missed, extra or dead-time toggles and no bit errors in 20 (2 samples ambiguous), at 1241 CPU s.
+
+q's own edges (10-90 %, the same runs) now take 597 to 699 ps at tt, ff_hot, sf and fs and 735 to 792 ps at ss_cold, against 608 to 743 ps and 720 to 888 ps before. ss_cold was over the 720 ps of the hold caps' design before and still is, by less.
+
 A stronger TSPC alone (without the faster stateb inverter) moved the skew to -37.5 ps at tt and -57.6 ps at ss_cold at nominal, and its settling run at ff_hot stopped with "timestep too small" at node ibias. The trim bench's settling run has no retry, so the same stop there would fail the trim rows. The final sizes ran at every corner and sample.
 
-**Runs.** q_skew at the five corners with eight samples on the extracted core, `signoff sim` on commit 0b9aa35 (before) and 9b85adb (after); q_skew at the five corners, nominal, on the schematic of 0b9aa35; q_skew at the five corners, nominal, on the extracted core for each step in between (uncommitted trees); the flip-flop alone in a transient deck outside the repository with clkt phases of 10 ns and then 0.5 ns.
+**Runs.** q_skew at the five corners with eight samples on the extracted core, `signoff sim` on commit 0b9aa35 (before) and 9b85adb (after); the trim bench at tt and ss_cold with eight samples on the extracted core, `signoff sim` on the tree of 3744bf9 (before, the same circuit as 0b9aa35) and on 9b85adb (after); the capture bench at ss_cold nominal on the extracted core, `signoff sim` on 9b85adb; q_skew at the five corners, nominal, on the schematic of 0b9aa35; q_skew at the five corners, nominal, on the extracted core for each step in between (uncommitted trees); the flip-flop alone in a transient deck outside the repository with clkt phases of 10 ns and then 0.5 ns.
