@@ -21,7 +21,7 @@ Against the trim bench's untrimmed skew at the same samples (extracted core, com
 | tt | 8 | 0.985 | 1.24 | +3.4 ps (sd 3.5) | +14.6 ps (sd 3.9) |
 | ss_cold | 8 | 0.988 | 1.12 | -23.6 ps (sd 5.4) | +1.7 ps (sd 4.6) |
 
-After the flip-flop change (commit 9b85adb) the spread at one corner is small, so the latch's own sample-to-sample term shows. trim minus q_skew came to +0.0 ps (sd 3.8) at tt and -13.2 ps (sd 3.8) at ss_cold, with correlations of 0.70 and 0.91.
+After the flip-flop change (commit 9b85adb) the spread at one corner is small, so the latch's own sample-to-sample term shows. trim minus q_skew came to 0.0 ps (sd 3.8) at tt and -13.2 ps (sd 3.8) at ss_cold, with correlations of 0.70 and 0.91.
 
 q_skew is therefore good for ranking changes to the flip-flop and for its spread at one corner, but the trim bench must confirm the spread over corners, because the latch adds its own corner term.
 

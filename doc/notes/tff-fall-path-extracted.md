@@ -13,8 +13,9 @@
 | MP4 (rising path) | 1.5 um | 3 um |
 | MP3 (precharge of b) | 0.6 um | 1 um |
 | MN6, MP6 (stateb inverter) | 1.1 um, 4 um | 2.2 um, 8 um |
+| MPW (q stage's pull-up switch, note on the q stage's corner drift) | 4 um | 6 um |
 
-State now falls in 191 ps and rises in 109 ps, and stateb takes 78 and 58 ps (10-90 %, tt nominal, extracted), and stateb's share of the skew is -5.3 to +6.7 ps at tt and -0.7 to +24.7 ps at ss_cold over the eight samples. The flip-flop still toggles on clkt phases of 0.5 ns at ss, ff, sf and fs (the flip-flop alone on the schematic). The leaf is 1.2 um taller and the core 536 um2 larger.
+State now falls in 191 ps and rises in 109 ps, stateb in 78 and 58 ps (10-90 %, tt nominal, extracted). Stateb's share of the skew is -5.3 to +6.7 ps at tt and -0.7 to +24.7 ps at ss_cold over the eight samples. The flip-flop still toggles on clkt phases of 0.5 ns at ss, ff, sf and fs (the flip-flop alone on the schematic). The leaf is 1.2 um taller and the core 536 um2 larger.
 
 Over the five corners and eight samples q's skew now spans 81.6 ps against 155.3 ps before, that is within +-41 ps of its centre (q_skew_ps, extracted core):
 
@@ -39,10 +40,10 @@ The trim bench over the same eight samples confirms it:
 | Largest step | 10.8 to 14.9 ps | 10.9 to 13.6 ps | 12.5 to 16.7 ps | 13.0 to 15.5 ps |
 | bench_cpu_s | 100 to 128 | 107 to 130 | 123 to 179 | 147 to 205 |
 
-The step at ss_cold is the trim array's (finding D1 of the review) and still exceeds 15 ps. The capture bench at ss_cold nominal gave 326 events with no missed, extra or dead-time toggles and no bit errors in 20 (2 samples ambiguous), at 1241 CPU s.
+The step at ss_cold is the trim array's (finding D1 of the review) and still exceeds 15 ps. The capture bench at ss_cold nominal gave 326 events with no missed, extra or dead-time toggles and no bit errors in 20 (2 samples ambiguous), at 1241 CPU s. Its channel run stopped once with "timestep too small" and passed on the bench's own retry (solver_retries = 1). The bit error that the latch gave at ss_cold before did not appear with these arrivals and edges.
 
 q's own edges (10-90 %, the same runs) now take 597 to 699 ps at tt, ff_hot, sf and fs and 735 to 792 ps at ss_cold, against 608 to 743 ps and 720 to 888 ps before. ss_cold was over the 720 ps of the hold caps' design before and still is, by less.
 
-A stronger TSPC alone (without the faster stateb inverter) moved the skew to -37.5 ps at tt and -57.6 ps at ss_cold at nominal, and its settling run at ff_hot stopped with "timestep too small" at node ibias. The trim bench's settling run has no retry, so the same stop there would fail the trim rows. The final sizes ran at every corner and sample.
+A stronger TSPC alone (without the faster stateb inverter) moved the skew to -37.5 ps at tt and -57.6 ps at ss_cold at nominal, and its settling run at ff_hot stopped with "timestep too small" at node ibias. The trim bench's settling run has no retry, so the same stop there would fail the trim rows. With the final sizes the settling run finished at every corner and sample of q_skew.
 
 **Runs.** q_skew at the five corners with eight samples on the extracted core, `signoff sim` on commit 0b9aa35 (before) and 9b85adb (after); the trim bench at tt and ss_cold with eight samples on the extracted core, `signoff sim` on the tree of 3744bf9 (before, the same circuit as 0b9aa35) and on 9b85adb (after); the capture bench at ss_cold nominal on the extracted core, `signoff sim` on 9b85adb; q_skew at the five corners, nominal, on the schematic of 0b9aa35; q_skew at the five corners, nominal, on the extracted core for each step in between (uncommitted trees); the flip-flop alone in a transient deck outside the repository with clkt phases of 10 ns and then 0.5 ns.
