@@ -40,10 +40,12 @@ The trim bench over the same eight samples confirms it:
 | Largest step | 10.8 to 14.9 ps | 10.9 to 13.6 ps | 12.5 to 16.7 ps | 13.0 to 15.5 ps |
 | bench_cpu_s | 100 to 128 | 107 to 130 | 123 to 179 | 147 to 205 |
 
-The step at ss_cold is the trim array's (finding D1 of the review) and still exceeds 15 ps. The capture bench at ss_cold nominal gave 326 events with no missed, extra or dead-time toggles and no bit errors in 20 (2 samples ambiguous), at 1241 CPU s. Its channel run stopped once with "timestep too small" and passed on the bench's own retry (solver_retries = 1). The bit error that the latch gave at ss_cold before did not appear with these arrivals and edges.
+At sf and fs (eight samples each, after only) the untrimmed skew is +31.3 to +44.2 ps and -20.0 to -5.7 ps, against +23.2 to +78.0 ps and -52.6 to -1.9 ps in the CI run on commit 1d788b5. Their residual is 0.5 to 3.8 ps, the range margin +5.7 to +44.2 ps (below zero at 5 samples before) and the largest step 10.7 to 13.8 ps. Over the 32 samples the untrimmed skew spans -20.0 to +44.2 ps, within +-32 ps of its centre. ff_hot was not run with the trim bench.
+
+The step at ss_cold is the trim array's (finding D1 of the review) and still exceeds 15 ps, at sample 3 only (15.5 ps), where samples 3 to 6 did before. The capture bench at ss_cold nominal gave 326 events with no missed, extra or dead-time toggles and no bit errors in 20 (2 samples ambiguous), at 1241 CPU s. Its channel run stopped once with "timestep too small" and passed on the bench's own retry (solver_retries = 1). The bit error that the latch gave at ss_cold before did not appear with these arrivals and edges.
 
 q's own edges (10-90 %, the same runs) now take 597 to 699 ps at tt, ff_hot, sf and fs and 735 to 792 ps at ss_cold, against 608 to 743 ps and 720 to 888 ps before. ss_cold was over the 720 ps of the hold caps' design before and still is, by less.
 
 A stronger TSPC alone (without the faster stateb inverter) moved the skew to -37.5 ps at tt and -57.6 ps at ss_cold at nominal, and its settling run at ff_hot stopped with "timestep too small" at node ibias. The trim bench's settling run has no retry, so the same stop there would fail the trim rows. With the final sizes the settling run finished at every corner and sample of q_skew.
 
-**Runs.** q_skew at the five corners with eight samples on the extracted core, `signoff sim` on commit 0b9aa35 (before) and 9b85adb (after); the trim bench at tt and ss_cold with eight samples on the extracted core, `signoff sim` on the tree of 3744bf9 (before, the same circuit as 0b9aa35) and on 9b85adb (after); the capture bench at ss_cold nominal on the extracted core, `signoff sim` on 9b85adb; q_skew at the five corners, nominal, on the schematic of 0b9aa35; q_skew at the five corners, nominal, on the extracted core for each step in between (uncommitted trees); the flip-flop alone in a transient deck outside the repository with clkt phases of 10 ns and then 0.5 ns.
+**Runs.** q_skew at the five corners with eight samples on the extracted core, `signoff sim` on commit 0b9aa35 (before) and 9b85adb (after); the trim bench at tt and ss_cold with eight samples on the extracted core, `signoff sim` on the tree of 3744bf9 (before, the same circuit as 0b9aa35) and on 9b85adb (after), and at sf and fs with eight samples on 9b85adb; the capture bench at ss_cold nominal on the extracted core, `signoff sim` on 9b85adb; q_skew at the five corners, nominal, on the schematic of 0b9aa35; q_skew at the five corners, nominal, on the extracted core for each step in between (uncommitted trees); the flip-flop alone in a transient deck outside the repository with clkt phases of 10 ns and then 0.5 ns.
