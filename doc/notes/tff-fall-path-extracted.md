@@ -40,7 +40,7 @@ The trim bench over the same eight samples confirms it:
 | Largest step | 10.8 to 14.9 ps | 10.9 to 13.6 ps | 12.5 to 16.7 ps | 13.0 to 15.5 ps |
 | bench_cpu_s | 100 to 128 | 107 to 130 | 123 to 179 | 147 to 205 |
 
-At sf and fs (eight samples each, after only) the untrimmed skew is +31.3 to +44.2 ps and -20.0 to -5.7 ps, against +23.2 to +78.0 ps and -52.6 to -1.9 ps in the CI run on commit 1d788b5. Their residual is 0.5 to 3.8 ps, the range margin +5.7 to +44.2 ps (below zero at 5 samples before) and the largest step 10.7 to 13.8 ps. Over the 32 samples the untrimmed skew spans -20.0 to +44.2 ps, within +-32 ps of its centre. ff_hot was not run with the trim bench.
+At sf and fs (eight samples each, after only) the untrimmed skew is +31.3 to +44.2 ps and -20.0 to -5.7 ps, against +23.2 to +78.0 ps and -52.6 to -1.9 ps in the CI run on commit 1d788b5. Their residual is 0.5 to 3.8 ps, the range margin +5.7 to +44.2 ps (before, it was below zero at 5 of the 40 samples, at fs, ss_cold and sf) and the largest step 10.7 to 13.8 ps. Over the 32 samples the untrimmed skew spans -20.0 to +44.2 ps, within +-32 ps of its centre. ff_hot was not run with the trim bench.
 
 The step at ss_cold is the trim array's (finding D1 of the review) and still exceeds 15 ps, at sample 3 only (15.5 ps), where samples 3 to 6 did before. The capture bench at ss_cold nominal gave 326 events with no missed, extra or dead-time toggles and no bit errors in 20 (2 samples ambiguous), at 1241 CPU s. Its channel run stopped once with "timestep too small" and passed on the bench's own retry (solver_retries = 1). The bit error that the latch gave at ss_cold before did not appear with these arrivals and edges.
 
