@@ -6,13 +6,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from twirlq import skew  # noqa: E402
+from twirlq import skew, trim_bench  # noqa: E402
 from twirlq.core_bench import cpu_seconds, run_bench  # noqa: E402
 from twirlq.corner import Corner  # noqa: E402
-from twirlq.trim_bench import trim_table  # noqa: E402
+from twirlq.trim_bench import Solver, trim_table  # noqa: E402
 
 
-def main():
+def main(arguments):
+    trim_bench.use_solver(Solver(arguments.reltol, arguments.probe_step))
     corner = Corner.from_env()
     skews, taus, counts = trim_table(corner, corner.folder)
     figures = skew.trim_figures(skews)
@@ -32,8 +33,11 @@ def main():
     print(f"search_probes = {counts['probes']}")
     print(f"solver_retries = {counts['solver_retries']}")
     print(f"restart_error_ps = {counts['restart_error_ps']:.3f}")
+    print(f"solver_reltol = {trim_bench.solver.tolerance():g}")
+    print(f"probe_step_ps = {trim_bench.solver.step_limits()[0] * 1e12:g}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
-    run_bench("trim", main)
+    options = trim_bench.argument_parser().parse_args()
+    run_bench("trim", lambda: main(options))

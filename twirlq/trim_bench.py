@@ -24,6 +24,8 @@ on the integrating nodes na and nb, at 0.75 VDD, still moves with the delay and
 steers the next probe.
 """
 
+import argparse
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -84,6 +86,77 @@ class TrimBenchError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Solver:
+    """Tolerance of the search's decks and the step limit of its probes."""
+    reltol: float | None = None
+    probe_step: float | None = None
+
+    def options(self):
+        if self.reltol is None:
+            return OPTIONS
+        return re.sub(r"reltol=\S+", f"reltol={self.reltol:g}", OPTIONS)
+
+    def tolerance(self):
+        return float(re.search(r"reltol=(\S+)", self.options()).group(1))
+
+    def step_limits(self):
+        if self.probe_step is None:
+            return STEP_LIMITS
+        return (self.probe_step, self.probe_step / 2, self.probe_step / 4)
+
+
+solver = Solver()
+
+
+def use_solver(settings):
+    """Settings for the rest of this process; the default keeps OPTIONS and STEP_LIMITS."""
+    global solver
+    solver = settings
+
+
+def reltol_value(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"reltol must be a number, got {text!r}") from None
+    if not 1e-7 <= value <= 1e-2:
+        raise argparse.ArgumentTypeError(f"reltol must lie between 1e-7 and 1e-2, got {text!r}")
+    return value
+
+
+TIME_UNITS = {"": 1.0, "s": 1.0, "ns": 1e-9, "n": 1e-9, "ps": 1e-12, "p": 1e-12,
+              "fs": 1e-15, "f": 1e-15}
+
+
+def step_value(text):
+    """A probe step limit such as 10p, 10ps or 1e-11 (seconds)."""
+    match = re.fullmatch(r"\s*([0-9.]+(?:e[-+]?[0-9]+)?)\s*([a-z]*)\s*", text.lower())
+    if not match or match.group(2) not in TIME_UNITS:
+        raise argparse.ArgumentTypeError(f"probe step must be a time such as 10p or 1e-11, "
+                                         f"got {text!r}")
+    try:
+        value = float(match.group(1)) * TIME_UNITS[match.group(2)]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"probe step must be a time such as 10p or 1e-11, "
+                                         f"got {text!r}") from None
+    if not 0.1e-12 <= value <= STEP_LIMITS[0]:
+        raise argparse.ArgumentTypeError(f"probe step must lie between 0.1 ps and "
+                                         f"{STEP_LIMITS[0] * 1e9:g} ns, got {text!r}")
+    return value
+
+
+def argument_parser():
+    parser = argparse.ArgumentParser(description="Skew of twirlq_core at all 16 trim codes "
+                                                 "and the code the binary search picks.")
+    parser.add_argument("--reltol", type=reltol_value,
+                        help="reltol of the settling run and the probes (default: OPTIONS)")
+    parser.add_argument("--probe-step", type=step_value,
+                        help="step limit of every probe, such as 10p (default: none beyond "
+                             f"{STEP_LIMITS[0] * 1e9:g} ns)")
+    return parser
+
+
 def avalanche_times():
     return np.array([k * CLOCK_PERIOD + AVALANCHE for k in range(SETTLE_PERIODS + 1)])
 
@@ -115,7 +188,8 @@ def settle_deck(corner):
         trim.append(f"Vtrim{bit} trimin{bit} 0 pwl({corners})")
     trim = "\n".join(trim)
     deck = deck_text(corner, arrivals.trigger_source(starts), clock_source, None,
-                     title="twirlq trim search, settling run", options=OPTIONS, trim=trim)
+                     title="twirlq trim search, settling run", options=solver.options(),
+                     trim=trim)
     stop = starts[-1] + 4e-9
     return deck + "\n".join([
         ".control",
@@ -221,7 +295,7 @@ class Prober:
         clock = f"Vclkin clkin 0 pwl(0 {vdd:.6g} 1 {vdd:.6g})"
         # static trim sources at midscale; each probe alters them to its own code
         deck = deck_text(self.corner, trigger, clock, skew.MIDSCALE,
-                         title="twirlq trim search, probes", options=OPTIONS)
+                         title="twirlq trim search, probes", options=solver.options())
         # the trim pins and the array take no initial condition: with CLK low every
         # node of the array is driven, so the operating point sets it for the code
         ics = "\n".join(f"+ v({node})={value:.9e}" for node, value in sorted(state.items())
@@ -229,7 +303,7 @@ class Prober:
         saves = " ".join(self.probes[v] for v in ("q", "state", "xa", "xb", "na", "nb"))
         return deck + f".ic\n{ics}\n.save {saves}\n.end\n"
 
-    def transient(self, code, clk, stop):
+    def transient(self, code, clk, stop, limits=None):
         """One probe's transient: the code on the pins from the start, CLK at clk."""
         vdd = self.corner.vdd
         commands = [f"alter vtrim{bit} dc = {level(code, bit, vdd):.6g}" for bit in range(4)]
@@ -243,14 +317,15 @@ class Prober:
         names = " ".join(self.probes[v] for v in ("q", "state", "xa", "xb", "na", "nb"))
         # A transient now and then stops with "timestep too small"; another step
         # limit takes the solver along another path.
-        for attempt, limit in enumerate(STEP_LIMITS):
+        limits = solver.step_limits() if limits is None else limits
+        for attempt, limit in enumerate(limits):
             try:
                 self.session.command([f"tran 0.25n {stop:.6e} 0 {limit:.3e}",
                                       f"wrdata {data.name} {names}"])
                 break
             except SimulationError as error:
                 if ("timestep too small" not in str(error).lower()
-                        or attempt == len(STEP_LIMITS) - 1):
+                        or attempt == len(limits) - 1):
                     raise
                 self.retries += 1
         self.count += 1
@@ -262,8 +337,12 @@ class Prober:
         return waves, crossing
 
     def restart_error(self, settled):
-        """q's crossing with CLK held low, against the settling run's."""
-        _, crossing = self.transient(skew.MIDSCALE, None, SNAPSHOT_LEAD + 4e-9)
+        """q's crossing with CLK held low, against the settling run's.
+
+        This run keeps the settling run's step limits whatever the probes use, so it
+        checks the restart alone and not the solver's error with a probe step limit."""
+        _, crossing = self.transient(skew.MIDSCALE, None, SNAPSHOT_LEAD + 4e-9,
+                                     limits=STEP_LIMITS)
         return crossing - settled.crossing
 
     def probe(self, code, delay):
