@@ -1,4 +1,7 @@
-* latch_decision: twirlq_latch alone, delay from the CLK edge to clki and to BIT for q 0.3 V off VREF
+* latch_decision: twirlq_latch alone, delay from the CLK edge to BIT for q held dv above and below the latch's own threshold
+
+* distance of the held input from the threshold, V (--at dv=0.3,0.1,...)
+.param dv=0.3
 
 VDD vdd 0 {vdd}
 XPD ibq ibq vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -8,10 +11,13 @@ IBQ ibq 0 10u
 VCK clkin 0 pulse({vdd} 0 10n 50p 50p 100n 200n)
 XCK clk clkin vdd 0 sg13g2_inv_1
 
-* q alternates 0.3 V above and below VDD/2 while CLK is low, so BIT toggles at every edge
-VQ qsrc 0 pwl(0 {vdd/2+0.3} 150n {vdd/2+0.3} 151n {vdd/2-0.3} 350n {vdd/2-0.3} 351n {vdd/2+0.3})
+* q level, set between edges by the search; 2 kOhm source like the toggle stage
+VQ qsrc 0 {vdd/2-0.3}
 RQ qsrc q 2k
 CQ q 0 5f
+
+* dv as a node, so the control script can read it
+VDV dvref 0 {dv}
 
 VT0 trim0 0 0
 VT1 trim1 0 0
@@ -21,21 +27,105 @@ VT3 trim3 0 {vdd}
 XLATCH q clk trim0 trim1 trim2 trim3 bit ibq vdd 0 twirlq_latch
 XFF ffq ffqn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 
-.option method=gear reltol=1e-4 abstol=1e-11 chgtol=1e-15 itl4=100
+* The threshold must be known to well under the smallest dv, and at reltol 1e-4
+* the simulated decision repeats only to about 0.5 mV near it.
+.option method=gear reltol=1e-5 abstol=1e-12 chgtol=1e-16 itl4=100
+.save v(vdd) v(clk) v(bit) v(dvref)
 
-* The edge at 10 ns follows power-up and is not used.
+* One transient for the whole run, paused in every precharge phase to read BIT and
+* set q for the next edge, as in latch_eta. Each test edge follows a clear decision
+* the other way, so BIT toggles at it. The threshold is found separately after a
+* low and after a high decision, because the latch keeps some memory of the last one.
 .control
-tran 20p 430n
-meas tran clk_low when v(clk)={vdd/2} rise=2
-meas tran clki_low when v(xlatch.clki)={vdd/2} rise=2
-meas tran bit_low when v(bit)={vdd/2} fall=1 from=205n
-meas tran clk_high when v(clk)={vdd/2} rise=3
-meas tran clki_high when v(xlatch.clki)={vdd/2} rise=3
-meas tran bit_high when v(bit)={vdd/2} rise=1 from=405n
-let clki_ns = 1e9 * max(clki_low - clk_low, clki_high - clk_high)
-let bit_low_ns = 1e9 * (bit_low - clk_low)
-let bit_high_ns = 1e9 * (bit_high - clk_high)
-let bit_ns = max(bit_low_ns, bit_high_ns)
-print clki_ns bit_low_ns bit_high_ns bit_ns
+stop when time > 150n
+tran 10n 15u
+let vddv = v(vdd)[length(v(vdd)) - 1]
+let dvv = v(dvref)[length(v(dvref)) - 1]
+let halfv = 0.5 * vddv
+let cycle = 0
+let threshold = vector(2) * 0
+let delay = vector(8) * 0
+
+let side = 0
+while side < 2
+  let sign = 1 - 2 * side
+  let clear = halfv - sign * 0.3
+
+  * threshold by bisection to about 10 uV
+  let low = halfv - 0.15
+  let high = halfv + 0.15
+  let step = 0
+  while step < 15
+    alter vq dc = $&clear
+    let cycle = cycle + 1
+    let tpause = 150e-9 + cycle * 200e-9
+    delete all
+    stop when time > $&tpause
+    resume
+    let mid = 0.5 * (low + high)
+    alter vq dc = $&mid
+    let cycle = cycle + 1
+    let tpause = 150e-9 + cycle * 200e-9
+    delete all
+    stop when time > $&tpause
+    resume
+    let last = length(v(bit)) - 1
+    if v(bit)[last] > halfv
+      let high = mid
+    else
+      let low = mid
+    end
+    let step = step + 1
+  end
+  let threshold[side] = 0.5 * (low + high)
+
+  * two test edges at dv from it, the second to show how well the time repeats
+  let repeat = 0
+  while repeat < 2
+    alter vq dc = $&clear
+    let cycle = cycle + 1
+    let tpause = 150e-9 + cycle * 200e-9
+    delete all
+    stop when time > $&tpause
+    resume
+    let level = threshold[side] + sign * dvv
+    alter vq dc = $&level
+    let cycle = cycle + 1
+    let tpause = 150e-9 + cycle * 200e-9
+    delete all
+    stop when time > $&tpause
+    resume
+    let tfrom = cycle * 200e-9
+    meas tran edge when v(clk)=$&halfv rise=1 from=$&tfrom
+    let slot = 4 * side + 2 * repeat
+    if side = 0
+      let fullv = 0.9 * vddv
+      meas tran bitmid when v(bit)=$&halfv rise=1 from=$&tfrom
+      meas tran bitfull when v(bit)=$&fullv rise=1 from=$&tfrom
+    else
+      let fullv = 0.1 * vddv
+      meas tran bitmid when v(bit)=$&halfv fall=1 from=$&tfrom
+      meas tran bitfull when v(bit)=$&fullv fall=1 from=$&tfrom
+    end
+    let delay[slot] = bitmid - edge
+    let delay[slot + 1] = bitfull - edge
+    let repeat = repeat + 1
+  end
+  let side = side + 1
+end
+
+* results, times from CLK at mid-rail
+let dv_mv = 1e3 * dvv
+let vth_after_low_mv = 1e3 * (threshold[0] - halfv)
+let vth_after_high_mv = 1e3 * (threshold[1] - halfv)
+let bit_rise_ns = 1e9 * delay[0]
+let bit_rise_full_ns = 1e9 * delay[1]
+let bit_fall_ns = 1e9 * delay[4]
+let bit_fall_full_ns = 1e9 * delay[5]
+let bit_ns = max(bit_rise_ns, bit_fall_ns)
+let repeat_ps = 1e12 * max(abs(delay[2] - delay[0]), abs(delay[6] - delay[4]))
+print dv_mv vth_after_low_mv vth_after_high_mv
+print bit_rise_ns bit_rise_full_ns bit_fall_ns bit_fall_full_ns bit_ns repeat_ps
+echo "decisions = $&cycle"
 .endc
 .end

@@ -192,3 +192,45 @@ def test_read_raw_refuses_garbled_files(tmp_path):
     write_raw(tmp_path / "complex.raw", ["time", "v(a)"], [[0.0, 1.0]], flags="complex")
     with pytest.raises(WaveformError, match="real"):
         read_raw(tmp_path / "complex.raw")
+
+
+def test_without_options_the_bench_keeps_its_own_settings():
+    arguments = trim_bench.argument_parser().parse_args([])
+    settings = trim_bench.Solver(arguments.reltol, arguments.probe_step)
+    assert settings.options() == trim_bench.OPTIONS
+    assert settings.step_limits() == trim_bench.STEP_LIMITS
+
+
+def test_reltol_and_probe_step_reach_the_decks_and_the_probes():
+    arguments = trim_bench.argument_parser().parse_args(["--reltol", "1e-5", "--probe-step", "10p"])
+    settings = trim_bench.Solver(arguments.reltol, arguments.probe_step)
+    assert "reltol=1e-05 " in settings.options()
+    assert settings.options().count("reltol") == 1
+    assert settings.tolerance() == 1e-5
+    assert settings.step_limits()[0] == pytest.approx(10e-12)
+    # retries after "timestep too small" still take smaller steps
+    assert list(settings.step_limits()) == sorted(settings.step_limits(), reverse=True)
+
+
+@pytest.mark.parametrize("text,seconds", [("10p", 10e-12), ("10ps", 10e-12), ("1e-11", 1e-11),
+                                          ("0.02n", 20e-12), ("2.5 ps", 2.5e-12)])
+def test_probe_step_units(text, seconds):
+    assert trim_bench.step_value(text) == pytest.approx(seconds)
+
+
+@pytest.mark.parametrize("option,text,message", [
+    ("--reltol", "tight", "must be a number"),
+    ("--reltol", "0", "between"),
+    ("--reltol", "0.1", "between"),
+    ("--probe-step", "10", "between"),
+    ("--probe-step", "10q", "a time such as"),
+    ("--probe-step", "-5p", "a time such as"),
+    ("--probe-step", "1.2.3p", "a time such as"),
+    ("--probe-step", "0.01p", "between"),
+])
+def test_a_bad_option_value_fails_with_a_clear_error(option, text, message, capsys):
+    with pytest.raises(SystemExit) as stop:
+        trim_bench.argument_parser().parse_args([f"{option}={text}"])
+    assert stop.value.code == 2
+    error = capsys.readouterr().err
+    assert option in error and message in error
