@@ -13,7 +13,7 @@ from twirlq.trim_bench import Solver, trim_table  # noqa: E402
 
 
 def main(arguments):
-    trim_bench.use_solver(Solver(arguments.reltol, arguments.probe_step))
+    trim_bench.use_solver(Solver(arguments.reltol, arguments.probe_step, arguments.probe_lead))
     corner = Corner.from_env()
     skews, taus, counts = trim_table(corner, corner.folder)
     figures = skew.trim_figures(skews)
@@ -35,6 +35,7 @@ def main(arguments):
     print(f"restart_error_ps = {counts['restart_error_ps']:.3f}")
     print(f"solver_reltol = {trim_bench.solver.tolerance():g}")
     print(f"probe_step_ps = {trim_bench.solver.step_limits()[0] * 1e12:g}")
+    print(f"probe_lead_ns = {trim_bench.solver.lead * 1e9:g}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
 
 

@@ -223,6 +223,8 @@ def test_probe_step_units(text, seconds):
     ("--reltol", "0", "between"),
     ("--reltol", "0.1", "between"),
     ("--probe-step", "10", "between"),
+    ("--probe-lead", "0.1n", "between"),
+    ("--probe-lead", "soon", "a time such as"),
     ("--probe-step", "10q", "a time such as"),
     ("--probe-step", "-5p", "a time such as"),
     ("--probe-step", "1.2.3p", "a time such as"),
@@ -234,3 +236,14 @@ def test_a_bad_option_value_fails_with_a_clear_error(option, text, message, caps
     assert stop.value.code == 2
     error = capsys.readouterr().err
     assert option in error and message in error
+
+
+def test_a_shorter_lead_moves_the_snapshots_up_to_the_avalanche():
+    try:
+        trim_bench.use_solver(trim_bench.Solver(probe_step=10e-12, lead=0.5e-9))
+        snaps = trim_bench.snapshot_times()
+        assert snaps == pytest.approx(trim_bench.avalanche_times()[1:] - 0.5e-9)
+    finally:
+        trim_bench.use_solver(trim_bench.Solver())
+    assert trim_bench.snapshot_times() == pytest.approx(
+        trim_bench.avalanche_times()[1:] - trim_bench.SNAPSHOT_LEAD)

@@ -42,7 +42,7 @@ EDGE = 50e-12
 # the settling run: two whole periods and the third period's q edge
 SETTLE_PERIODS = 2
 SNAPSHOT_LEAD = 5e-9
-# a probe: its avalanche SNAPSHOT_LEAD after its start, its end this long after CLK.
+# a probe: its avalanche a lead (SNAPSHOT_LEAD unless set) after its start, its end this long after CLK.
 # A probe near the threshold whose xa or xb has not yet fallen through X_LEVEL VDD
 # by then (the latch integrates for some 1.8 ns at ss_cold) is run again for twice
 # as long, and so are the probes after it.
@@ -91,6 +91,7 @@ class Solver:
     """Tolerance of the search's decks and the step limit of its probes."""
     reltol: float | None = None
     probe_step: float | None = None
+    lead: float = SNAPSHOT_LEAD
 
     def options(self):
         if self.reltol is None:
@@ -129,21 +130,34 @@ TIME_UNITS = {"": 1.0, "s": 1.0, "ns": 1e-9, "n": 1e-9, "ps": 1e-12, "p": 1e-12,
               "fs": 1e-15, "f": 1e-15}
 
 
-def step_value(text):
-    """A probe step limit such as 10p, 10ps or 1e-11 (seconds)."""
+def time_value(text, what, least, most):
+    """A time such as 10p, 10ps or 1e-11 (seconds), between least and most."""
     match = re.fullmatch(r"\s*([0-9.]+(?:e[-+]?[0-9]+)?)\s*([a-z]*)\s*", text.lower())
+    wrong = argparse.ArgumentTypeError(f"{what} must be a time such as 10p or 1e-11, got {text!r}")
     if not match or match.group(2) not in TIME_UNITS:
-        raise argparse.ArgumentTypeError(f"probe step must be a time such as 10p or 1e-11, "
-                                         f"got {text!r}")
+        raise wrong
     try:
         value = float(match.group(1)) * TIME_UNITS[match.group(2)]
     except ValueError:
-        raise argparse.ArgumentTypeError(f"probe step must be a time such as 10p or 1e-11, "
-                                         f"got {text!r}") from None
-    if not 0.1e-12 <= value <= STEP_LIMITS[0]:
-        raise argparse.ArgumentTypeError(f"probe step must lie between 0.1 ps and "
-                                         f"{STEP_LIMITS[0] * 1e9:g} ns, got {text!r}")
+        raise wrong from None
+    if not least <= value <= most:
+        raise argparse.ArgumentTypeError(f"{what} must lie between {least * 1e12:g} ps and "
+                                         f"{most * 1e12:g} ps, got {text!r}")
     return value
+
+
+def step_value(text):
+    """A probe step limit, or none for the settling run's own limits."""
+    if text.strip().lower() == "none":
+        return None
+    return time_value(text, "probe step", 0.1e-12, STEP_LIMITS[0])
+
+
+def lead_value(text):
+    """Time from a probe's start to its avalanche. The settling run's snapshot is taken this
+    long before its avalanches, while CLK is low, so it must stay well after the previous
+    period's precharge began."""
+    return time_value(text, "probe lead", 0.2e-9, 20e-9)
 
 
 def argument_parser():
@@ -152,8 +166,10 @@ def argument_parser():
     parser.add_argument("--reltol", type=reltol_value,
                         help="reltol of the settling run and the probes (default: OPTIONS)")
     parser.add_argument("--probe-step", type=step_value,
-                        help="step limit of every probe, such as 10p (default: none beyond "
-                             f"{STEP_LIMITS[0] * 1e9:g} ns)")
+                        help="step limit of every probe, such as 10p, or none (default: none)")
+    parser.add_argument("--probe-lead", type=lead_value, default=SNAPSHOT_LEAD,
+                        help="time from a probe's start to its avalanche, such as 0.5n "
+                             f"(default: {SNAPSHOT_LEAD * 1e9:g} ns)")
     return parser
 
 
@@ -163,7 +179,7 @@ def avalanche_times():
 
 def snapshot_times():
     """One snapshot before the avalanche of each period after the first."""
-    return avalanche_times()[1:] - SNAPSHOT_LEAD
+    return avalanche_times()[1:] - solver.lead
 
 
 def level(code, bit, vdd):
@@ -291,7 +307,7 @@ class Prober:
 
     def deck_text(self, state):
         vdd = self.corner.vdd
-        trigger = arrivals.trigger_source([SNAPSHOT_LEAD])
+        trigger = arrivals.trigger_source([solver.lead])
         clock = f"Vclkin clkin 0 pwl(0 {vdd:.6g} 1 {vdd:.6g})"
         # static trim sources at midscale; each probe alters them to its own code
         deck = deck_text(self.corner, trigger, clock, skew.MIDSCALE,
@@ -330,7 +346,7 @@ class Prober:
                 self.retries += 1
         self.count += 1
         waves = read_wrdata(data)
-        crossing, direction = q_crossing(waves.time, waves[self.probes["q"]], SNAPSHOT_LEAD, vdd,
+        crossing, direction = q_crossing(waves.time, waves[self.probes["q"]], solver.lead, vdd,
                                          stop=stop)
         if direction != self.direction:
             raise TrimBenchError("q toggled the wrong way in a probe")
@@ -341,12 +357,12 @@ class Prober:
 
         This run keeps the settling run's step limits whatever the probes use, so it
         checks the restart alone and not the solver's error with a probe step limit."""
-        _, crossing = self.transient(skew.MIDSCALE, None, SNAPSHOT_LEAD + 4e-9,
+        _, crossing = self.transient(skew.MIDSCALE, None, solver.lead + 4e-9,
                                      limits=STEP_LIMITS)
         return crossing - settled.crossing
 
     def probe(self, code, delay):
-        clk = SNAPSHOT_LEAD + delay
+        clk = solver.lead + delay
         while True:
             x, n = self.readouts(code, clk)
             if np.isfinite(x) or abs(n) > N_NEAR or 2 * self.after > LONGEST_AFTER:
