@@ -194,10 +194,19 @@ def test_read_raw_refuses_garbled_files(tmp_path):
         read_raw(tmp_path / "complex.raw")
 
 
-def test_without_options_the_bench_keeps_its_own_settings():
+def test_without_options_the_bench_takes_its_studied_settings():
     arguments = trim_bench.argument_parser().parse_args([])
-    settings = trim_bench.Solver(arguments.reltol, arguments.probe_step)
+    settings = trim_bench.Solver(arguments.reltol, arguments.probe_step, arguments.probe_lead)
     assert settings.options() == trim_bench.OPTIONS
+    assert settings.step_limits()[0] == trim_bench.PROBE_STEP
+    assert settings.lead == trim_bench.PROBE_LEAD
+
+
+def test_the_settings_before_the_study_can_still_be_asked_for():
+    arguments = trim_bench.argument_parser().parse_args(["--probe-step", "none",
+                                                         "--probe-lead", "5n"])
+    settings = trim_bench.Solver(arguments.reltol, arguments.probe_step, arguments.probe_lead)
+    assert settings == trim_bench.Solver()
     assert settings.step_limits() == trim_bench.STEP_LIMITS
 
 

@@ -80,6 +80,12 @@ FIRST_CODES = (10, 12, 0)
 RESTART_TOLERANCE = 0.5e-12
 # step limits of a probe and of its retries after "timestep too small"
 STEP_LIMITS = (5e-9, 0.5e-9, 0.1e-9)
+# The trim bench's own settings. Without a step limit in the probes the falling
+# thresholds at ss_cold came out some 11 ps early at reltol 1e-3 and 1e-4 alike,
+# while 10 ps steps agree with 5 ps and with reltol 1e-5 within 0.5 ps. A lead of
+# 0.5 ns spares the probes 4.5 ns of quiet time at that step.
+PROBE_STEP = 10e-12
+PROBE_LEAD = 0.5e-9
 
 
 class TrimBenchError(RuntimeError):
@@ -165,11 +171,12 @@ def argument_parser():
                                                  "and the code the binary search picks.")
     parser.add_argument("--reltol", type=reltol_value,
                         help="reltol of the settling run and the probes (default: OPTIONS)")
-    parser.add_argument("--probe-step", type=step_value,
-                        help="step limit of every probe, such as 10p, or none (default: none)")
-    parser.add_argument("--probe-lead", type=lead_value, default=SNAPSHOT_LEAD,
+    parser.add_argument("--probe-step", type=step_value, default=PROBE_STEP,
+                        help="step limit of every probe, such as 10p, or none for the "
+                             f"settling run's own (default: {PROBE_STEP * 1e12:g} ps)")
+    parser.add_argument("--probe-lead", type=lead_value, default=PROBE_LEAD,
                         help="time from a probe's start to its avalanche, such as 0.5n "
-                             f"(default: {SNAPSHOT_LEAD * 1e9:g} ns)")
+                             f"(default: {PROBE_LEAD * 1e9:g} ns)")
     return parser
 
 
