@@ -95,20 +95,20 @@ while side < 2
     delete all
     stop when time > $&tpause
     resume
+    * trig and targ, since a time read on its own near 10 us keeps only 10 ps
     let tfrom = cycle * 200e-9
-    meas tran edge when v(clk)=$&halfv rise=1 from=$&tfrom
     let slot = 4 * side + 2 * repeat
     if side = 0
       let fullv = 0.9 * vddv
-      meas tran bitmid when v(bit)=$&halfv rise=1 from=$&tfrom
-      meas tran bitfull when v(bit)=$&fullv rise=1 from=$&tfrom
+      meas tran tomid trig v(clk) val=$&halfv rise=1 td=$&tfrom targ v(bit) val=$&halfv rise=1 td=$&tfrom
+      meas tran tofull trig v(clk) val=$&halfv rise=1 td=$&tfrom targ v(bit) val=$&fullv rise=1 td=$&tfrom
     else
       let fullv = 0.1 * vddv
-      meas tran bitmid when v(bit)=$&halfv fall=1 from=$&tfrom
-      meas tran bitfull when v(bit)=$&fullv fall=1 from=$&tfrom
+      meas tran tomid trig v(clk) val=$&halfv rise=1 td=$&tfrom targ v(bit) val=$&halfv fall=1 td=$&tfrom
+      meas tran tofull trig v(clk) val=$&halfv rise=1 td=$&tfrom targ v(bit) val=$&fullv fall=1 td=$&tfrom
     end
-    let delay[slot] = bitmid - edge
-    let delay[slot + 1] = bitfull - edge
+    let delay[slot] = tomid
+    let delay[slot + 1] = tofull
     let repeat = repeat + 1
   end
   let side = side + 1
