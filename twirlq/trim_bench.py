@@ -6,13 +6,14 @@ transient of one avalanche and one CLK edge.
 
 Every probe starts from the same state of steady operation. A settling run fires
 one avalanche per 200 ns clock period from the operating point with CLK parked,
-and its node voltages are taken 5 ns before the avalanches of its second and third
-periods, while CLK is low and the latch precharged: one snapshot with q low and
-one with q high. A probe starts from one of them, with .ic on every node except
+and its node voltages are taken a short lead before the avalanches of its second
+and third periods (5 ns, or 0.5 ns in the trim bench's own settings), while CLK is
+low and the latch precharged: one snapshot with q low and one with q high. A probe starts from one of them, with .ic on every node except
 the trim pins and the array. With CLK low every node of the array is driven, so
 the probe's operating point sets the array for its own code, as static pins
 would. The probe then fires its avalanche, puts its CLK edge at the delay and
-ends 1.5 ns later. So every measured edge follows the same preceding period, and
+ends 1.5 ns later. The trim bench limits every probe's step to 10 ps, because the
+skews need it (doc/notes/trim-solver-tolerance-study.md). So every measured edge follows the same preceding period, and
 a probe costs one avalanche and one decision instead of a whole clock period.
 
 The decision is read as it forms: xa and xb, the latch's regenerating nodes, both
@@ -81,9 +82,9 @@ RESTART_TOLERANCE = 0.5e-12
 # step limits of a probe and of its retries after "timestep too small"
 STEP_LIMITS = (5e-9, 0.5e-9, 0.1e-9)
 # The trim bench's own settings. Without a step limit in the probes the falling
-# thresholds at ss_cold came out some 11 ps early at reltol 1e-3 and 1e-4 alike,
-# while 10 ps steps agree with 5 ps and with reltol 1e-5 within 0.5 ps. A lead of
-# 0.5 ns spares the probes 4.5 ns of quiet time at that step.
+# thresholds at ss_cold came out some 11 ps early, at reltol 1e-3 and 1e-4 alike.
+# 10 ps steps agree with 5 ps within 0.4 ps there (0.7 ps at tt). A lead of 0.5 ns
+# spares the probes 4.5 ns of quiet time at that step.
 PROBE_STEP = 10e-12
 PROBE_LEAD = 0.5e-9
 
@@ -94,7 +95,7 @@ class TrimBenchError(RuntimeError):
 
 @dataclass(frozen=True)
 class Solver:
-    """Tolerance of the search's decks and the step limit of its probes."""
+    """Tolerance of the search's decks, and the step limit and lead of its probes."""
     reltol: float | None = None
     probe_step: float | None = None
     lead: float = SNAPSHOT_LEAD
