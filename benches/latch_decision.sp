@@ -35,7 +35,7 @@ XFF ffq ffqn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 * One transient for the whole run, paused in every precharge phase to read BIT and
 * set q for the next edge, as in latch_eta. Each test edge follows a clear decision
 * the other way, so BIT toggles at it. The threshold is found separately after a
-* low and after a high decision, because the latch keeps some memory of the last one.
+* low and after a high decision, because the latch may keep some memory of the last one.
 .control
 stop when time > 150n
 tran 10n 15u

@@ -12,7 +12,7 @@ The settling run keeps its own 5 ns limit, and so does the probe that checks the
 
 ## Study at ss_cold
 
-Every run is the trim bench at ss_cold, nominal, on the extracted core, through `signoff sim tolerance/twirlq_tolerance.toml BENCH --corner ss_cold`, while other work kept the 8 cores loaded to between 6 and 15 runs, so bench_cpu_s reads high against an idle machine, by up to a factor of two (note on the trim search's cost). The step limit covers the whole probe, which starts at the lead and ends 1.5 ns after CLK (a run 3 ns after, when the latch has not started to decide).
+Every run is the trim bench at ss_cold, nominal, on the extracted core, through `signoff sim tolerance/twirlq_tolerance.toml BENCH --corner ss_cold`, while other work kept the 8 cores loaded to between 6 and 15 runs, so bench_cpu_s reads high against an idle machine, by up to a factor of two (note on the trim search's cost). The step limit covers the whole probe, from its snapshot a lead before the avalanche to 1.5 ns after CLK (3 ns when the latch has not yet started to decide).
 
 | Code | Before | 1e-3, 20 ps | 1e-3, 10 ps | 1e-3, 5 ps | 1e-4, 10 ps | 1e-5, 10 ps | 1e-3, 10 ps, 0.5 ns lead |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Skews are in ps. Each setting is compared with the next tighter one below. The j
 | 1e-4, 10 ps | 1e-5, 10 ps | 0.36 ps (code 13) | 0.32 ps | 0.02 ps | yes |
 | 1e-3, 10 ps, 0.5 ns lead | the same with a 5 ns lead | 0.01 ps | 0.01 ps | 0.01 ps | yes |
 
-So the step limit matters and the tolerance hardly does once the step is limited. Without a limit the whole table sat about 12 ps low (10.3 to 14.4 ps over the codes), enough to move the picked code from 11 to 9 and the range margin by 12 ps. Almost all of it is on the falling edge. Against the 10 ps run the falling thresholds came 9.5 to 12.7 ps early, while the rising ones moved by -1.1 to +3.0 ps. A tighter reltol alone does not mend this, which is what the tt runs of the earlier note (trim figures and the solver's tolerance) showed, where 1e-4 without a limit moved the skew by +2.1 to +6.1 ps. Between 10 ps and 5 ps, and between 1e-4 and 1e-5, the table moves by about +0.3 ps at every code alike, so the steps and the picked code do not move at all.
+So the step limit matters and the tolerance hardly does once the step is limited. Without a limit the whole table sat about 12 ps low (10.3 to 14.4 ps over the codes), enough to move the picked code from 11 to 9 and the range margin by 12 ps. Almost all of it is on the falling edge. Against the 10 ps run the falling thresholds came 9.5 to 12.7 ps early, while the rising ones moved by -1.1 to +3.0 ps. A tighter reltol alone does not mend this, which is what the tt runs of the earlier note (trim figures and the solver's tolerance) showed, where 1e-4 without a limit moved the skew by +2.1 to +6.1 ps. Between 10 ps and 5 ps, and between 1e-4 and 1e-5, the table moves by about +0.3 ps at every code alike, so the steps move by 0.04 ps at most and the picked code stays.
 
 The loosest setting that holds the judged figures within 0.5 ps of the next tighter one is reltol 1e-3 with 10 ps steps. Starting the probe 0.5 ns before its avalanche in place of 5 ns changes no skew by more than 0.01 ps and saves 20 % of the time, so we take that as well.
 
