@@ -51,8 +51,10 @@ Skews are in ps. Each setting is compared with the next tighter one below. The j
 | 1e-3, 10 ps | 1e-4, 10 ps | 0.29 ps (code 14) | 0.18 ps | 0.01 ps | yes |
 | 1e-4, 10 ps | 1e-5, 10 ps | 0.36 ps (code 13) | 0.32 ps | 0.02 ps | yes |
 | 1e-3, 10 ps, 0.5 ns lead | the same with a 5 ns lead | 0.01 ps | 0.01 ps | 0.01 ps | yes |
+| 1e-3, 5 ps, 0.5 ns lead | 1e-3, 2.5 ps, 0.5 ns lead | 0.29 ps (code 15) | 0.29 ps | 0.03 ps | yes |
+| 1e-3, 10 ps, 0.5 ns lead | 1e-3, 2.5 ps, 0.5 ns lead | 0.15 ps (code 11) | 0.15 ps | 0.06 ps | yes |
 
-So the step limit matters and the tolerance hardly does once the step is limited. Without a limit the whole table sat about 12 ps low (10.3 to 14.4 ps over the codes), enough to move the picked code from 11 to 9 and the range margin by 12 ps. Almost all of it is on the falling edge. Against the 10 ps run the falling thresholds came 9.5 to 12.7 ps early, while the rising ones moved by -1.1 to +3.0 ps. A tighter reltol alone does not mend this, which is what the tt runs of the earlier note (trim figures and the solver's tolerance) showed, where 1e-4 without a limit moved the skew by +2.1 to +6.1 ps. Between 10 ps and 5 ps, and between 1e-4 and 1e-5, the table moves by about +0.3 ps at every code alike, so the steps move by 0.04 ps at most and the picked code stays.
+So the step limit matters and the tolerance hardly does once the step is limited. Without a limit the whole table sat about 12 ps low (10.3 to 14.4 ps over the codes), enough to move the picked code from 11 to 9 and the range margin by 12 ps. Almost all of it is on the falling edge. Against the 10 ps run the falling thresholds came 9.5 to 12.7 ps early, while the rising ones moved by -1.1 to +3.0 ps. A tighter reltol alone does not mend this, which is what the tt runs of the earlier note (trim figures and the solver's tolerance) showed, where 1e-4 without a limit moved the skew by +2.1 to +6.1 ps. Between 10 ps and 5 ps, and between 1e-4 and 1e-5, the table moves by about +0.3 ps at every code alike, so the steps move by 0.04 ps at most and the picked code stays. A 2.5 ps run (638.9 CPU s) came out between the 10 ps and 5 ps runs, within 0.15 ps of 10 ps at every code, so below 10 ps the table only wanders by some 0.3 ps at ss_cold.
 
 The loosest setting that holds the judged figures within 0.5 ps of the next tighter one is reltol 1e-3 with 10 ps steps. Starting the probe 0.5 ns before its avalanche in place of 5 ns changes no skew by more than 0.01 ps and saves 20 % of the time, so we take that as well.
 
@@ -97,7 +99,7 @@ We kept 10 ps as the default, because the rule was set at ss_cold, the corner wi
 
 The old settings read 2.1 to 5.9 ps low at tt (3.4 ps on average), about what the earlier note saw between reltol 1e-3 and 1e-4 without a step limit. So in that comparison the tighter run was the better one.
 
-At tt the default took 143.3 CPU s against 112.0 before, 1.3 times as much, and 5 ps steps took 246.5 CPU s. At ss_cold 5 ps steps with the 0.5 ns lead took 409.6 CPU s against 279.0 for the default, with the same skews as 5 ps from the 5 ns lead to 0.01 ps. SS25
+At tt the default took 143.3 CPU s against 112.0 before, 1.3 times as much, and 5 ps steps took 246.5 CPU s. At ss_cold 5 ps steps with the 0.5 ns lead took 409.6 CPU s against 279.0 for the default, with the same skews as 5 ps from the 5 ns lead to 0.01 ps.
 
 ## Runs
 
