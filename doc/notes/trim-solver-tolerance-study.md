@@ -101,6 +101,23 @@ The old settings read 2.1 to 5.9 ps low at tt (3.4 ps on average), about what th
 
 At tt the default took 143.3 CPU s against 112.0 before, 1.3 times as much, and 5 ps steps took 246.5 CPU s. At ss_cold 5 ps steps with the 0.5 ns lead took 409.6 CPU s against 279.0 for the default, with the same skews as 5 ps from the 5 ns lead to 0.01 ps.
 
+## The eight ss_cold samples
+
+With the new default the trim bench ran at the eight mismatch samples of ss_cold on the extracted core (`signoff sim signoff/twirlq.toml trim --corner ss_cold --samples 8 -j 3` on commit 432e401, out folder build/runs/trim_ss_samples).
+
+| Sample | Picked code | Residual, ps | Untrimmed, ps | Largest step, ps | Range margin, ps | Probes | bench_cpu_s |
+|---|---|---|---|---|---|---|---|
+| 1 | 12 | 4.01 | 31.06 | 15.01 | 31.98 | 67 | 227.1 |
+| 2 | 15 | 39.60 | 101.66 | 14.92 | -39.60 | 65 | 220.5 |
+| 3 | 13 | 4.23 | 47.77 | 16.01 | 18.47 | 65 | 224.4 |
+| 4 | 13 | 3.42 | 45.18 | 14.88 | 18.18 | 63 | 226.4 |
+| 5 | 7 | 1.35 | -14.91 | 15.99 | 51.11 | 64 | 231.8 |
+| 6 | 12 | 4.17 | 32.21 | 15.61 | 32.83 | 65 | 229.9 |
+| 7 | 14 | 3.32 | 53.01 | 15.78 | 12.83 | 61 | 212.3 |
+| 8 | 11 | 5.54 | 25.25 | 14.86 | 36.66 | 63 | 215.7 |
+
+Against the CI run on commit d018737 with the old settings (untrimmed -26.4 to +83.9 ps, residual up to 19.9 ps, range margin down to -19.9 ps, both at sample 2, and steps of 15.1 to 16.7 ps at samples 3 to 6), the untrimmed skew moved up by about the 12 ps seen at nominal, so sample 2 now lies 39.6 ps beyond the trim's reach. The largest step still exceeds 15 ps at five samples (15.01 to 16.01 ps), so that miss is the circuit's and not the solver's.
+
 ## Runs
 
 | Run | Commit | Out folder |
