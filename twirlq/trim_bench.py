@@ -6,13 +6,14 @@ transient of one avalanche and one CLK edge.
 
 Every probe starts from the same state of steady operation. A settling run fires
 one avalanche per 200 ns clock period from the operating point with CLK parked,
-and its node voltages are taken 5 ns before the avalanches of its second and third
-periods, while CLK is low and the latch precharged: one snapshot with q low and
-one with q high. A probe starts from one of them, with .ic on every node except
+and its node voltages are taken a short lead before the avalanches of its second
+and third periods (5 ns, or 0.5 ns in the trim bench's own settings), while CLK is
+low and the latch precharged: one snapshot with q low and one with q high. A probe starts from one of them, with .ic on every node except
 the trim pins and the array. With CLK low every node of the array is driven, so
 the probe's operating point sets the array for its own code, as static pins
 would. The probe then fires its avalanche, puts its CLK edge at the delay and
-ends 1.5 ns later. So every measured edge follows the same preceding period, and
+ends 1.5 ns later. The trim bench limits every probe's step to 10 ps, because the
+skews need it (doc/notes/trim-solver-tolerance-study.md). So every measured edge follows the same preceding period, and
 a probe costs one avalanche and one decision instead of a whole clock period.
 
 The decision is read as it forms: xa and xb, the latch's regenerating nodes, both
@@ -24,6 +25,8 @@ on the integrating nodes na and nb, at 0.75 VDD, still moves with the delay and
 steers the next probe.
 """
 
+import argparse
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -40,7 +43,7 @@ EDGE = 50e-12
 # the settling run: two whole periods and the third period's q edge
 SETTLE_PERIODS = 2
 SNAPSHOT_LEAD = 5e-9
-# a probe: its avalanche SNAPSHOT_LEAD after its start, its end this long after CLK.
+# a probe: its avalanche a lead (SNAPSHOT_LEAD unless set) after its start, its end this long after CLK.
 # A probe near the threshold whose xa or xb has not yet fallen through X_LEVEL VDD
 # by then (the latch integrates for some 1.8 ns at ss_cold) is run again for twice
 # as long, and so are the probes after it.
@@ -78,10 +81,104 @@ FIRST_CODES = (10, 12, 0)
 RESTART_TOLERANCE = 0.5e-12
 # step limits of a probe and of its retries after "timestep too small"
 STEP_LIMITS = (5e-9, 0.5e-9, 0.1e-9)
+# The trim bench's own settings. Without a step limit in the probes the falling
+# thresholds at ss_cold came out some 11 ps early, at reltol 1e-3 and 1e-4 alike.
+# 10 ps steps agree with 5 ps within 0.4 ps there (0.7 ps at tt). A lead of 0.5 ns
+# spares the probes 4.5 ns of quiet time at that step.
+PROBE_STEP = 10e-12
+PROBE_LEAD = 0.5e-9
 
 
 class TrimBenchError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Solver:
+    """Tolerance of the search's decks, and the step limit and lead of its probes."""
+    reltol: float | None = None
+    probe_step: float | None = None
+    lead: float = SNAPSHOT_LEAD
+
+    def options(self):
+        if self.reltol is None:
+            return OPTIONS
+        return re.sub(r"reltol=\S+", f"reltol={self.reltol:g}", OPTIONS)
+
+    def tolerance(self):
+        return float(re.search(r"reltol=(\S+)", self.options()).group(1))
+
+    def step_limits(self):
+        if self.probe_step is None:
+            return STEP_LIMITS
+        return (self.probe_step, self.probe_step / 2, self.probe_step / 4)
+
+
+solver = Solver()
+
+
+def use_solver(settings):
+    """Settings for the rest of this process; the default keeps OPTIONS and STEP_LIMITS."""
+    global solver
+    solver = settings
+
+
+def reltol_value(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"reltol must be a number, got {text!r}") from None
+    if not 1e-7 <= value <= 1e-2:
+        raise argparse.ArgumentTypeError(f"reltol must lie between 1e-7 and 1e-2, got {text!r}")
+    return value
+
+
+TIME_UNITS = {"": 1.0, "s": 1.0, "ns": 1e-9, "n": 1e-9, "ps": 1e-12, "p": 1e-12,
+              "fs": 1e-15, "f": 1e-15}
+
+
+def time_value(text, what, least, most):
+    """A time such as 10p, 10ps or 1e-11 (seconds), between least and most."""
+    match = re.fullmatch(r"\s*([0-9.]+(?:e[-+]?[0-9]+)?)\s*([a-z]*)\s*", text.lower())
+    wrong = argparse.ArgumentTypeError(f"{what} must be a time such as 10p or 1e-11, got {text!r}")
+    if not match or match.group(2) not in TIME_UNITS:
+        raise wrong
+    try:
+        value = float(match.group(1)) * TIME_UNITS[match.group(2)]
+    except ValueError:
+        raise wrong from None
+    if not least <= value <= most:
+        raise argparse.ArgumentTypeError(f"{what} must lie between {least * 1e12:g} ps and "
+                                         f"{most * 1e12:g} ps, got {text!r}")
+    return value
+
+
+def step_value(text):
+    """A probe step limit, or none for the settling run's own limits."""
+    if text.strip().lower() == "none":
+        return None
+    return time_value(text, "probe step", 0.1e-12, STEP_LIMITS[0])
+
+
+def lead_value(text):
+    """Time from a probe's start to its avalanche. The settling run's snapshot is taken this
+    long before its avalanches, while CLK is low, so it must stay well after the previous
+    period's precharge began."""
+    return time_value(text, "probe lead", 0.2e-9, 20e-9)
+
+
+def argument_parser():
+    parser = argparse.ArgumentParser(description="Skew of twirlq_core at all 16 trim codes "
+                                                 "and the code the binary search picks.")
+    parser.add_argument("--reltol", type=reltol_value,
+                        help="reltol of the settling run and the probes (default: OPTIONS)")
+    parser.add_argument("--probe-step", type=step_value, default=PROBE_STEP,
+                        help="step limit of every probe, such as 10p, or none for the "
+                             f"settling run's own (default: {PROBE_STEP * 1e12:g} ps)")
+    parser.add_argument("--probe-lead", type=lead_value, default=PROBE_LEAD,
+                        help="time from a probe's start to its avalanche, such as 0.5n "
+                             f"(default: {PROBE_LEAD * 1e9:g} ns)")
+    return parser
 
 
 def avalanche_times():
@@ -90,7 +187,7 @@ def avalanche_times():
 
 def snapshot_times():
     """One snapshot before the avalanche of each period after the first."""
-    return avalanche_times()[1:] - SNAPSHOT_LEAD
+    return avalanche_times()[1:] - solver.lead
 
 
 def level(code, bit, vdd):
@@ -115,7 +212,8 @@ def settle_deck(corner):
         trim.append(f"Vtrim{bit} trimin{bit} 0 pwl({corners})")
     trim = "\n".join(trim)
     deck = deck_text(corner, arrivals.trigger_source(starts), clock_source, None,
-                     title="twirlq trim search, settling run", options=OPTIONS, trim=trim)
+                     title="twirlq trim search, settling run", options=solver.options(),
+                     trim=trim)
     stop = starts[-1] + 4e-9
     return deck + "\n".join([
         ".control",
@@ -217,11 +315,11 @@ class Prober:
 
     def deck_text(self, state):
         vdd = self.corner.vdd
-        trigger = arrivals.trigger_source([SNAPSHOT_LEAD])
+        trigger = arrivals.trigger_source([solver.lead])
         clock = f"Vclkin clkin 0 pwl(0 {vdd:.6g} 1 {vdd:.6g})"
         # static trim sources at midscale; each probe alters them to its own code
         deck = deck_text(self.corner, trigger, clock, skew.MIDSCALE,
-                         title="twirlq trim search, probes", options=OPTIONS)
+                         title="twirlq trim search, probes", options=solver.options())
         # the trim pins and the array take no initial condition: with CLK low every
         # node of the array is driven, so the operating point sets it for the code
         ics = "\n".join(f"+ v({node})={value:.9e}" for node, value in sorted(state.items())
@@ -229,7 +327,7 @@ class Prober:
         saves = " ".join(self.probes[v] for v in ("q", "state", "xa", "xb", "na", "nb"))
         return deck + f".ic\n{ics}\n.save {saves}\n.end\n"
 
-    def transient(self, code, clk, stop):
+    def transient(self, code, clk, stop, limits=None):
         """One probe's transient: the code on the pins from the start, CLK at clk."""
         vdd = self.corner.vdd
         commands = [f"alter vtrim{bit} dc = {level(code, bit, vdd):.6g}" for bit in range(4)]
@@ -243,31 +341,36 @@ class Prober:
         names = " ".join(self.probes[v] for v in ("q", "state", "xa", "xb", "na", "nb"))
         # A transient now and then stops with "timestep too small"; another step
         # limit takes the solver along another path.
-        for attempt, limit in enumerate(STEP_LIMITS):
+        limits = solver.step_limits() if limits is None else limits
+        for attempt, limit in enumerate(limits):
             try:
                 self.session.command([f"tran 0.25n {stop:.6e} 0 {limit:.3e}",
                                       f"wrdata {data.name} {names}"])
                 break
             except SimulationError as error:
                 if ("timestep too small" not in str(error).lower()
-                        or attempt == len(STEP_LIMITS) - 1):
+                        or attempt == len(limits) - 1):
                     raise
                 self.retries += 1
         self.count += 1
         waves = read_wrdata(data)
-        crossing, direction = q_crossing(waves.time, waves[self.probes["q"]], SNAPSHOT_LEAD, vdd,
+        crossing, direction = q_crossing(waves.time, waves[self.probes["q"]], solver.lead, vdd,
                                          stop=stop)
         if direction != self.direction:
             raise TrimBenchError("q toggled the wrong way in a probe")
         return waves, crossing
 
     def restart_error(self, settled):
-        """q's crossing with CLK held low, against the settling run's."""
-        _, crossing = self.transient(skew.MIDSCALE, None, SNAPSHOT_LEAD + 4e-9)
+        """q's crossing with CLK held low, against the settling run's.
+
+        This run keeps the settling run's step limits whatever the probes use, so it
+        checks the restart alone and not the solver's error with a probe step limit."""
+        _, crossing = self.transient(skew.MIDSCALE, None, solver.lead + 4e-9,
+                                     limits=STEP_LIMITS)
         return crossing - settled.crossing
 
     def probe(self, code, delay):
-        clk = SNAPSHOT_LEAD + delay
+        clk = solver.lead + delay
         while True:
             x, n = self.readouts(code, clk)
             if np.isfinite(x) or abs(n) > N_NEAR or 2 * self.after > LONGEST_AFTER:
