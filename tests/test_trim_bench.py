@@ -9,17 +9,23 @@ from twirlq.waveform import WaveformError, read_raw
 class FakeProber:
     """Readouts of an ideal latch whose thresholds depend on the code.
 
-    xa-xb flattens away from the threshold as on the extracted core (about 30 ps of
-    readout a ps near it, some 6 a ps at 25 ps) and is lost beyond 8 ps; na-nb
-    grows about 4 ps a ps, flattens slowly and has its zero 1.5 ps past the threshold.
+    xa-xb flattens away from the threshold as on the extracted core and is lost
+    beyond reach; na-nb grows n_gain ps a ps, flattens slowly and has its zero
+    1.5 ps past the threshold. The latch with the unit-cell array moves xa-xb about
+    2 ps a ps near the threshold, saturates it near 55 ps and moves na-nb about 1 ps
+    a ps. The one before it moved xa-xb 30 ps a ps, saturated near 120 ps, lost it
+    beyond 8 ps and moved na-nb 4 ps a ps.
     """
 
-    def __init__(self, direction, tau, knee=4.0, reach=8.0, n_zero=1.5):
+    def __init__(self, direction, tau, knee=27.0, reach=300.0, n_zero=1.5, x_top=55e-12,
+                 n_gain=1.0):
         self.direction = direction
         self.tau = tau
         self.knee = knee
         self.reach = reach
         self.n_zero = n_zero
+        self.x_top = x_top
+        self.n_gain = n_gain
         self.count = 0
         self.retries = 0
         self.log = []
@@ -29,10 +35,10 @@ class FakeProber:
         self.log.append((code, delay))
         offset = (delay - self.tau(code)) / 1e-12
         sign = -1 if self.direction == 1 else 1
-        n = sign * 4e-12 * 60 * np.tanh((offset - self.n_zero) / 60)
+        n = sign * self.n_gain * 1e-12 * 60 * np.tanh((offset - self.n_zero) / 60)
         # the prober runs a probe longer when na-nb is near zero and xa-xb unread
         near = abs(offset) < self.reach or abs(n) <= trim_bench.N_NEAR
-        x = sign * 120e-12 * np.tanh(offset / self.knee) if near else np.nan
+        x = sign * self.x_top * np.tanh(offset / self.knee) if near else np.nan
         if abs(offset) < 1e-6:
             x = sign * 1e-15
         decision = int(x < 0) if np.isfinite(x) else int(n < 0)
@@ -95,8 +101,16 @@ def test_a_decision_that_turns_back_stops_the_search():
                 return Probe(delay + 10e-12, result.x, result.n, 0)
             return result
 
-    prober = Noisy(1, rising)
+    # on the earlier latch's readouts, xa-xb is lost this far out
+    prober = Noisy(1, rising, knee=4.0, reach=8.0, x_top=120e-12, n_gain=4.0)
     with pytest.raises(TrimBenchError, match="turned back"):
+        trim_bench.find(prober, 8, rising(8) - 3e-12)
+
+    # The present latch reads xa-xb there, and the search follows the bad probe's
+    # readout to a bracket inverted by less than the solver's jitter. It must still
+    # stop with an error rather than return a threshold.
+    prober = Noisy(1, rising)
+    with pytest.raises(TrimBenchError):
         trim_bench.find(prober, 8, rising(8) - 3e-12)
 
 
@@ -252,7 +266,43 @@ def test_a_shorter_lead_moves_the_snapshots_up_to_the_avalanche():
         trim_bench.use_solver(trim_bench.Solver(probe_step=10e-12, lead=0.5e-9))
         snaps = trim_bench.snapshot_times()
         assert snaps == pytest.approx(trim_bench.avalanche_times()[1:] - 0.5e-9)
-    finally:
         trim_bench.use_solver(trim_bench.Solver())
-    assert trim_bench.snapshot_times() == pytest.approx(
-        trim_bench.avalanche_times()[1:] - trim_bench.SNAPSHOT_LEAD)
+        assert trim_bench.snapshot_times() == pytest.approx(
+            trim_bench.avalanche_times()[1:] - trim_bench.SNAPSHOT_LEAD)
+    finally:
+        trim_bench.use_solver(trim_bench.STUDIED)
+
+
+def test_every_bench_that_probes_starts_on_the_studied_settings():
+    assert trim_bench.solver == trim_bench.STUDIED
+    assert trim_bench.solver.step_limits()[0] == trim_bench.PROBE_STEP
+    assert trim_bench.solver.lead == trim_bench.PROBE_LEAD
+
+
+@pytest.mark.parametrize("direction,tau", [(1, rising), (-1, falling)])
+@pytest.mark.parametrize("start", [-150e-12, -30e-12, 5e-12, 120e-12])
+def test_the_earlier_latch_readouts_still_converge(direction, tau, start):
+    # the latch before the unit cells
+    prober = FakeProber(direction, tau, knee=4.0, reach=8.0, x_top=120e-12, n_gain=4.0)
+    found, _ = trim_bench.find(prober, 8, tau(8) + start)
+    assert abs(found - tau(8)) <= 0.3e-12
+    assert prober.count <= 10
+
+
+@pytest.mark.parametrize("direction,tau", [(1, rising), (-1, falling)])
+@pytest.mark.parametrize("start", [-250e-12, 250e-12])
+def test_a_saturated_readout_without_na_nb_still_reaches_a_far_threshold(direction, tau, start):
+    # falling q at ss_cold on the faster latch: xa-xb sits at its rail far from the
+    # threshold, and the losing integrating node stops above N_LEVEL, so na-nb is lost
+    class Saturated(FakeProber):
+        def probe(self, code, delay):
+            result = super().probe(code, delay)
+            offset = (delay - self.tau(code)) / 1e-12
+            sign = -1 if self.direction == 1 else 1
+            x = sign * self.x_top * np.tanh(offset / self.knee)
+            n = result.n if abs(offset) < self.reach else np.nan
+            return Probe(delay, float(x), float(n), int(x < 0))
+
+    prober = Saturated(direction, tau)
+    found, _ = trim_bench.find(prober, 8, tau(8) + start)
+    assert abs(found - tau(8)) <= 0.3e-12

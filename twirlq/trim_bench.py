@@ -12,8 +12,9 @@ low and the latch precharged: one snapshot with q low and one with q high. A pro
 the trim pins and the array. With CLK low every node of the array is driven, so
 the probe's operating point sets the array for its own code, as static pins
 would. The probe then fires its avalanche, puts its CLK edge at the delay and
-ends 1.5 ns later. The trim bench limits every probe's step to 10 ps, because the
-skews need it (doc/notes/trim-solver-tolerance-study.md). So every measured edge follows the same preceding period, and
+ends 1.5 ns later. Every probe's step is limited to 10 ps, because the skews need
+it (design note on the solver settings of the trim search). So every measured edge
+follows the same preceding period, and
 a probe costs one avalanche and one decision instead of a whole clock period.
 
 The decision is read as it forms: xa and xb, the latch's regenerating nodes, both
@@ -51,27 +52,34 @@ PROBE_AFTER = 1.5e-9
 LONGEST_AFTER = 6e-9
 N_NEAR = 15e-12
 X_LEVEL = 0.9
-N_LEVEL = 0.75
+N_LEVEL = 0.85
 # readout slopes near the threshold (ps of readout per ps of delay), from probes on
-# the extracted core at tt; they only steer the next probe
-X_SLOPE = 30.0
-N_SLOPE = 4.0
+# the extracted core at tt and ss_cold; they only steer the next probe. The latch with
+# the unit-cell array moves xa-xb about 2 ps per ps (30 before) and na-nb about 1 ps
+# per ps, and its losing node can stop above 0.75 VDD at ss_cold.
+X_SLOPE = 2.0
+N_SLOPE = 1.0
 # Two straddling probes closer than PAIR_WIDTH give the threshold by interpolation,
-# while both readouts lie within X_LINEAR (some 2 ps at tt; xa-xb flattens sooner at
-# ss_cold and in some mismatch samples), or once they are closer than FINE_WIDTH.
+# while both readouts lie within X_LINEAR (some 12 ps; xa-xb saturates near 55 ps),
+# or once they are closer than FINE_WIDTH.
 PAIR_WIDTH = 3e-12
-X_LINEAR = 60e-12
+X_LINEAR = 25e-12
 FINE_WIDTH = 0.5e-12
-# or once one of them lies within X_NEAR (about 0.6 ps), which the line then follows
-X_NEAR = 20e-12
-# a lone probe whose readout is this small (0.1 to 0.4 ps from the threshold) is
+# or once one of them lies within X_NEAR (some 3 ps), which the line then follows
+X_NEAR = 6e-12
+# a lone probe whose readout is this small (about 0.3 ps from the threshold) is
 # taken with the slope of the last pair
-X_ACCEPT = 12e-12
+X_ACCEPT = 0.6e-12
 NEXT_OFFSET = 0.3e-12
 OVERSHOOT = 0.15
-# xa-xb alone sizes the next step only this close (about 2 ps at tt); it flattens further out
-X_STEER = 60e-12
+# xa-xb alone sizes the next step only this close (some 15 ps); it saturates at 50 to
+# 65 ps
+X_STEER = 30e-12
 MAX_STEP = 300e-12
+# inside a bracket, xa-xb up to this size steps to the threshold
+X_TRUST = 30e-12
+# the least step from a saturated xa-xb with no na-nb
+SATURATED_STEP = 20e-12
 MAX_PROBES = 12
 APERTURE_GUESS = 100e-12
 STEP_GUESS = 3e-12
@@ -114,11 +122,13 @@ class Solver:
         return (self.probe_step, self.probe_step / 2, self.probe_step / 4)
 
 
-solver = Solver()
+# Every bench that probes (trim, model, model_check) starts on the studied settings.
+STUDIED = Solver(None, PROBE_STEP, PROBE_LEAD)
+solver = STUDIED
 
 
 def use_solver(settings):
-    """Settings for the rest of this process; the default keeps OPTIONS and STEP_LIMITS."""
+    """Settings for the rest of this process; Solver() gives those before the study."""
     global solver
     solver = settings
 
@@ -476,6 +486,14 @@ class Threshold:
             last = self.probes[-1]
             if np.isfinite(low.x) and np.isfinite(high.x) and low.x * high.x < 0:
                 estimate = float(np.clip(low.delay + width * low.x / (low.x - high.x), *inner))
+            elif np.isfinite(last.x) and abs(last.x) <= X_TRUST:
+                # xa-xb in its steep part puts the threshold within a ps, even near
+                # one end of a wide bracket, so step just past it
+                step = self.newton(last)
+                side = 1 if last.decision == self.before else -1
+                estimate = last.delay + step + side * (NEXT_OFFSET + OVERSHOOT * abs(step))
+                if not low.delay < estimate < high.delay:
+                    estimate = low.delay + 0.5 * width
             else:
                 estimate = last.delay + self.newton(last)
                 if not inner[0] <= estimate <= inner[1]:
@@ -483,6 +501,12 @@ class Threshold:
             return estimate
         last = self.probes[-1]
         step = self.newton(last)
+        # A saturated xa-xb with no na-nb underestimates the distance, so a search
+        # still on one side then at least doubles its last step.
+        if len(self.probes) > 1 and not np.isfinite(last.n):
+            previous = last.delay - self.probes[-2].delay
+            if previous * step > 0:
+                step = float(np.sign(step) * min(max(abs(step), 2 * abs(previous)), MAX_STEP))
         # past the estimate, so that the next probe lands on the other side
         side = 1 if last.decision == self.before else -1
         return last.delay + step + side * (NEXT_OFFSET + OVERSHOOT * abs(step))
@@ -493,6 +517,9 @@ class Threshold:
             step = self.step(last, "x", X_SLOPE)
             if abs(last.x) > X_STEER and np.isfinite(last.n):
                 step = np.sign(step) * max(abs(step), abs(self.step(last, "n", N_SLOPE)))
+            elif abs(last.x) > X_STEER:
+                # saturated, and the losing node stopped short of N_LEVEL
+                step = np.sign(step) * max(abs(step), SATURATED_STEP)
         elif np.isfinite(last.n):
             step = self.step(last, "n", N_SLOPE)
         else:
