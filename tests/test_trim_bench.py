@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from twirlq import skew, trim_bench
+from twirlq.corner import Corner
 from twirlq.trim_bench import Probe, TrimBenchError
 from twirlq.waveform import WaveformError, read_raw
 
@@ -306,3 +307,41 @@ def test_a_saturated_readout_without_na_nb_still_reaches_a_far_threshold(directi
     prober = Saturated(direction, tau)
     found, _ = trim_bench.find(prober, 8, tau(8) + start)
     assert abs(found - tau(8)) <= 0.3e-12
+
+
+def settle_corner(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt twirlq_core anode ibias\nxlat q clk twirlq_latch\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return Corner("tt", header, netlist, tmp_path, 1.2, 3.3, None)
+
+
+def test_a_settling_run_stopped_by_the_timestep_is_run_again_with_shorter_steps(tmp_path,
+                                                                              monkeypatch):
+    decks = []
+
+    def stopped(path, folder):
+        decks.append(path.read_text())
+        raise trim_bench.SimulationError("settle.sp failed (exit 1):\ndoAnalyses: TRAN:  "
+                                         "Timestep too small; trouble with node \"ibias\"")
+
+    monkeypatch.setattr(trim_bench, "run_batch", stopped)
+    with pytest.raises(trim_bench.SimulationError, match="Timestep too small"):
+        trim_bench.settle(settle_corner(tmp_path), tmp_path)
+    assert len(decks) == len(trim_bench.STEP_LIMITS)
+    for deck, limit in zip(decks, trim_bench.STEP_LIMITS):
+        assert f" 0 {limit:.3e}\n" in deck
+
+
+def test_a_settling_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
+    calls = []
+
+    def broken(path, folder):
+        calls.append(path)
+        raise trim_bench.SimulationError("settle.sp failed (exit 1):\nError: no such model")
+
+    monkeypatch.setattr(trim_bench, "run_batch", broken)
+    with pytest.raises(trim_bench.SimulationError, match="no such model"):
+        trim_bench.settle(settle_corner(tmp_path), tmp_path)
+    assert len(calls) == 1

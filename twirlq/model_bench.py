@@ -168,7 +168,7 @@ def model_parameters(corner, folder, codes=None):
     """
     folder = Path(folder)
     settled, blocks = settled_blocks(corner, folder)
-    counts = {"probes": 0, "solver_retries": 0}
+    counts = {"probes": 0, "solver_retries": settled[1].retries}
     probers = {}
     taus_fall = {}
     try:

@@ -205,7 +205,7 @@ def level(code, bit, vdd):
     return vdd * (1 - code_bits(code)[bit])
 
 
-def settle_deck(corner):
+def settle_deck(corner, step_limit=STEP_LIMITS[0]):
     starts = avalanche_times()
     clock = ["0 {vdd}"]
     for start in starts:
@@ -228,7 +228,7 @@ def settle_deck(corner):
     return deck + "\n".join([
         ".control",
         "set filetype=binary",
-        f"tran 0.25n {stop:.6e} 0 {STEP_LIMITS[0]:.3e}",
+        f"tran 0.25n {stop:.6e} 0 {step_limit:.3e}",
         "write settle.raw all",
         ".endc",
         ".end",
@@ -277,14 +277,25 @@ class Settled:
     """What the settling run gives each q direction: its snapshot and q's crossing."""
     state: dict
     crossing: float
+    # the settling run's step limit, which the restart check keeps
+    step_limit: float = STEP_LIMITS[0]
+    retries: int = 0
 
 
 def settle(corner, folder):
     folder = Path(folder)
     probes = probe_names(corner.netlist)
     path = folder / "settle.sp"
-    path.write_text(settle_deck(corner))
-    run_batch(path, folder)
+    # Like a probe, a settling run that stops with "timestep too small" is run again
+    # with a shorter step limit (seen at node ibias just after an avalanche).
+    for retries, limit in enumerate(STEP_LIMITS):
+        path.write_text(settle_deck(corner, limit))
+        try:
+            run_batch(path, folder)
+            break
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or retries == len(STEP_LIMITS) - 1:
+                raise
     names, data = read_raw(folder / "settle.raw")
     time = data[:, names.index("time")]
     q = data[:, names.index(probes["q"])]
@@ -293,7 +304,7 @@ def settle(corner, folder):
         crossing, direction = q_crossing(time, q, start, corner.vdd)
         if direction in settled:
             raise TrimBenchError("q did not alternate in the settling run")
-        settled[direction] = Settled(snapshot(names, data, when), crossing)
+        settled[direction] = Settled(snapshot(names, data, when), crossing, limit, retries)
     return settled
 
 
@@ -375,8 +386,8 @@ class Prober:
 
         This run keeps the settling run's step limits whatever the probes use, so it
         checks the restart alone and not the solver's error with a probe step limit."""
-        _, crossing = self.transient(skew.MIDSCALE, None, solver.lead + 4e-9,
-                                     limits=STEP_LIMITS)
+        limits = tuple(limit for limit in STEP_LIMITS if limit <= settled.step_limit)
+        _, crossing = self.transient(skew.MIDSCALE, None, solver.lead + 4e-9, limits=limits)
         return crossing - settled.crossing
 
     def probe(self, code, delay):
@@ -622,7 +633,7 @@ def trim_table(corner, folder):
     """Skew at every code; returns (skews, {code: (tau_r, tau_f)}, counts)."""
     settled = settle(corner, folder)
     taus = {}
-    counts = {"probes": 0, "solver_retries": 0, "restart_error_ps": 0.0}
+    counts = {"probes": 0, "solver_retries": settled[1].retries, "restart_error_ps": 0.0}
     for direction in (1, -1):
         prober = Prober(corner, folder, direction, settled[direction])
         try:
