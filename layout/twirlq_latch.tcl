@@ -3,7 +3,7 @@
 
 set base_cap 4.2
 set base_cap_w 6.0
-set base_cap_nb_w 3.8
+set base_cap_nb_w 3.3
 set hold_cap 6.0
 set lift_cap 4.0
 set ref_cap 18.0

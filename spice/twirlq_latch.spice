@@ -61,12 +61,11 @@ XMP8 nb clki VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * level and gives the threshold a memory of the previous sample.
 XMP9 tail clki VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* base load, cut with the 1.55u trim unit. na's cap is about 15 fF larger
-* than nb's, the same share of the node as before, which is meant to move the
-* drawn core's untrimmed skew by about -27 ps, to the middle of its spread
-* over the corners.
+* base load, cut with the 1.55u trim unit. na's cap is about 17 fF larger
+* than nb's, which puts the middle of the drawn core's untrimmed skew over the
+* corners and samples at code 8. Each 0.1u off XCB moves it by about -1.4 ps.
 XCA na VSS cap_cmim w=6u l=4.2u
-XCB nb VSS cap_cmim w=3.8u l=4.2u
+XCB nb VSS cap_cmim w=3.3u l=4.2u
 
 * trim array, released by CLK ahead of the buffered evaluation edge
 XTRIM na nb CLK TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS twirlq_trim
