@@ -164,6 +164,21 @@ result on BIT until the next rising edge. Because the latch only sees the
 frozen nodes, neither its kickback nor its integration time can favour one q
 edge over the other.
 
+**Decision time.** A clear input (held 300 mV from the latch's threshold)
+puts BIT at mid-rail 1.24 to 1.27 ns after CLK at ss_cold. Closer to the
+threshold the cross-coupled pair regenerates with a time constant tau of
+123 ps (BIT rising) and 122 ps (BIT falling) at ss_cold, so the delay grows
+by about 0.28 ns for each decade closer (latch_decision with held inputs
+from 300 mV to 0.3 mV, extracted latch, ``signoff sim`` on the tree of
+commit e7b656b). health_tests registers BIT on the falling CLK edge, 100 ns
+after the rising one. q crosses VREF 80 million times a second with a
+mid-rail slope of 1.0 to 1.75 V/ns, so a sample is still unresolved there
+only if it was held within about 10^-348 V of the threshold, a probability
+of about 10^-349 a bit. A bit is also checked at full level 2 ns after the
+rising edge, which the latch alone misses only for held inputs within
+1.0 mV (rising) or 0.2 mV (falling) of its threshold, 3e-5 to 5e-5 of all
+samples.
+
 **Bias.** q rises and falls with different delays and slopes, so the latch
 sees more high time than low time (or the reverse). We call this difference
 the skew, tau_f - tau_r, where tau_r and tau_f are the CLK delays after an

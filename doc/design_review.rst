@@ -394,3 +394,114 @@ schematic met. E1 to E3 are what the runs on its extracted netlist showed.
        of it, which a tolerance study of the skew would show (design note on
        the trim figures and the solver's tolerance).
      - Listed in ``signoff/pending`` (trim_solver_tolerance).
+
+Review of the drawn core
+------------------------
+
+The drawn core was read by one reviewer who had no part in its design (the
+specification, the plan, the netlists, the layout scripts and the design
+notes), and each finding was checked against the per-code skews, settling
+waveforms and eta tables of the CI run on commit 1e32772 (D1 to D5). The
+fixes changed the trim array, the latch's sizes and the flip-flop, not the
+architecture. The two findings on the model (D6, the hold instant that moves
+with the held level, and D7, a planted circuit fault that moves a model
+figure) are not closed here; they stand in ``signoff/pending`` as the model's
+edge prediction and the timer fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - serious
+     - The bit weights were uneven: bit 0 at 0.70 to 0.80 and bit 1 at 0.91
+       to 0.97 of bit 3's weight per unit, so the carry steps were 1.5 to 1.9
+       times the mean step (16.7 ps against a 9.2 ps mean at ss_cold sample
+       5). Each bit's shared bottom-plate net carried 3 to 21 fF of wiring a
+       unit, more on the nb side, and the precharge PMOS was the same in
+       every bit.
+     - The array is 30 identical unit cells, each a 1.55 um cap_cmim
+       (3.9 fF) over its own 0.3 um switch, 0.15 um select PMOS and 0.15 um
+       precharge PMOS, with the bottom-plate net inside the cell (2.79 to
+       3.09 fF of wiring each). In latch_eta on the extracted latch the
+       weights per unit spread over 7.3 % at tt and 7.5 % at ss_cold,
+       against 32 to 34 % before (commit fe12dfe; design note on the
+       unit-cell trim array). The plan's 5 % is still missed by bits 0 and
+       1 in the lower half of the codes (D2).
+     - ``latch_eta`` at every corner; ``trim`` at every corner and sample
+       (``trim_step``). In the CI run on commit 815445e the largest step was
+       7.98 to 12.05 ps over the 40 samples (12.5 to 16.7 ps at ss_cold
+       before).
+   * - D2
+     - serious
+     - The array acted about 30 % more per unit in the upper half of the
+       codes than in the lower, which alone would put the largest step near
+       1.15 times the mean.
+     - Most of it was the old array's uneven parasitics: in latch_eta the
+       upper half now acts 3.0 % (tt) and 5.1 % (ss_cold) more than the
+       lower, against 20 and 21 % before. Unequal base caps add about
+       1.5 points, and the rest grows steadily with the code, which points
+       to the tail following the pair's common mode. On the core, q's edges
+       are flatter where they cross the higher thresholds, which adds about
+       10 points (design note on the upper-half curvature).
+     - The same runs as D1. Partly open: ``trim_unit_weights`` in
+       ``signoff/pending``.
+   * - D3
+     - serious
+     - The untrimmed skew spanned -52.6 to +83.9 ps, as wide as the trim's
+       reach. stateb's asymmetry was +15 to +49 ps at tt and +44 to
+       +124 ps at ss_cold, because the drawn wiring on state slowed the
+       TSPC's deliberately weak falling path (0.45 by 0.13 um) to a 321 ps
+       edge.
+     - Both TSPC paths and the stateb inverter were made strong (falling
+       path 1 um, evaluate 2 um, MP4 3 um, stateb inverter 2.2 and 8 um) and
+       the q stage's pull-up switch widened to 6 um. q's skew over the 40
+       samples (q_skew bench, extracted core) went from a 155 ps span to
+       82 ps, and stateb's share from 114 ps to 33 ps (commit 9b85adb;
+       design notes on the flip-flop's state fall and the q stage's corner
+       drift). nb's base cap then centred the spread at code 8 (design note
+       on the untrimmed skew's centring).
+     - ``trim`` at every corner and sample (``trim_untrimmed``,
+       ``trim_range``, ``trim_residual``). In the CI run on commit 815445e
+       the untrimmed skew spans -44.1 to +38.3 ps (within 41.2 ps of its
+       centre), the residual is 0.05 to 4.3 ps and the least range margin
+       16.9 ps, every trim row met.
+   * - D4
+     - serious
+     - Clear decisions took up to 1.97 ns at ss_cold with about 250 fF on
+       each of na and nb, so a sample held close to VREF could miss the
+       2 ns at which BIT must be valid, and the ss_cold capture verdict
+       depended on the arrival seed.
+     - 1.55 um units, base caps of 6u and 3.3u by 4.2u, a 280 uA tail and
+       CLK routed on Metal4 past the array. Clear decisions (300 mV held)
+       take 1.28 ns at ss_cold and 0.90 ns at tt (latch_decision on the
+       extracted latch, commit fe12dfe). The regeneration time constant is
+       123 ps at ss_cold (165 ps before).
+     - ``latch_decision`` at ss_cold and tt over held inputs from 300 mV to
+       0.3 mV (design note on the latch's regeneration time constant);
+       ``capture`` at every corner (``capture_bit_errors``), no bit error at any corner in the CI run on
+       commit 815445e; and
+       capture at ss_cold with arrival seeds 23 and 37, outside CI, no bit
+       error in either (``signoff sim`` of the seeds configuration on the
+       tree of commit e7b656b).
+   * - D5
+     - serious
+     - The trim figures were not shown converged: at tt nominal the skew
+       moved by +2.1 to +6.1 ps between reltol 1e-3 and 1e-4, and ss_cold
+       was not studied.
+     - A study of the 16 skews at ss_cold showed that the step limit, not
+       the tolerance, mattered. Without one the skews read 10 to 14 ps low,
+       mostly on the falling thresholds. With 10 ps steps in every probe,
+       reltol 1e-3 lies within 0.41 ps of 5 ps steps and within 0.29 ps of
+       reltol 1e-4 on every judged figure, and 1e-4 within 0.36 ps of 1e-5.
+       Every bench that probes now runs at reltol 1e-3 with 10 ps probe
+       steps (design note on the solver settings of the trim search).
+     - The study's table in that note. Still open as
+       ``trim_solver_tolerance``: at tt the chosen setting lies 0.50 to
+       0.73 ps from 5 ps steps, and the study ran on the latch before the
+       unit-cell array.

@@ -16,6 +16,8 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 
 ## Results
 
+`.ci/run` on commit 815445e in a clean clone with the specification's files beside it, after the trim array was rebuilt from identical unit cells, the latch made faster and the flip-flop's timing paths made strong, took about 71 minutes on this 8-core machine. Its last verdict line was SIGNOFF FAIL only because the planted timer fault is now caught (model_agreement 2.17 % at tt) while `signoff/pending` still listed it as missed; that row is removed. On the extracted core every trim row is met at all 40 samples: residual 0.05 to 4.3 ps, largest step 7.98 to 12.05 ps, least range margin 16.9 ps, untrimmed skew -44.1 to +38.3 ps. Capture has no bit error at any corner, the channel at tt draws 297.1 uW with no bit error of 50, and the model's bias after trim is 1.5e-5 to 5.2e-4 at the 40 samples. Only the model's edge prediction (1.9 to 16.1 ps against 2 ps) stays open among the rows. The table below still holds the figures of the earlier run on commit 1d788b5 where they have not been restated here.
+
 The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off runs on its extracted netlist. On that netlist the front end, the down-shifter and the flip-flop do their job at every corner. The first drawn latch was too slow and too skewed, and it has since been redrawn with a stronger tail and larger, unequal base caps (design notes on the latch's decision time and extracted skew). The limits are the specification's, and the rows that still fail stand in `signoff/pending`.
 
 `.ci/run` on commit 1d788b5 in a fresh clone, with the specification's files beside it and an empty HOME, took 64 minutes on this 8-core machine and exited 0: SIGNOFF OPEN for twirlq (every failure on the pending list) and SIGNOFF PASS for twirlq_core. A second run on commit 7597629, after changes to documents and pending reasons only and a behaviour-neutral tidy of the model's block-simulation code, took 71 minutes and gave the same verdicts and failing items. The transistor figures are the same as in the earlier runs on commits b4e480f, d018737 and 574559f, which had the same circuit and benches without the model. The figures below come from the run on 1d788b5, all on the extracted core, and the model's parameters come from the same extracted core.
@@ -112,7 +114,7 @@ Everything of the specification that is not met or not built yet stands in `sign
 
 ## Layout
 
-twirlq_core is one top cell with the four leaves placed left to right as `xfe`, `xls`, `xtff` and `xlat` and wired by hand in the channels between them, about 268 um by 120 um (32,191 um2 in the DRC run on commit 5592f79). Each leaf is drawn by its own Magic script from the kit's device generators, with the matched parts as the design needs them: the IBIAS diode beside its ibq copy and the timer mirror, the timer node kept inside its cluster so that XCT sets the hold-off, each q-stage reference in the middle of its copies with dummies, the input pair, switches and regeneration pairs side by side with dummies, the trim units and base caps in one array with each bit's groups about its centre, and the VREF resistors interleaved. The latch is drawn as two mirror-image halves about the trim array's axis, with the na, xa and qs side above it and the nb, xb and vs side below, its load inverters and SR latch beside the regeneration devices and its clock buffer beside the clki column, so that every switching net couples to both sides alike. `make layout` builds it in a few seconds, and the analog configuration checks it with the kit's DRC and LVS and extracts the netlist that every core bench simulates.
+twirlq_core is one top cell with the four leaves placed left to right as `xfe`, `xls`, `xtff` and `xlat` and wired by hand in the channels between them, about 268 um by 120 um (32,191 um2 in the DRC run on commit 5592f79). Each leaf is drawn by its own Magic script from the kit's device generators, with the matched parts as the design needs them: the IBIAS diode beside its ibq copy and the timer mirror, the timer node kept inside its cluster so that XCT sets the hold-off, each q-stage reference in the middle of its copies with dummies, the input pair, switches and regeneration pairs side by side with dummies, the trim's 30 unit cells in two rows around the base caps, each unit with its own switch, select and precharge devices under its cap and each bit's units placed point-symmetrically about the array's centre, and the VREF resistors interleaved. The latch is drawn as two mirror-image halves about the trim array's axis, with the na, xa and qs side above it and the nb, xb and vs side below, its load inverters and SR latch beside the regeneration devices and its clock buffer beside the clki column, so that every switching net couples to both sides alike. `make layout` builds it in a few seconds, and the analog configuration checks it with the kit's DRC and LVS and extracts the netlist that every core bench simulates.
 
 ![twirlq_core layout](doc/twirlq_core_layout.png)
 
@@ -124,7 +126,8 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s, then the trim bench's settling run for the model's dead time and the model on the same arrivals | all five | 240 s | 680 to 777 s, 1445 s at sf (one solver retry) |
 | channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1620 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
-| latch_decision | deck | twirlq_latch alone, delay from the CLK edge to clki and to BIT with q 0.3 V off VREF; no row uses it, so the sign-off skips it | while designing (`make sim BENCH=latch_decision`) | | about 95 CPU s at tt |
+| latch_decision | deck | twirlq_latch alone: finds the latch's own threshold, then holds q a distance dv above and below it and prints the delay from CLK to BIT at mid-rail and at full level; no row uses it, so the sign-off skips it | while designing (`signoff sim signoff/twirlq.toml latch_decision --corner ss_cold --at dv=0.3,0.1,0.03,0.01,0.003,0.001,0.0003`) | | about 5 CPU minutes a point, at reltol 1e-5 |
+| q_skew | command | the trim bench's settling run at code 8: q's rise and fall delays to VREF and their difference, and the same for stateb and the held node qs; no row uses it | while designing | | 10 to 19 CPU s |
 | trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 129 to 222 s at tt, ff_hot, sf and fs (57 to 88 probes), 239 to 317 s at ss_cold |
 | health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 0.9 CPU s |
 | health_reset | command | the Icarus reset test | once | 5 s | 0.4 CPU s |
@@ -139,7 +142,7 @@ The dead time runs from the avalanche onset (the arrival that starts it) to the 
 
 The capture and channel benches measure their own dead time first and set the arrival rate from it as lambda_A = lambda_D / (1 - lambda_D tau_d) for 80 Mc/s detected. Arrivals come from a seeded Poisson generator. Each avalanche of the SPAD model must toggle q exactly once, and no second toggle may fall before that avalanche's re-arm. Each latched bit is compared with q taken against VREF at the rising CLK edge. A sample whose edge lies within 250 ps of a q crossing is counted as ambiguous and not judged, but BIT must still hold a full logic level from 2 ns after the edge to the next one.
 
-The trim bench finds, for each code, the CLK delay after the avalanche at which the latch's decision turns, tau_r for a rising q and tau_f for a falling one, and the skew is tau_f - tau_r. A settling run fires one avalanche per 200 ns clock period from the operating point with CLK parked, and saves every node voltage 5 ns before the avalanches of its second and third periods, while the latch is precharged: one state before a rising q and one before a falling q. Each probe is then one short transient from one of these states, with `.ic` on every node except the trim pins and the array, which the operating point sets for the probe's code because all their nodes are driven while CLK is low. The probe fires the avalanche, puts the CLK edge at its delay and ends 1.5 ns later. So every measured edge follows the same preceding period, as in steady operation, and a decision costs one q edge rather than a whole clock period. Restarted with CLK held low, a probe repeats the settling run's q crossing to within 1e-5 ps (extracted core, tt nominal, a script around the bench's own functions on the tree of commit 15188d9), and the bench stops if it ever misses by 0.5 ps. Each probe reads the decision as it forms: xa and xb both start to fall from VDD, and the time by which xa falls through 0.9 VDD before xb is zero where the latch is balanced and moves steadily for some 8 ps either side. Two probes that straddle the threshold, at most 3 ps apart, give tau by interpolation, and a lone probe within a few tenths of a ps is taken with the slope of the last pair; further out the same time on na and nb steers the next probe. Midscale starts from q's crossing in the settling run, code 9 a typical step from it, codes 10, 12 and 0 on ever longer baselines, and every other code from the line through its measured neighbours, so most codes take two probes. A transient that stops with "timestep too small" is repeated with shorter step limits. The binary search then picks the code from the 16 measured skews (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes, the range margin, its probes, retries and the restart check (design note on the trim search's cost).
+The trim bench finds, for each code, the CLK delay after the avalanche at which the latch's decision turns, tau_r for a rising q and tau_f for a falling one, and the skew is tau_f - tau_r. A settling run fires one avalanche per 200 ns clock period from the operating point with CLK parked, and saves every node voltage 0.5 ns before the avalanches of its second and third periods, while the latch is precharged: one state before a rising q and one before a falling q. Each probe is then one short transient from one of these states, with `.ic` on every node except the trim pins and the array, which the operating point sets for the probe's code because all their nodes are driven while CLK is low. The probe fires the avalanche 0.5 ns after its start, puts the CLK edge at its delay and ends 1.5 ns later, with its time step limited to 10 ps throughout, because without that limit the falling thresholds came out 10 to 14 ps early at ss_cold (design note on the solver settings of the trim search). So every measured edge follows the same preceding period, as in steady operation, and a decision costs one q edge rather than a whole clock period. Restarted with CLK held low, a probe repeats the settling run's q crossing to within 1e-5 ps (extracted core, tt nominal, a script around the bench's own functions on the tree of commit 15188d9), and the bench stops if it ever misses by 0.5 ps. Each probe reads the decision as it forms: xa and xb both start to fall from VDD, and the time by which xa falls through 0.9 VDD before xb is zero where the latch is balanced and moves by about 2 ps per ps of CLK delay near it, saturating some 25 ps either side. Two probes that straddle the threshold, at most 3 ps apart, give tau by interpolation, and a lone probe within a few tenths of a ps is taken with the slope of the last pair; further out the same time on na and nb steers the next probe. Midscale starts from q's crossing in the settling run, code 9 a typical step from it, codes 10, 12 and 0 on ever longer baselines, and every other code from the line through its measured neighbours, so most codes take two probes. A probe or settling run that stops with "timestep too small" is repeated with shorter step limits. The binary search then picks the code from the 16 measured skews (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes, the range margin, its probes, retries and the restart check (design note on the trim search's cost).
 
 ## Timed model
 
@@ -170,10 +173,10 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The q stage's pull-up sources are short PMOS mirrored from a second reference (pbias), which is itself fed from ibq through a long-channel NMOS pair. Sources gated straight on ibq with long channels dumped their channel charge into q. Both of the q stage's currents still follow the bench current.
 - The front end decouples its IBIAS diode with 55 fF and feeds the ibq copy through a 20 ns low-pass, because the hold-off timer kicks the diode node at every event.
 - The dead-time deck reports the worst of one isolated avalanche and a second arrival swept from re-arm through the end of recharge, as the second review asked.
-- The trim bench measures each decision in a short transient restarted from a snapshot of steady operation, and reads it on the latch's regenerating nodes as it forms, in place of the plan's runs of two avalanches 12 ns apart and its bisection to 1 ps. The plan's runs would give each edge a different history (second review, case 2), and a bisection of every code costs some seven decisions a code. At tt nominal on the extracted core its thresholds lay within 0.21 ps of a bisection of the decision at codes 0, 8 and 15 on both edges (probe script before commit 15188d9, design note on the trim search's cost). The trim search runs at reltol 1e-3, because at 1e-4 it costs about twice as much. Against 1e-4 the thresholds at tt nominal on the extracted core move by 7 to 15 ps, mostly on both edges alike, and the skew by 2 to 6 ps (runs named in the design note on the trim figures and the solver's tolerance), so the figures are not shown to be converged (design note on the trim figures and the solver's tolerance, listed in `signoff/pending`). Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
+- The trim bench measures each decision in a short transient restarted from a snapshot of steady operation, and reads it on the latch's regenerating nodes as it forms, in place of the plan's runs of two avalanches 12 ns apart and its bisection to 1 ps. The plan's runs would give each edge a different history (second review, case 2), and a bisection of every code costs some seven decisions a code. At tt nominal on the extracted core its thresholds lay within 0.21 ps of a bisection of the decision at codes 0, 8 and 15 on both edges (probe script before commit 15188d9, design note on the trim search's cost). The trim search runs at reltol 1e-3 with every probe's step limited to 10 ps. A study of the 16 skews at ss_cold put that setting within 0.41 ps of 5 ps steps and within 0.29 ps of reltol 1e-4 on every figure that the rows judge, while without the step limit the skews read 10 to 14 ps low at any tolerance. At tt the setting lies 0.50 to 0.73 ps from 5 ps steps, just over the 0.5 ps the study asked, which stays listed in `signoff/pending` (design note on the solver settings of the trim search). Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
 - The dead-time deck instantiates twirlq_core, so the same deck serves the sign-off configuration and the drawn core's own, and it runs at reltol 1e-3 with 0.5 ns steps.
 - The q stage's references and the bias chain feeding them are four units each, which halves their threshold sigma for about 36 uW more bias power.
-- The base caps on na and nb are about 150 fF and 120 fF (11.6u and 9.4u by 8.4u) rather than the first cut's 39 fF. They grew with the latch's tail current (215 uA, 1.5 times the first cut's), which the drawn latch needs to decide within 2 ns at ss_cold, so that the step stays near 12 ps at tt. The plan has equal base caps. They differ by about 28 fF to move the drawn core's untrimmed skew, +26 ps at tt and -11 to +65 ps over the corners with equal caps, by about -27 ps to the middle of its spread (design notes on the latch's decision time and extracted skew).
+- The base caps on na and nb are 6u and 3.3u by 4.2u (about 38 and 21 fF), and the trim unit is a 1.55 um cap_cmim (3.9 fF) rather than the generator's 2 um default, so each integrating node carries about 150 fF in place of about 250 fF and the latch, with a 280 uA tail, decides a clear input in 1.28 ns at ss_cold. The plan has equal base caps. They differ by about 17 fF, which puts the middle of the untrimmed skew over the corners and samples at code 8 (design notes on the unit-cell trim array and on the untrimmed skew's centring).
 - The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew (first trim run on the assembled core at tt, schematic). The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps (flip-flop with the final latch over the five corners, schematic). Edge speed no longer sets the skew, but each code moved the skew by about 18 ps until the base caps grew (see the design notes).
 - health_tests registers BIT once on the falling CLK edge and both tests count from that register, where the plan has it sampled on the rising edge after the latch decides. BIT is valid only from 2 ns after the rising edge, so a rising-edge register would need a delayed clock, and the second review asks for the falling edge.
 - The model sweep sets eta for 250 ps of model skew rather than at 0.1. With the step-and-slope edges measured at tt, eta 0.1 lies below the rising step and gives 392 ps, and eta 0.247 gives 250 ps (model_sweep in the CI run on commit 7597629, extracted core), and the review's reason for the sweep, a skew near 250 ps, is what the figure needs.

@@ -77,4 +77,26 @@ so at the health tests' register the chance of an unresolved bit is nil for any 
 
 A first sweep on commit 67f683f read each delay as the difference of two times taken alone with meas. ngspice keeps such a time to 7 digits, so the falling cases, which come after 10 us in the run, were rounded to 10 ps and their local slopes came out wrong by up to 6 ps. The deck now measures each delay with trig and targ.
 
-These are the baseline for the redrawn latch, which is to be run through the same deck.
+These are the baseline for the redrawn latch.
+
+## The latch with the unit-cell array
+
+The same deck on the redrawn latch (1.55 um units, base caps 6u and 3.8u by 4.2u, 280 uA tail, CLK on Metal4 past the array) at ss_cold. Its threshold at code 8 sits 26.6 mV above VDD/2.
+
+| dV | BIT rising, mid-rail | BIT rising, full | BIT falling, mid-rail | BIT falling, full |
+|---|---|---|---|---|
+| 300 mV | 1.273 | 1.382 | 1.241 | 1.294 |
+| 100 mV | 1.413 | 1.522 | 1.351 | 1.404 |
+| 30 mV | 1.529 | 1.638 | 1.424 | 1.478 |
+| 10 mV | 1.626 | 1.735 | 1.499 | 1.552 |
+| 3 mV | 1.760 | 1.869 | 1.624 | 1.677 |
+| 1 mV | 1.896 | 2.005 | 1.758 | 1.810 |
+| 0.3 mV | 2.044 | 2.153 | 1.904 | 1.957 |
+
+Fitted over 0.3 to 3 mV, tau is 123 ps with BIT rising (t0 1.044 ns to mid-rail, 1.152 ns to full level) and 122 ps with BIT falling (t0 0.918 and 0.971 ns), against 165 and 163 ps on the old latch. The local slopes from 10 to 3, 3 to 1 and 1 to 0.3 mV are 111, 124 and 123 ps rising and 104, 122 and 121 ps falling.
+
+At the falling CLK edge the chance of an unresolved bit is now about 10^-349 at ss_cold. The capture check at 2 ns is no longer close: the latch alone reaches full level by 2 ns at ss_cold for any held input more than about 1.0 mV (BIT rising) or 0.2 mV (BIT falling) from its threshold, which is 3e-5 to 5e-5 of all samples, a 0.06 to 0.1 % chance of at least one among the capture bench's 20 bits. tt was not run on this latch.
+
+| Run | Netlist | Commit |
+|---|---|---|
+| `signoff sim signoff/twirlq.toml latch_decision --corner ss_cold --at dv=0.3,0.1,0.03,0.01,0.003,0.001,0.0003`, nominal | extracted latch | the tree of e7b656b (XCB 3.8u; commit 815445e then narrowed XCB to 3.3u, about 2 fF less on nb) |
