@@ -6,8 +6,8 @@ transient of one avalanche and one CLK edge.
 
 Every probe starts from the same state of steady operation. A settling run fires
 one avalanche per 200 ns clock period from the operating point with CLK parked,
-and its node voltages are taken a short lead before the avalanches of its second
-and third periods (5 ns, or 0.5 ns in the trim bench's own settings), while CLK is
+and its node voltages are taken a short lead (0.5 ns) before the avalanches of its
+second and third periods, while CLK is
 low and the latch precharged: one snapshot with q low and one with q high. A probe starts from one of them, with .ic on every node except
 the trim pins and the array. With CLK low every node of the array is driven, so
 the probe's operating point sets the array for its own code, as static pins
@@ -44,7 +44,7 @@ EDGE = 50e-12
 # the settling run: two whole periods and the third period's q edge
 SETTLE_PERIODS = 2
 SNAPSHOT_LEAD = 5e-9
-# a probe: its avalanche a lead (SNAPSHOT_LEAD unless set) after its start, its end this long after CLK.
+# a probe: its avalanche the solver's lead after its start, its end this long after CLK.
 # A probe near the threshold whose xa or xb has not yet fallen through X_LEVEL VDD
 # by then (the latch integrates for some 1.8 ns at ss_cold) is run again for twice
 # as long, and so are the probes after it.
@@ -89,7 +89,7 @@ FIRST_CODES = (10, 12, 0)
 RESTART_TOLERANCE = 0.5e-12
 # step limits of a probe and of its retries after "timestep too small"
 STEP_LIMITS = (5e-9, 0.5e-9, 0.1e-9)
-# The trim bench's own settings. Without a step limit in the probes the falling
+# The studied settings. Without a step limit in the probes the falling
 # thresholds at ss_cold came out some 11 ps early, at reltol 1e-3 and 1e-4 alike.
 # 10 ps steps agree with 5 ps within 0.4 ps there (0.7 ps at tt). A lead of 0.5 ns
 # spares the probes 4.5 ns of quiet time at that step.

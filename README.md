@@ -123,12 +123,12 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | Bench | Form | What it runs | Corners | Budget per run | Measured per run |
 |---|---|---|---|---|---|
 | dead_time | deck | twirlq_core with the SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 30 s | not printed by a deck; 24 s at tt for the schematic core on a loaded machine (`signoff sim`) |
-| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s, then the trim bench's settling run for the model's dead time and the model on the same arrivals | all five | 240 s | 680 to 777 s, 1445 s at sf (one solver retry) |
-| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1620 s |
+| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s, then the trim bench's settling run for the model's dead time and the model on the same arrivals | all five | 240 s | 569 to 621 s, 1067 s at ss_cold |
+| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1419 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone: finds the latch's own threshold, then holds q a distance dv above and below it and prints the delay from CLK to BIT at mid-rail and at full level; no row uses it, so the sign-off skips it | while designing (`signoff sim signoff/twirlq.toml latch_decision --corner ss_cold --at dv=0.3,0.1,0.03,0.01,0.003,0.001,0.0003`) | | about 5 CPU minutes a point, at reltol 1e-5 |
 | q_skew | command | the trim bench's settling run at code 8: q's rise and fall delays to VREF and their difference, and the same for stateb and the held node qs; no row uses it | while designing | | 10 to 19 CPU s |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 129 to 222 s at tt, ff_hot, sf and fs (57 to 88 probes), 239 to 317 s at ss_cold |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 190 to 254 s at tt, ff_hot, sf and fs, 280 to 314 s at ss_cold (10 ps probe steps, 323 MOS) |
 | health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 0.9 CPU s |
 | health_reset | command | the Icarus reset test | once | 5 s | 0.4 CPU s |
 | flow | command | the stock OpenROAD flow of health_tests, slow and fast corners | once | 5 min | 121 CPU s |
@@ -136,7 +136,7 @@ twirlq_core is one top cell with the four leaves placed left to right as `xfe`, 
 | model_check | command | as model, with the rising and falling thresholds at codes 0, 8 and 15; prints the model's falling thresholds at codes 0 and 15 against the transistors' | all five | none in the plan | 57 to 77 s |
 | model_sweep | command | the settling run on twirlq_core, then 1e7 model bits at each of five detected rates at 250 ps of skew | tt | 5 min | 50 s |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the last sign-off run, `.ci/run` on commit 7597629, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine. A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection that it replaced, which needed 115 to 166 of them (design note on the trim search's cost). In that run the 40 trim runs took 7,719 CPU s, the 40 model runs 2,485 s, the five capture runs 4,353 s, the channel 1,620 s, model_check 326 s, the flow 121 s and the model sweep 50 s, and the timer fault's five capture runs another 3,059 s: about 330 CPU minutes with the decks, against the plan's 200 CPU minutes (45 minutes on 8 cores). CI took 71 minutes of wall time on 8 cores. The run on commit 1d788b5, the same benches, took 64 minutes and about 300 CPU minutes (the models configuration's rows 34 minutes and its planted faults 27). The CI run on commit b4e480f, before the model, health tests and flow, took 40 minutes.
+The measured times of capture, channel and trim are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the last sign-off run, `.ci/run` on commit 815445e in a clean clone, which took about 71 minutes of wall time on 8 cores (47.7 minutes of rows and 22.9 of planted faults), against the 30 aimed at and the 45 allowed, and is listed in `signoff/pending` (bench_cpu); the model runs took 60 to 107 CPU s there. The other figures and the paragraph below come from the earlier run, `.ci/run` on commit 7597629, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine. A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection that it replaced, which needed 115 to 166 of them (design note on the trim search's cost). In that run the 40 trim runs took 7,719 CPU s, the 40 model runs 2,485 s, the five capture runs 4,353 s, the channel 1,620 s, model_check 326 s, the flow 121 s and the model sweep 50 s, and the timer fault's five capture runs another 3,059 s: about 330 CPU minutes with the decks, against the plan's 200 CPU minutes (45 minutes on 8 cores). CI took 71 minutes of wall time on 8 cores. The run on commit 1d788b5, the same benches, took 64 minutes and about 300 CPU minutes (the models configuration's rows 34 minutes and its planted faults 27). The CI run on commit b4e480f, before the model, health tests and flow, took 40 minutes.
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
