@@ -403,10 +403,11 @@ specification, the plan, the netlists, the layout scripts and the design
 notes), and each finding was checked against the per-code skews, settling
 waveforms and eta tables of the CI run on commit 1e32772 (D1 to D5). The
 fixes changed the trim array, the latch's sizes and the flip-flop, not the
-architecture. The two findings on the model (D6, the hold instant that moves
-with the held level, and D7, a planted circuit fault that moves a model
-figure) are not closed here; they stand in ``signoff/pending`` as the model's
-edge prediction and the timer fault.
+architecture. The two findings on the model are not in this table. D6, the
+hold instant that moves with the held level, stands in ``signoff/pending``
+as the model's edge prediction. D7, a planted circuit fault that moves a
+model figure, is met by the timer fault, which now moves the toggle count by
+2.17 % at tt and fails model_agreement (CI run on commit 7038787).
 
 .. list-table::
    :header-rows: 1

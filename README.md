@@ -16,41 +16,35 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 
 ## Results
 
-`.ci/run` on commit 815445e in a clean clone with the specification's files beside it, after the trim array was rebuilt from identical unit cells, the latch made faster and the flip-flop's timing paths made strong, took about 71 minutes on this 8-core machine. Its last verdict line was SIGNOFF FAIL only because the planted timer fault is now caught (model_agreement 2.17 % at tt) while `signoff/pending` still listed it as missed; that row is removed. On the extracted core every trim row is met at all 40 samples: residual 0.05 to 4.3 ps, largest step 7.98 to 12.05 ps, least range margin 16.9 ps, untrimmed skew -44.1 to +38.3 ps. Capture has no bit error at any corner, the channel at tt draws 297.1 uW with no bit error of 50, and the model's bias after trim is 1.5e-5 to 5.2e-4 at the 40 samples. Only the model's edge prediction (1.9 to 16.1 ps against 2 ps) stays open among the rows. The table below still holds the figures of the earlier run on commit 1d788b5 where they have not been restated here.
-
-The core is drawn, passes the kit's DRC and LVS, and every bench of the sign-off runs on its extracted netlist. On that netlist the front end, the down-shifter and the flip-flop do their job at every corner. The first drawn latch was too slow and too skewed, and it has since been redrawn with a stronger tail and larger, unequal base caps (design notes on the latch's decision time and extracted skew). The limits are the specification's, and the rows that still fail stand in `signoff/pending`.
-
-`.ci/run` on commit 1d788b5 in a fresh clone, with the specification's files beside it and an empty HOME, took 64 minutes on this 8-core machine and exited 0: SIGNOFF OPEN for twirlq (every failure on the pending list) and SIGNOFF PASS for twirlq_core. A second run on commit 7597629, after changes to documents and pending reasons only and a behaviour-neutral tidy of the model's block-simulation code, took 71 minutes and gave the same verdicts and failing items. The transistor figures are the same as in the earlier runs on commits b4e480f, d018737 and 574559f, which had the same circuit and benches without the model. The figures below come from the run on 1d788b5, all on the extracted core, and the model's parameters come from the same extracted core.
+`.ci/run` on commit 7038787 in a clean clone, with the specification's files beside it and an empty HOME, took 52 minutes on this 8-core machine (30 of them the rows of twirlq and 20 its planted faults) and exited 0: SIGNOFF OPEN for twirlq, whose one failing row, the model's edge prediction, is on the pending list, and SIGNOFF PASS for twirlq_core. Every figure below comes from that run. The core is drawn, passes the kit's DRC and LVS, and every bench runs on its extracted netlist, and the model's parameters come from the same extracted core. Every binding row of the specification is met at every corner and at the 40 mismatch samples, with CLK driven as every bench drives it (datasheet, Operating conditions). The rows and parts still open stand in `signoff/pending`.
 
 | Figure | Limit | Result | Netlist | Where |
 |---|---|---|---|---|
-| Dead time, worst of an isolated avalanche and one just after re-arm | 4 to 8 ns | 6.43 to 6.58 ns | extracted | dead_time, five corners |
-| Dead time on the drawn core's own configuration | 4 to 8 ns | 6.45 to 6.50 ns, met | extracted | core_dead_time, tt, ss_cold, ff_hot |
-| Detected events that did not toggle q, extra toggles, toggles inside a dead time | 0 | 0, 0 and 0 at every corner (315 to 327 events) | extracted | capture, five corners |
-| Detected rate of the capture run | 70 to 90 Mc/s | 77.2 to 80.1 Mc/s | extracted | capture, as above |
-| Latched bits wrong against q or not at a full level 2 ns after the edge (of 20) | 0 | 0 at tt, ff_hot, sf and fs; 1 at ss_cold, fails (in `signoff sim` on 6fbb6a8 that bit was a sample 150 ps from a q crossing, which settled at 2.43 ns) | extracted | capture, as above |
+| Dead time, worst of an isolated avalanche and one just after re-arm | 4 to 8 ns | 6.43 to 6.57 ns | extracted | dead_time, five corners |
+| Dead time on the drawn core's own configuration | 4 to 8 ns | 6.47 to 6.51 ns | extracted | core_dead_time, tt, ss_cold, ff_hot |
+| Detected events that did not toggle q, extra toggles, toggles inside a dead time | 0 | 0, 0 and 0 at every corner (316 to 326 events) | extracted | capture, five corners |
+| Detected rate of the capture run | 70 to 90 Mc/s | 77.5 to 79.9 Mc/s | extracted | capture, as above |
+| Latched bits wrong against q or not at a full level 2 ns after the edge (of 20) | 0 | 0 at every corner, with 0 to 2 ambiguous samples not judged | extracted | capture, as above |
 | Latched bits wrong (of 50) | 0 | 0; 797 events, 0 missed or extra toggles, 79.1 Mc/s | extracted | channel, tt |
-| Power from VDD and VDDHV at 80 Mc/s | 350 uW | 297.0 uW (VDD 117.4 uW, VDDHV 179.6 uW) | extracted | channel, tt |
-| Residual skew after trim | 10 ps | 0.3 to 5.1 ps at tt, 0.6 to 4.6 ps at ff_hot, 0.3 to 3.0 ps at fs, 1.1 to 19.9 ps at ss_cold (over the limit at sample 2), 0.6 to 26.7 ps at sf (over at sample 2) | extracted | trim, eight samples at each corner (the same figures as `signoff sim` on abcd875) |
-| Largest skew step between adjacent codes | 15 ps | 10.0 to 14.9 ps at tt, ff_hot, sf and fs; 12.5 to 16.7 ps at ss_cold, over the limit at samples 3 to 6 | extracted | trim, as above |
-| Range margin of the end codes | 0 ps or more | +15.7 to +47.4 ps at tt, +16.8 to +43.4 ps at ff_hot; -1.0 to +48.9 ps at fs, -19.9 to +53.2 ps at ss_cold and -26.7 to +31.7 ps at sf, below zero at 5 of the 40 samples | extracted | trim, as above |
-| Untrimmed skew at code 8 (reported) | none | -15.1 to +37.4 ps at tt, -6.0 to +29.0 ps at ff_hot, -52.6 to -1.9 ps at fs, -26.4 to +83.9 ps at ss_cold, +23.2 to +78.0 ps at sf | extracted | trim, as above |
-| eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.031 to 0.035, missed | extracted latch (signoff says "on the schematic" because the bench's kit driver cells come from their SPICE netlists) | latch_eta, five corners |
-| Largest eta step, latch alone (own stretch row) | 0.010 | 0.0073 to 0.0085 | extracted latch | as above |
-| DRC and LVS of twirlq_core | 0 errors, match | 0 errors, 170 devices and 11 ports match, 32,191 um2, 977 fF of wiring | layout | twirlq_core.toml |
-| Bias after the model's own trim, 1e7 bits at 80 Mc/s and 5 MHz | 1e-3 | 3.4e-6 to 4.6e-4 at 39 of 40 samples; 1.22e-3 at sf sample 2, fails (the model's search ends at code 15 with 25.6 ps of model skew, beyond the trim's reach as on the transistors) | model on the extracted core's figures | model, eight samples at each corner |
-| Lag-1 correlation, same runs | 2e-3 | 4.9e-6 to 6.4e-4 | model | as above |
+| Power from VDD and VDDHV at 80 Mc/s | 350 uW | 297.1 uW (VDD 117.6 uW, VDDHV 179.5 uW) | extracted | channel, tt |
+| Residual skew after trim | 10 ps | 0.07 to 3.5 ps at tt, 0.7 to 3.9 ps at ss_cold, 0.05 to 3.3 ps at ff_hot, 2.0 to 4.3 ps at sf, 0.1 to 3.7 ps at fs | extracted | trim, eight samples at each corner |
+| Largest skew step between adjacent codes | 15 ps | 8.9 to 9.4 ps at tt, 11.1 to 12.1 ps at ss_cold, 8.0 to 8.7 ps at ff_hot, 8.9 to 9.4 ps at sf, 8.5 to 9.0 ps at fs | extracted | trim, as above |
+| Range margin of the end codes | 0 ps or more | +45.1 to +59.0 ps at tt, +36.1 to +66.6 ps at ss_cold, +43.4 to +55.1 ps at ff_hot, +22.0 to +50.1 ps at sf, +16.9 to +40.9 ps at fs | extracted | trim, as above |
+| Untrimmed skew at code 8 (reported) | none | -17.7 to +7.7 ps at tt, -8.0 to +35.9 ps at ss_cold, -15.5 to +4.8 ps at ff_hot, +10.6 to +38.3 ps at sf, -44.1 to -19.5 ps at fs | extracted | trim, as above |
+| eta range about code 8, latch alone (own stretch row) | 0.040 or more | 0.0366 to 0.0386, missed | extracted latch (signoff says "on the schematic" because the bench's kit driver cells come from their SPICE netlists) | latch_eta, five corners |
+| Largest eta step, latch alone (own stretch row) | 0.010 | 0.0057 to 0.0060 | extracted latch | as above |
+| DRC and LVS of twirlq_core | 0 errors, match | 0 errors, 238 devices and 11 ports match, 35,797 um2, 1168 fF of wiring | layout | twirlq_core.toml |
+| Bias after the model's own trim, 1e7 bits at 80 Mc/s and 5 MHz | 1e-3 | 1.5e-5 to 5.2e-4 (worst sf sample 2) | model on the extracted core's figures | model, eight samples at each corner |
+| Lag-1 correlation, same runs | 2e-3 | 3.5e-6 to 8.4e-4 | model | as above |
 | Bits and detected rate of the model run | 1e7, 78 to 82 Mc/s | 1e7 and 80.00 Mc/s at every sample | model | as above |
-| Bias against detected rate at 250 ps of model skew, r^2 of a straight line over 20 to 100 Mc/s | 0.99 | 0.99997, with 0.99877 expected from the sampling noise of 1e7 bits a point; slope 1.233e-4 per Mc/s against 1.25e-4 from equation 1 | model | model_sweep, tt |
-| Model toggle count against the transistors on the capture bench's own arrivals | 2 % | 0.63 % at tt, 0.61 % at ss_cold, 1.27 % at ff_hot, 0.31 % at sf, 1.26 % at fs | model and extracted | capture, five corners |
-| Falling thresholds at codes 0 and 15 predicted by the model from its rising ones (own row) | 2 ps | 2.5 ps at tt, 14.0 ps at ss_cold, 3.5 ps at ff_hot, 2.9 ps at sf, 7.6 ps at fs, fails (design note on the model's edge prediction) | model and extracted | model_check, five corners |
-| Health bench: mismatches against the reference model, stuck and P(1) = 0.6 streams flagged, alarms on the clean stream | 0, flagged, flagged, 0 | 0 mismatches in 53,825 bit periods, both flagged (P(1) = 0.6 in its first window), 0 alarms on 10,240 bits of the model at typical | RTL | health |
+| Bias against detected rate at 250 ps of model skew, r^2 of a straight line over 20 to 100 Mc/s | 0.99 | 0.99972, with 0.99881 expected from the sampling noise of 1e7 bits a point; slope 1.252e-4 per Mc/s against 1.25e-4 from equation 1 | model | model_sweep, tt |
+| Model toggle count against the transistors on the capture bench's own arrivals | 2 % | 0.32 % at tt, 0.31 % at ss_cold, 1.27 % at ff_hot, 0.94 % at sf, 1.26 % at fs | model and extracted | capture, five corners |
+| Falling thresholds at codes 0 and 15 predicted by the model from its rising ones (own row) | 2 ps | 1.9 ps at tt, 16.1 ps at ss_cold, 5.2 ps at ff_hot, 4.4 ps at sf, 5.4 ps at fs, fails (design note on the model's edge prediction) | model and extracted | model_check, five corners |
+| Health bench: mismatches against the reference model, stuck and P(1) = 0.6 streams flagged, alarms on the clean stream | 0, flagged, flagged, 0 | 0 mismatches in 53,825 bit periods, both flagged, 0 alarms on 10,240 bits of the model at typical | RTL | health |
 | Outputs unknown after reset | 0 | 0 of 32,836 output checks | RTL | health_reset |
-| Worst setup and hold slack at the slow and fast corners with a 5 % derate, violations after detailed routing | 0 ns or more, 0 | +39.30 ns setup (the reset's recovery check at the slow corner), +0.070 ns hold (an output at the fast corner), 0 violations | routed | flow |
+| Worst setup and hold slack at the slow and fast corners with a 5 % derate, violations after detailed routing | 0 ns or more, 0 | +39.30 ns setup, +0.070 ns hold, 0 violations | routed | flow |
 
-Three of the four planted faults were caught in that run: the one-shot's timing capacitor left out of the front end (schematic and layout) took the dead time to 16.7 to 25.2 ns and failed the dead_time row, the adaptive proportion count not restarted at the window boundary gave 18,000 mismatches in the health bench, and a trim switch's drain left open in the layout failed LVS of the analog configuration. The timer's reset device cut to 0.15 um was not caught: the model's toggle count against the transistors' came to 0.31 to 1.87 % over the five corners, inside the 2 % of model_agreement (design note on the timer fault, listed in `signoff/pending`).
-
-On the schematic the same design meets most of the trim rows. The trim rows through `signoff sim` on commit aba5341 (schematic, with the first cut's latch tail and equal 8.4u base caps) gave a residual of 0.0 to 6.4 ps at all 40 samples, a largest step of 9.7 to 15.6 ps (over 15 ps only at ss_cold sample 5), a range margin of -0.5 to 64.6 ps (below zero only at sf sample 5) and an untrimmed skew of -70.7 to +58.4 ps. The capture bench on the schematic at tt (`signoff sim` on the tree of commit f144b52) had no bit error.
+All four planted faults were caught in that run. The one-shot's timing capacitor left out of the front end (schematic and layout) took the dead time to 16.6 to 26.2 ns and failed the dead_time row. The adaptive proportion count not restarted at the window boundary gave 18,000 mismatches in the health bench. The timer's reset device cut to 0.15 um moved the model's toggle count against the transistors' by 2.17 % at tt (0.31 to 2.17 % over the five corners) and failed model_agreement. A trim switch's drain left open in the layout failed LVS of the analog configuration.
 
 ## Set-up
 
@@ -87,13 +81,14 @@ The project needs these tools on the machine:
 
 ## Open items
 
-Everything of the specification that is not met or not built yet stands in `signoff/pending`, with its reason and best figure, and CI prints that list after the sign-off run. The main items are:
+Everything of the specification that is not met or not built yet stands in `signoff/pending`, with its reason and best figure, and CI prints that list after the sign-off run. Its items are:
 
-- The drawn latch. The first drawn latch decided 2.5 to 4.5 ns after the CLK edge and moved the untrimmed skew by up to +248 ps. The redrawn latch decides within 2 ns except for a sample taken close to a q crossing at ss_cold, and its untrimmed skew lies within -11 to +65 ps over the corners at nominal before centring (design notes on the latch's extracted skew and decision time). The trim step at ss_cold rose with the tail current.
-- The spread of the untrimmed skew, -52.6 to +83.9 ps over the 40 samples and mostly from the flip-flop's mismatch and the corner drift, is about as wide as the trim's reach, even on the schematic. The residual misses at 2 of the 40 samples and the range at 5, and the step exceeds 15 ps at four ss_cold samples.
-- The model's own check. Its falling thresholds at codes 0 and 15, predicted from the rising ones and the hold instant at midscale, miss the transistors' by 2.5 to 14 ps against 2 ps, because the trim moves the decision on a rising q further than on a falling one (design note on the model's edge prediction).
-- The planted fault on the timer's reset. A reset device cut to 0.15 um shortens the dead time of close events, but moves the model's toggle count by less than the 2 % that model_agreement allows, and a weaker reset holds the next avalanche instead (design note on the timer fault).
-- The simulation cost of the extracted core, over the plan's per-run budgets: the trim probes take 129 to 317 CPU s a run against 150 s, the model 51 to 87 s against 60 s, capture 680 to 1445 s against 240 s and the channel 1620 s against 600 s (CI run on commit 7597629). CI takes 64 to 71 minutes on 8 cores against the 45 asked, a quarter of it the timer fault's capture runs, and its 300 to 330 CPU minutes, measured with every core busy, are not shown to fit CI's 120 minutes on a 2-core machine.
+- The model's own check. Its falling thresholds at codes 0 and 15, predicted from the rising ones and the hold instant at midscale, miss the transistors' by 1.9 to 16.1 ps against 2 ps, because the trim moves the decision on a rising q further than on a falling one (design note on the model's edge prediction).
+- The solver tolerance of the trim figures. With 10 ps probe steps at reltol 1e-3 the skews lie within 0.41 ps of 5 ps steps at ss_cold but 0.50 to 0.73 ps from them at tt, over the 0.5 ps asked, and the study ran on the latch before the unit-cell array (design note on the solver settings of the trim search).
+- The crossings. On an earlier drawing of the latch the capture bench failed 1 bit of 20 at the slow_cold and ss_bcs crossings (`make crossings` on commit 7eb4ba2, `doc/crossings.rst`), and the crossings have not been run on the present latch.
+- Two figures of the plan: the q stage's rise and fall currents match to about 3 % (1 sigma, estimate) against 1 %, and the trim's weights per unit spread over 7.3 % at tt and 7.5 % at ss_cold against 5 % (design notes on the unit-cell trim array and the upper-half curvature).
+- The main job, `make`, took 10 min 39 s from a clean clone of commit f317c6b against the 5 minutes asked.
+- The simulation cost of the extracted core, over the plan's per-run budgets: the trim search takes 125 to 198 CPU s a run against 150 s, the model 46 to 79 s against 60 s, capture 389 to 762 s against 240 s and the channel 914 s against 600 s (CI run on commit 7038787). CI took 52 minutes on 8 cores against the 30 aimed at and the 45 allowed, and its CPU time is not shown to fit CI's 120 minutes on a 2-core machine.
 
 ## Repository
 
@@ -114,29 +109,31 @@ Everything of the specification that is not met or not built yet stands in `sign
 
 ## Layout
 
-twirlq_core is one top cell with the four leaves placed left to right as `xfe`, `xls`, `xtff` and `xlat` and wired by hand in the channels between them, about 268 um by 120 um (32,191 um2 in the DRC run on commit 5592f79). Each leaf is drawn by its own Magic script from the kit's device generators, with the matched parts as the design needs them: the IBIAS diode beside its ibq copy and the timer mirror, the timer node kept inside its cluster so that XCT sets the hold-off, each q-stage reference in the middle of its copies with dummies, the input pair, switches and regeneration pairs side by side with dummies, the trim's 30 unit cells in two rows around the base caps, each unit with its own switch, select and precharge devices under its cap and each bit's units placed point-symmetrically about the array's centre, and the VREF resistors interleaved. The latch is drawn as two mirror-image halves about the trim array's axis, with the na, xa and qs side above it and the nb, xb and vs side below, its load inverters and SR latch beside the regeneration devices and its clock buffer beside the clki column, so that every switching net couples to both sides alike. `make layout` builds it in a few seconds, and the analog configuration checks it with the kit's DRC and LVS and extracts the netlist that every core bench simulates.
+twirlq_core is one top cell with the four leaves placed left to right as `xfe`, `xls`, `xtff` and `xlat` and wired by hand in the channels between them, about 293 um by 122 um (35,797 um2 in the CI run on commit 7038787). Each leaf is drawn by its own Magic script from the kit's device generators, with the matched parts as the design needs them: the IBIAS diode beside its ibq copy and the timer mirror, the timer node kept inside its cluster so that XCT sets the hold-off, each q-stage reference in the middle of its copies with dummies, the input pair, switches and regeneration pairs side by side with dummies, the trim's 30 unit cells in two rows around the base caps, each unit with its own switch, select and precharge devices under its cap and each bit's units placed point-symmetrically about the array's centre, and the VREF resistors interleaved. The latch is drawn as two mirror-image halves about the trim array's axis, with the na, xa and qs side above it and the nb, xb and vs side below, its load inverters and SR latch beside the regeneration devices and its clock buffer beside the clki column, so that every switching net couples to both sides alike. `make layout` builds it in a few seconds, and the analog configuration checks it with the kit's DRC and LVS and extracts the netlist that every core bench simulates.
 
 ![twirlq_core layout](doc/twirlq_core_layout.png)
 
 ## Benches
 
+Every bench drives CLK at the pin of the core or the latch from a kit sg13g2_inv_1 fed by a 50 ps source, with no wire on the net. The hold switches and the trim array's precharge gates sit on CLK itself, and a slower CLK edge raises the untrimmed skew at ss_cold, so the trim figures hold for that drive and the datasheet states it under its operating conditions.
+
 | Bench | Form | What it runs | Corners | Budget per run | Measured per run |
 |---|---|---|---|---|---|
 | dead_time | deck | twirlq_core with the SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 30 s | not printed by a deck; 24 s at tt for the schematic core on a loaded machine (`signoff sim`) |
-| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s, then the trim bench's settling run for the model's dead time and the model on the same arrivals | all five | 240 s | 569 to 621 s, 1067 s at ss_cold |
-| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 1419 s |
+| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s, then the trim bench's settling run for the model's dead time and the model on the same arrivals | all five | 240 s | 389 to 418 s, 762 s at ss_cold |
+| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 914 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone: finds the latch's own threshold, then holds q a distance dv above and below it and prints the delay from CLK to BIT at mid-rail and at full level; no row uses it, so the sign-off skips it | while designing (`signoff sim signoff/twirlq.toml latch_decision --corner ss_cold --at dv=0.3,0.1,0.03,0.01,0.003,0.001,0.0003`) | | about 5 CPU minutes a point, at reltol 1e-5 |
 | q_skew | command | the trim bench's settling run at code 8: q's rise and fall delays to VREF and their difference, and the same for stateb and the held node qs; no row uses it | while designing | | 10 to 19 CPU s |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 190 to 254 s at tt, ff_hot, sf and fs, 280 to 314 s at ss_cold (10 ps probe steps, 323 MOS) |
-| health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 0.9 CPU s |
-| health_reset | command | the Icarus reset test | once | 5 s | 0.4 CPU s |
-| flow | command | the stock OpenROAD flow of health_tests, slow and fast corners | once | 5 min | 121 CPU s |
-| model | command | the trim bench's settling run and probes on twirlq_core for the model's parameters, the model's own code search, then 1e7 model bits | all five, 8 samples each | 60 s | 51 to 87 s (66 to 87 s at ss_cold), about 10 s of it the model's 1e7 bits (9.8 to 10.2 CPU s for 1e7 bits of `tests/cases/model_tt.params` alone, on the tree of commit bcc73c1) |
-| model_check | command | as model, with the rising and falling thresholds at codes 0, 8 and 15; prints the model's falling thresholds at codes 0 and 15 against the transistors' | all five | none in the plan | 57 to 77 s |
-| model_sweep | command | the settling run on twirlq_core, then 1e7 model bits at each of five detected rates at 250 ps of skew | tt | 5 min | 50 s |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 125 to 165 s at tt, ff_hot, sf and fs, 165 to 198 s at ss_cold (10 ps probe steps, 323 MOS) |
+| health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 0.6 CPU s |
+| health_reset | command | the Icarus reset test | once | 5 s | 0.2 CPU s |
+| flow | command | the stock OpenROAD flow of health_tests, slow and fast corners | once | 5 min | 59 CPU s |
+| model | command | the trim bench's settling run and probes on twirlq_core for the model's parameters, the model's own code search, then 1e7 model bits | all five, 8 samples each | 60 s | 46 to 62 s, 70 to 79 s at ss_cold, about 10 s of it the model's 1e7 bits (9.8 to 10.2 CPU s for 1e7 bits of `tests/cases/model_tt.params` alone, on the tree of commit bcc73c1) |
+| model_check | command | as model, with the rising and falling thresholds at codes 0, 8 and 15; prints the model's falling thresholds at codes 0 and 15 against the transistors' | all five | none in the plan | 50 to 85 s |
+| model_sweep | command | the settling run on twirlq_core, then 1e7 model bits at each of five detected rates at 250 ps of skew | tt | 5 min | 36 s |
 
-The measured times of capture, channel and trim are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the last sign-off run, `.ci/run` on commit 815445e in a clean clone, which took about 71 minutes of wall time on 8 cores (47.7 minutes of rows and 22.9 of planted faults), against the 30 aimed at and the 45 allowed, and is listed in `signoff/pending` (bench_cpu); the model runs took 60 to 107 CPU s there. The other figures and the paragraph below come from the earlier run, `.ci/run` on commit 7597629, where up to eight runs shared the eight cores and each run's CPU seconds grow by up to twice those on an idle machine. A trim probe costs about 2 to 4 CPU s under that load (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection that it replaced, which needed 115 to 166 of them (design note on the trim search's cost). In that run the 40 trim runs took 7,719 CPU s, the 40 model runs 2,485 s, the five capture runs 4,353 s, the channel 1,620 s, model_check 326 s, the flow 121 s and the model sweep 50 s, and the timer fault's five capture runs another 3,059 s: about 330 CPU minutes with the decks, against the plan's 200 CPU minutes (45 minutes on 8 cores). CI took 71 minutes of wall time on 8 cores. The run on commit 1d788b5, the same benches, took 64 minutes and about 300 CPU minutes (the models configuration's rows 34 minutes and its planted faults 27). The CI run on commit b4e480f, before the model, health tests and flow, took 40 minutes.
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit 7038787, where up to eight runs shared the eight cores. In that run the 40 trim runs took 6,073 CPU s, the 40 model runs 2,327 s, the five capture runs 2,365 s, the channel 914 s, model_check 311 s, the flow 59 s and the model sweep 36 s, and the timer fault's five capture runs another 2,336 s. The whole of `.ci/run` took 268 CPU minutes (user and system time) and 52 minutes of wall time on 8 cores (30 minutes of rows and 20 of planted faults), against the plan's 200 CPU minutes and the 30 minutes aimed at and 45 allowed, and stays listed in `signoff/pending` (bench_cpu). A trim probe cost about 2 to 4 CPU s in the CI run on commit 7597629 (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection that it replaced, which needed 115 to 166 of them (design note on the trim search's cost).
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
@@ -148,7 +145,7 @@ The trim bench finds, for each code, the CLK delay after the avalanche at which 
 
 `model/twirlq_model.sv` is a behavioural model of the channel in SystemVerilog, built once by `make build` with Verilator into `build/model/`. Arrivals come from a seeded Poisson generator (splitmix64 and its own logarithm, so the bits do not depend on the C library) or from an arrival file. An arrival within the dead time of the last detection is dropped, and each detection toggles q. Each q edge is its old rail until a delay after the avalanche onset, then a step and the mid-rail slope. At every rising CLK edge the latch holds q a fixed time later and compares it with eta VDD, so a rising q is read high from tau_r = d_r + (eta VDD - s_r) / k_r after the onset and a falling q low from tau_f = d_f + ((1 - eta) VDD - s_f) / k_f. The skew is tau_f - tau_r and the bias is the skew times the detected rate over two, as in equation 1 of the paper. The bits go to `twirlq.stats`: the bias, the SP 800-22 frequency and runs tests, and the serial correlation (n S_k - S^2) / (n S_2 - S^2) over the n - k pairs, not equation 4 as printed in the stored copy of the paper.
 
-The model bench takes every parameter from twirlq_core's extracted netlist at its own corner and sample. The trim bench's settling run gives the dead time (onset to re-arm, for the avalanche of the second period) and both q edges: the delay to 5 % of the swing, the slope from 0.4 to 0.6 VDD and the step that puts the line through mid-rail at its crossing. The trim bench's probes give the decision delays at midscale on both edges, and with the edges they fix the latch's hold instant (63 to 106 ps after the CLK source's edge over the corners and samples in the CI run on commit 1d788b5, extracted core) and eta at midscale. Every other code visited gets its eta from its rising threshold alone. The model then runs its own binary search on its skew, four decisions from midscale and a comparison with the neighbour, and runs 1e7 bits at 80 Mc/s detected with lambda_A from its own dead time. model_check measures the falling thresholds at codes 0 and 15 as well and compares them with the model's, which none of its parameters came from. model_sweep sets eta for 250 ps of model skew and runs 1e7 bits at five detected rates from 20 to 100 Mc/s. The capture bench runs the model on its own arrival file with the dead time of its own settling run and compares the toggle counts.
+The model bench takes every parameter from twirlq_core's extracted netlist at its own corner and sample. The trim bench's settling run gives the dead time (onset to re-arm, for the avalanche of the second period) and both q edges: the delay to 5 % of the swing, the slope from 0.4 to 0.6 VDD and the step that puts the line through mid-rail at its crossing. The trim bench's probes give the decision delays at midscale on both edges, and with the edges they fix the latch's hold instant (112 to 262 ps after the CLK source's edge over the corners and samples in the CI run on commit 7038787, extracted core) and eta at midscale. Every other code visited gets its eta from its rising threshold alone. The model then runs its own binary search on its skew, four decisions from midscale and a comparison with the neighbour, and runs 1e7 bits at 80 Mc/s detected with lambda_A from its own dead time. model_check measures the falling thresholds at codes 0 and 15 as well and compares them with the model's, which none of its parameters came from. model_sweep sets eta for 250 ps of model skew and runs 1e7 bits at five detected rates from 20 to 100 Mc/s. The capture bench runs the model on its own arrival file with the dead time of its own settling run and compares the toggle counts.
 
 ## Health tests
 
@@ -176,9 +173,9 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The trim bench measures each decision in a short transient restarted from a snapshot of steady operation, and reads it on the latch's regenerating nodes as it forms, in place of the plan's runs of two avalanches 12 ns apart and its bisection to 1 ps. The plan's runs would give each edge a different history (second review, case 2), and a bisection of every code costs some seven decisions a code. At tt nominal on the extracted core its thresholds lay within 0.21 ps of a bisection of the decision at codes 0, 8 and 15 on both edges (probe script before commit 15188d9, design note on the trim search's cost). The trim search runs at reltol 1e-3 with every probe's step limited to 10 ps. A study of the 16 skews at ss_cold put that setting within 0.41 ps of 5 ps steps and within 0.29 ps of reltol 1e-4 on every figure that the rows judge, while without the step limit the skews read 10 to 14 ps low at any tolerance. At tt the setting lies 0.50 to 0.73 ps from 5 ps steps, just over the 0.5 ps the study asked, which stays listed in `signoff/pending` (design note on the solver settings of the trim search). Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
 - The dead-time deck instantiates twirlq_core, so the same deck serves the sign-off configuration and the drawn core's own, and it runs at reltol 1e-3 with 0.5 ns steps.
 - The q stage's references and the bias chain feeding them are four units each, which halves their threshold sigma for about 36 uW more bias power.
-- The base caps on na and nb are 6u and 3.3u by 4.2u (about 38 and 21 fF), and the trim unit is a 1.55 um cap_cmim (3.9 fF) rather than the generator's 2 um default, so each integrating node carries about 150 fF in place of about 250 fF and the latch, with a 280 uA tail, decides a clear input in 1.28 ns at ss_cold. The plan has equal base caps. They differ by about 17 fF, which puts the middle of the untrimmed skew over the corners and samples at code 8 (design notes on the unit-cell trim array and on the untrimmed skew's centring).
-- The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew (first trim run on the assembled core at tt, schematic). The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 550 to 720 ps rather than the plan's 300 ps (flip-flop with the final latch over the five corners, schematic). Edge speed no longer sets the skew, but each code moved the skew by about 18 ps until the base caps grew (see the design notes).
+- The base caps on na and nb are 6u and 3.3u by 4.2u (about 38 and 21 fF), and the trim unit is a 1.55 um cap_cmim (3.9 fF) rather than the generator's 2 um default, so each integrating node carries about 150 fF in place of about 250 fF and the latch, with a 280 uA tail, decides a clear input in 1.28 ns at ss_cold (latch_decision on the extracted latch of commit fe12dfe, where nb's base cap was 3.8 um wide). The plan has equal base caps. They differ by about 17 fF, which puts the middle of the untrimmed skew over the corners and samples at code 8 (design notes on the unit-cell trim array and on the untrimmed skew's centring).
+- The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew (first trim run on the assembled core at tt, schematic). The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 600 to 810 ps rather than the plan's 300 ps (read from the trim bench's settling runs at the 40 samples, CI run on commit 7038787, extracted core). Edge speed no longer sets the skew, but each code moved the skew by about 18 ps until the base caps grew (see the design notes).
 - health_tests registers BIT once on the falling CLK edge and both tests count from that register, where the plan has it sampled on the rising edge after the latch decides. BIT is valid only from 2 ns after the rising edge, so a rising-edge register would need a delayed clock, and the second review asks for the falling edge.
-- The model sweep sets eta for 250 ps of model skew rather than at 0.1. With the step-and-slope edges measured at tt, eta 0.1 lies below the rising step and gives 392 ps, and eta 0.247 gives 250 ps (model_sweep in the CI run on commit 7597629, extracted core), and the review's reason for the sweep, a skew near 250 ps, is what the figure needs.
-- The model holds q a fixed time after the CLK edge (the hold instant, 63 to 106 ps over the corners and samples in the CI run on commit 1d788b5, extracted core), found from the two thresholds at midscale. A model that samples at the edge itself would put the hold instant into eta, where it moves a rising and a falling decision in opposite directions.
-- The planted timer fault cuts the timer's reset device to 0.15 um. It shortens the dead time of close events as the plan's fault table describes, but does not move the model's toggle count by 2 % (design note on the timer fault).
+- The model sweep sets eta for 250 ps of model skew rather than at 0.1. With the step-and-slope edges measured at tt, eta 0.1 lies below the rising step of 0.16 V and would give about 385 ps by the model's equations, and eta 0.255 gives 250 ps (model_sweep in the CI run on commit 7038787, extracted core), and the review's reason for the sweep, a skew near 250 ps, is what the figure needs.
+- The model holds q a fixed time after the CLK edge (the hold instant, 112 to 262 ps over the corners and samples in the CI run on commit 7038787, extracted core), found from the two thresholds at midscale. A model that samples at the edge itself would put the hold instant into eta, where it moves a rising and a falling decision in opposite directions.
+- The planted timer fault cuts the timer's reset device to 0.15 um. It shortens the dead time of close events as the plan's fault table describes, and moves the model's toggle count against the transistors' by 2.17 % at tt, just over the 2 % of model_agreement, which is the row that catches it (CI run on commit 7038787; design note on the timer fault).
