@@ -43,10 +43,11 @@ Operating conditions
        placed beside the core with no added wire, as in every bench, which
        gives a 10-90 % rising edge of 0.60 to 0.61 ns at ss_cold and 0.40 to
        0.44 ns at tt (the capture bench's waveforms, CI run on commit
-       7038787). Every figure of this datasheet holds for that drive. A
-       slower CLK edge raises the untrimmed skew at ss_cold and can put it
-       beyond the trim's reach, so a clock net with another driver or added
-       wire must be checked with the trim bench at every corner.
+       7038787, extracted core). Every figure of this datasheet holds for
+       that drive. A slower CLK edge raises the untrimmed skew at ss_cold and
+       can put it beyond the trim's reach, so a clock net with another
+       driver or added wire must be checked with the trim bench at every
+       corner.
    * - Detected rate
      - 80 Mc/s, set by the illumination
    * - SPAD
@@ -78,11 +79,9 @@ twirlq_core (``spice/twirlq_core.spice``):
    * - CLK
      - in
      - VDD
-     - 5 MHz sample clock. The latch samples at the rising edge. CLK
-       drives the hold switches and the trim array's precharge gates
-       directly, so the figures hold only for the drive given under
-       Operating conditions (a kit sg13g2_inv_1 beside the core, no added
-       wire).
+     - 5 MHz sample clock. The latch samples at the rising edge. Drive it
+       from a kit sg13g2_inv_1 beside the core with no added wire, as
+       given under Operating conditions.
    * - TRIM3 to TRIM0
      - in
      - VDD
@@ -166,7 +165,7 @@ and pull-down currents are both copied from IBIAS, so its edges track the
 bench current rather than the raw NMOS and PMOS strength. The edges are
 deliberately slow because they drive the latch's hold caps: 600 to 810 ps from
 10 to 90 % over the corners and samples (read from the trim bench's settling
-runs in the same CI run).
+runs in the same CI run, extracted core).
 
 **Sampling.** At the rising CLK edge matched track-and-hold switches freeze q
 and VREF (VDD/2, from kit resistors) on two 56 fF cmim hold caps. The
@@ -184,7 +183,8 @@ rising) and 122 ps (BIT falling) at ss_cold, so the delay grows by about
 nb's base cap was 3.8 um wide rather than the present 3.3 um). health_tests
 registers BIT on the falling CLK edge, 100 ns after the rising one. q crosses
 VREF 80 million times a second with a mid-rail slope of 1.85 to 3.0 V/ns (the
-model's edge parameters at the 40 samples, CI run on commit 7038787), so a
+model's edge parameters at the 40 samples, CI run on commit 7038787,
+extracted core), so a
 sample is still unresolved there only if it was held within about 10^-348 V of
 the threshold, a probability of at most about 10^-349 a bit. A bit is also
 checked at full level 2 ns after the rising edge, which the latch alone misses
@@ -227,8 +227,8 @@ the bias. Start from code 0 and try the bits from the top:
 #. After four bits, measure the code one above the result (unless it is 15)
    and keep whichever of the two is closer to zero.
 
-For example, tt sample 1 in the CI run on commit 7038787 gives +4.3 ps at
-code 8 (keep), -26.3 ps at 12 (drop), -10.8 ps at 10 (drop) and -3.5 ps at 9
+For example, tt sample 1 in the CI run on commit 7038787 (extracted core)
+gives +4.3 ps at code 8 (keep), -26.3 ps at 12 (drop), -10.8 ps at 10 (drop) and -3.5 ps at 9
 (drop). Code 9 is closer to zero than code 8, so the search ends at code 9,
 with -3.5 ps, or a bias of -1.4e-4 at 80 Mc/s.
 
@@ -268,8 +268,7 @@ flow. The trim and model rows cover eight mismatch samples at each of the
 five corners, and the other rows run at nominal. In that run's tables the
 deck rows (dead_time and the latch_eta pair) are labelled "on the
 schematic", because the kit's driver cells in those benches come from their
-SPICE netlists. The cells under test are extracted. CLK is driven as given
-under Operating conditions.
+SPICE netlists. The cells under test are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -426,8 +425,8 @@ the open work, and these are its items:
 
 - **The model's edge prediction** (own row). The model's falling thresholds
   at codes 0 and 15, predicted from the rising thresholds and the hold
-  instant at midscale, miss the transistors' by 1.9 to 16.1 ps against
-  2 ps. The trim moves the decision on a rising q further in held volts than
+  instant at midscale, miss the extracted core's by 1.9 to 16.1 ps
+  against 2 ps. The trim moves the decision on a rising q further in held volts than
   on a falling one, which a single threshold and hold instant cannot carry.
 - **Solver tolerance of the trim figures.** Every probe of the trim search
   steps at 10 ps at reltol 1e-3. A study at ss_cold put that setting within
@@ -446,10 +445,10 @@ the open work, and these are its items:
 - **Main job time.** ``make`` took 10 min 39 s (clean clone of commit
   f317c6b) against 5 minutes.
 - **Simulation cost.** Per run on the extracted core the trim search takes
-  125 to 198 CPU s against 150 s, the model 46 to 79 s against 60 s,
-  capture 389 to 762 s against 240 s and the channel 914 s against 600 s,
-  and CI took 52 minutes on 8 cores against the 45 allowed (CI run on commit
-  7038787).
+  106 to 175 CPU s against 150 s, the model 44 to 73 s against 60 s,
+  capture 344 to 693 s against 240 s and the channel 812 s against 600 s,
+  and CI took 47 minutes on 8 cores against the 45 allowed (CI run on commit
+  a403043).
 
 What changed from the original design
 -------------------------------------

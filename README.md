@@ -16,7 +16,7 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 
 ## Results
 
-`.ci/run` on commit 7038787 in a clean clone, with the specification's files beside it and an empty HOME, took 52 minutes on this 8-core machine (30 of them the rows of twirlq and 20 its planted faults) and exited 0: SIGNOFF OPEN for twirlq, whose one failing row, the model's edge prediction, is on the pending list, and SIGNOFF PASS for twirlq_core. Every figure below comes from that run. The core is drawn, passes the kit's DRC and LVS, and every bench runs on its extracted netlist, and the model's parameters come from the same extracted core. Every binding row of the specification is met at every corner and at the 40 mismatch samples, with CLK driven as every bench drives it (datasheet, Operating conditions). The rows and parts still open stand in `signoff/pending`.
+`.ci/run` on commit 7038787 in a clean clone, with the specification's files beside it and an empty HOME, took 52 minutes on this 8-core machine (30 of them the rows of twirlq and 20 its planted faults) and exited 0: SIGNOFF OPEN for twirlq, whose one failing row, the model's edge prediction, is on the pending list, and SIGNOFF PASS for twirlq_core. Every figure below comes from that run. A second clean-clone run, on commit a403043, which changed documents and pending reasons only, gave the same figure for every row and the same verdicts in 47 minutes, and the CPU table under Benches comes from it. The core is drawn, passes the kit's DRC and LVS, and every bench runs on its extracted netlist, and the model's parameters come from the same extracted core. Every binding row of the specification is met at every corner and at the 40 mismatch samples. The rows and parts still open stand in `signoff/pending`.
 
 | Figure | Limit | Result | Netlist | Where |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ twirlq is a quantum random flip-flop entropy channel on IHP SG13G2 for the secur
 | Outputs unknown after reset | 0 | 0 of 32,836 output checks | RTL | health_reset |
 | Worst setup and hold slack at the slow and fast corners with a 5 % derate, violations after detailed routing | 0 ns or more, 0 | +39.30 ns setup, +0.070 ns hold, 0 violations | routed | flow |
 
-All four planted faults were caught in that run. The one-shot's timing capacitor left out of the front end (schematic and layout) took the dead time to 16.6 to 26.2 ns and failed the dead_time row. The adaptive proportion count not restarted at the window boundary gave 18,000 mismatches in the health bench. The timer's reset device cut to 0.15 um moved the model's toggle count against the transistors' by 2.17 % at tt (0.31 to 2.17 % over the five corners) and failed model_agreement. A trim switch's drain left open in the layout failed LVS of the analog configuration.
+All four planted faults were caught in that run. The one-shot's timing capacitor left out of the front end (schematic and layout) took the dead time to 16.6 to 26.2 ns on the extracted core and failed the dead_time row. The adaptive proportion count not restarted at the window boundary gave 18,000 mismatches in the health bench. The timer's reset device cut to 0.15 um moved the model's toggle count against the extracted core's by 2.17 % at tt (0.31 to 2.17 % over the five corners) and failed model_agreement. A trim switch's drain left open in the layout failed LVS of the analog configuration.
 
 ## Set-up
 
@@ -83,12 +83,12 @@ The project needs these tools on the machine:
 
 Everything of the specification that is not met or not built yet stands in `signoff/pending`, with its reason and best figure, and CI prints that list after the sign-off run. Its items are:
 
-- The model's own check. Its falling thresholds at codes 0 and 15, predicted from the rising ones and the hold instant at midscale, miss the transistors' by 1.9 to 16.1 ps against 2 ps, because the trim moves the decision on a rising q further than on a falling one (design note on the model's edge prediction).
+- The model's own check. Its falling thresholds at codes 0 and 15, predicted from the rising ones and the hold instant at midscale, miss the extracted core's by 1.9 to 16.1 ps against 2 ps (CI run on commit 7038787), because the trim moves the decision on a rising q further than on a falling one (design note on the model's edge prediction).
 - The solver tolerance of the trim figures. With 10 ps probe steps at reltol 1e-3 the skews lie within 0.41 ps of 5 ps steps at ss_cold but 0.50 to 0.73 ps from them at tt, over the 0.5 ps asked, and the study ran on the latch before the unit-cell array (design note on the solver settings of the trim search).
 - The crossings. On an earlier drawing of the latch the capture bench failed 1 bit of 20 at the slow_cold and ss_bcs crossings (`make crossings` on commit 7eb4ba2, `doc/crossings.rst`), and the crossings have not been run on the present latch.
 - Two figures of the plan: the q stage's rise and fall currents match to about 3 % (1 sigma, estimate) against 1 %, and the trim's weights per unit spread over 7.3 % at tt and 7.5 % at ss_cold against 5 % (design notes on the unit-cell trim array and the upper-half curvature).
 - The main job, `make`, took 10 min 39 s from a clean clone of commit f317c6b against the 5 minutes asked.
-- The simulation cost of the extracted core, over the plan's per-run budgets: the trim search takes 125 to 198 CPU s a run against 150 s, the model 46 to 79 s against 60 s, capture 389 to 762 s against 240 s and the channel 914 s against 600 s (CI run on commit 7038787). CI took 52 minutes on 8 cores against the 30 aimed at and the 45 allowed, and its CPU time is not shown to fit CI's 120 minutes on a 2-core machine.
+- The simulation cost of the extracted core, over the plan's per-run budgets: the trim search takes 106 to 175 CPU s a run against 150 s, the model 44 to 73 s against 60 s, capture 344 to 693 s against 240 s and the channel 812 s against 600 s (CI run on commit a403043). CI took 47 minutes on 8 cores against the 30 aimed at and the 45 allowed, and its CPU time is not shown to fit CI's 120 minutes on a 2-core machine.
 
 ## Repository
 
@@ -120,26 +120,26 @@ Every bench drives CLK at the pin of the core or the latch from a kit sg13g2_inv
 | Bench | Form | What it runs | Corners | Budget per run | Measured per run |
 |---|---|---|---|---|---|
 | dead_time | deck | twirlq_core with the SPAD model, one avalanche and then a second one swept over eight points after re-arm | all five | 30 s | not printed by a deck; 24 s at tt for the schematic core on a loaded machine (`signoff sim`) |
-| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s, then the trim bench's settling run for the model's dead time and the model on the same arrivals | all five | 240 s | 389 to 418 s, 762 s at ss_cold |
-| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 914 s |
+| capture | command | own dead-time run, then twirlq_core for 20 bit periods at 80 Mc/s, then the trim bench's settling run for the model's dead time and the model on the same arrivals | all five | 240 s | 344 to 368 s, 693 s at ss_cold |
+| channel | command | own dead-time run, then twirlq_core for 50 bit periods at 80 Mc/s with supply currents | tt | 600 s | 812 s |
 | latch_eta | deck | twirlq_latch alone, eta at all 16 codes by bisection on the q level | all five | 30 s | not printed by a deck |
 | latch_decision | deck | twirlq_latch alone: finds the latch's own threshold, then holds q a distance dv above and below it and prints the delay from CLK to BIT at mid-rail and at full level; no row uses it, so the sign-off skips it | while designing (`signoff sim signoff/twirlq.toml latch_decision --corner ss_cold --at dv=0.3,0.1,0.03,0.01,0.003,0.001,0.0003`) | | about 5 CPU minutes a point, at reltol 1e-5 |
 | q_skew | command | the trim bench's settling run at code 8: q's rise and fall delays to VREF and their difference, and the same for stateb and the held node qs; no row uses it | while designing | | 10 to 19 CPU s |
-| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 125 to 165 s at tt, ff_hot, sf and fs, 165 to 198 s at ss_cold (10 ps probe steps, 323 MOS) |
-| health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 0.6 CPU s |
+| trim | command | twirlq_core, skew at all 16 codes and the code search | all five, 8 samples each | 150 s | 106 to 136 s at tt, ff_hot, sf and fs, 161 to 175 s at ss_cold (10 ps probe steps, 323 MOS) |
+| health | command | the Verilator testbench of health_tests against its reference model on seeded and directed streams | once | 10 s | 0.5 CPU s |
 | health_reset | command | the Icarus reset test | once | 5 s | 0.2 CPU s |
-| flow | command | the stock OpenROAD flow of health_tests, slow and fast corners | once | 5 min | 59 CPU s |
-| model | command | the trim bench's settling run and probes on twirlq_core for the model's parameters, the model's own code search, then 1e7 model bits | all five, 8 samples each | 60 s | 46 to 62 s, 70 to 79 s at ss_cold, about 10 s of it the model's 1e7 bits (9.8 to 10.2 CPU s for 1e7 bits of `tests/cases/model_tt.params` alone, on the tree of commit bcc73c1) |
-| model_check | command | as model, with the rising and falling thresholds at codes 0, 8 and 15; prints the model's falling thresholds at codes 0 and 15 against the transistors' | all five | none in the plan | 50 to 85 s |
-| model_sweep | command | the settling run on twirlq_core, then 1e7 model bits at each of five detected rates at 250 ps of skew | tt | 5 min | 36 s |
+| flow | command | the stock OpenROAD flow of health_tests, slow and fast corners | once | 5 min | 56 CPU s |
+| model | command | the trim bench's settling run and probes on twirlq_core for the model's parameters, the model's own code search, then 1e7 model bits | all five, 8 samples each | 60 s | 44 to 56 s, 65 to 73 s at ss_cold, about 10 s of it the model's 1e7 bits (9.8 to 10.2 CPU s for 1e7 bits of `tests/cases/model_tt.params` alone, on the tree of commit bcc73c1) |
+| model_check | command | as model, with the rising and falling thresholds at codes 0, 8 and 15; prints the model's falling thresholds at codes 0 and 15 against the transistors' | all five | none in the plan | 47 to 81 s |
+| model_sweep | command | the settling run on twirlq_core, then 1e7 model bits at each of five detected rates at 250 ps of skew | tt | 5 min | 35 s |
 
-The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the CI run on commit 7038787, where up to eight runs shared the eight cores. In that run the 40 trim runs took 6,073 CPU s, the 40 model runs 2,327 s, the five capture runs 2,365 s, the channel 914 s, model_check 311 s, the flow 59 s and the model sweep 36 s, and the timer fault's five capture runs another 2,336 s. The whole of `.ci/run` took 268 CPU minutes (user and system time) and 52 minutes of wall time on 8 cores (30 minutes of rows and 20 of planted faults), against the plan's 200 CPU minutes and the 30 minutes aimed at and 45 allowed, and stays listed in `signoff/pending` (bench_cpu). A trim probe cost about 2 to 4 CPU s in the CI run on commit 7597629 (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection that it replaced, which needed 115 to 166 of them (design note on the trim search's cost).
+The measured times are CPU seconds of one run on the extracted core, printed by each command bench as `bench_cpu_s`, in the clean-clone CI run on commit a403043, where up to eight runs shared the eight cores. In that run the 40 trim runs took 5,280 CPU s, the 40 model runs 2,136 s, the five capture runs 2,119 s, the channel 812 s, model_check 300 s, the flow 56 s and the model sweep 35 s, and the timer fault's five capture runs another 2,158 s. The whole of `.ci/run` took 242 CPU minutes (user and system time) and 47 minutes of wall time on 8 cores (27 minutes of rows and 18 of planted faults), against the plan's 200 CPU minutes and the 30 minutes aimed at and 45 allowed, and stays listed in `signoff/pending` (bench_cpu). A trim probe cost about 2 to 4 CPU s in the CI run on commit 7597629 (some 120 accepted time points in a probe at tt nominal on the extracted core, on the tree of commit 15188d9), against about 8 CPU s for each clock period of the periodic bisection that it replaced, which needed 115 to 166 of them (design note on the trim search's cost).
 
 The dead time runs from the avalanche onset (the arrival that starts it) to the anode falling through 0.3 V, where the SPAD model re-arms. The dead-time deck fires one avalanche, then sweeps a second arrival from re-arm through the end of recharge and prints the dead time with the least margin to either limit as `dead_time_ns` (the isolated one is `dead_time_single_ns`).
 
 The capture and channel benches measure their own dead time first and set the arrival rate from it as lambda_A = lambda_D / (1 - lambda_D tau_d) for 80 Mc/s detected. Arrivals come from a seeded Poisson generator. Each avalanche of the SPAD model must toggle q exactly once, and no second toggle may fall before that avalanche's re-arm. Each latched bit is compared with q taken against VREF at the rising CLK edge. A sample whose edge lies within 250 ps of a q crossing is counted as ambiguous and not judged, but BIT must still hold a full logic level from 2 ns after the edge to the next one.
 
-The trim bench finds, for each code, the CLK delay after the avalanche at which the latch's decision turns, tau_r for a rising q and tau_f for a falling one, and the skew is tau_f - tau_r. A settling run fires one avalanche per 200 ns clock period from the operating point with CLK parked, and saves every node voltage 0.5 ns before the avalanches of its second and third periods, while the latch is precharged: one state before a rising q and one before a falling q. Each probe is then one short transient from one of these states, with `.ic` on every node except the trim pins and the array, which the operating point sets for the probe's code because all their nodes are driven while CLK is low. The probe fires the avalanche 0.5 ns after its start, puts the CLK edge at its delay and ends 1.5 ns later, with its time step limited to 10 ps throughout, because without that limit the falling thresholds came out 10 to 14 ps early at ss_cold (design note on the solver settings of the trim search). So every measured edge follows the same preceding period, as in steady operation, and a decision costs one q edge rather than a whole clock period. Restarted with CLK held low, a probe repeats the settling run's q crossing to within 1e-5 ps (extracted core, tt nominal, a script around the bench's own functions on the tree of commit 15188d9), and the bench stops if it ever misses by 0.5 ps. Each probe reads the decision as it forms: xa and xb both start to fall from VDD, and the time by which xa falls through 0.9 VDD before xb is zero where the latch is balanced and moves by about 2 ps per ps of CLK delay near it, saturating some 25 ps either side. Two probes that straddle the threshold, at most 3 ps apart, give tau by interpolation, and a lone probe within a few tenths of a ps is taken with the slope of the last pair; further out the same time on na and nb steers the next probe. Midscale starts from q's crossing in the settling run, code 9 a typical step from it, codes 10, 12 and 0 on ever longer baselines, and every other code from the line through its measured neighbours, so most codes take two probes. A probe or settling run that stops with "timestep too small" is repeated with shorter step limits. The binary search then picks the code from the 16 measured skews (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes, the range margin, its probes, retries and the restart check (design note on the trim search's cost).
+The trim bench finds, for each code, the CLK delay after the avalanche at which the latch's decision turns, tau_r for a rising q and tau_f for a falling one, and the skew is tau_f - tau_r. A settling run fires one avalanche per 200 ns clock period from the operating point with CLK parked, and saves every node voltage 0.5 ns before the avalanches of its second and third periods, while the latch is precharged: one state before a rising q and one before a falling q. Each probe is then one short transient from one of these states, with `.ic` on every node except the trim pins and the array, which the operating point sets for the probe's code because all their nodes are driven while CLK is low. The probe fires the avalanche 0.5 ns after its start, puts the CLK edge at its delay and ends 1.5 ns later, with its time step limited to 10 ps throughout, because without that limit the falling thresholds came out 10 to 14 ps early at ss_cold (design note on the solver settings of the trim search). So every measured edge follows the same preceding period, as in steady operation, and a decision costs one q edge rather than a whole clock period. Restarted with CLK held low, a probe repeats the settling run's q crossing to within 1e-5 ps (extracted core, tt nominal, a script around the bench's own functions on the tree of commit 15188d9), and the bench stops if it ever misses by 0.5 ps. Each probe reads the decision as it forms: xa and xb both start to fall from VDD, and the time by which xa falls through 0.9 VDD before xb is zero where the latch is balanced and moves by about 2 ps per ps of CLK delay near it, saturating some 25 ps either side (design note on the trim search with the faster latch). Two probes that straddle the threshold, at most 3 ps apart, give tau by interpolation, and a lone probe within a few tenths of a ps is taken with the slope of the last pair; further out the same time on na and nb steers the next probe. Midscale starts from q's crossing in the settling run, code 9 a typical step from it, codes 10, 12 and 0 on ever longer baselines, and every other code from the line through its measured neighbours, so most codes take two probes. A probe or settling run that stops with "timestep too small" is repeated with shorter step limits. The binary search then picks the code from the 16 measured skews (four decisions from midscale and a comparison with the neighbour), and the bench prints the residual skew at that code, the untrimmed skew at code 8, the largest step between adjacent codes, the range margin, its probes, retries and the restart check (design note on the trim search's cost).
 
 ## Timed model
 
@@ -172,10 +172,10 @@ Where the circuits or benches depart from the plan in the architecture, the reas
 - The dead-time deck reports the worst of one isolated avalanche and a second arrival swept from re-arm through the end of recharge, as the second review asked.
 - The trim bench measures each decision in a short transient restarted from a snapshot of steady operation, and reads it on the latch's regenerating nodes as it forms, in place of the plan's runs of two avalanches 12 ns apart and its bisection to 1 ps. The plan's runs would give each edge a different history (second review, case 2), and a bisection of every code costs some seven decisions a code. At tt nominal on the extracted core its thresholds lay within 0.21 ps of a bisection of the decision at codes 0, 8 and 15 on both edges (probe script before commit 15188d9, design note on the trim search's cost). The trim search runs at reltol 1e-3 with every probe's step limited to 10 ps. A study of the 16 skews at ss_cold put that setting within 0.41 ps of 5 ps steps and within 0.29 ps of reltol 1e-4 on every figure that the rows judge, while without the step limit the skews read 10 to 14 ps low at any tolerance. At tt the setting lies 0.50 to 0.73 ps from 5 ps steps, just over the 0.5 ps the study asked, which stays listed in `signoff/pending` (design note on the solver settings of the trim search). Capture and channel, which only count toggles and compare bits, run at reltol 2e-3.
 - The dead-time deck instantiates twirlq_core, so the same deck serves the sign-off configuration and the drawn core's own, and it runs at reltol 1e-3 with 0.5 ns steps.
-- The q stage's references and the bias chain feeding them are four units each, which halves their threshold sigma for about 36 uW more bias power.
+- The q stage's references and the bias chain feeding them are four units each, which halves their threshold sigma for about 36 uW more bias power (design note on the untrimmed skew spread by the flip-flop's mismatch).
 - The base caps on na and nb are 6u and 3.3u by 4.2u (about 38 and 21 fF), and the trim unit is a 1.55 um cap_cmim (3.9 fF) rather than the generator's 2 um default, so each integrating node carries about 150 fF in place of about 250 fF and the latch, with a 280 uA tail, decides a clear input in 1.28 ns at ss_cold (latch_decision on the extracted latch of commit fe12dfe, where nb's base cap was 3.8 um wide). The plan has equal base caps. They differ by about 17 fF, which puts the middle of the untrimmed skew over the corners and samples at code 8 (design notes on the unit-cell trim array and on the untrimmed skew's centring).
 - The latch samples q and VREF through matched track-and-hold switches onto 56 fF each, which open at the CLK edge. Driving the StrongARM's input pair straight from the current-starved q stage let the evaluation kick q by up to 330 mV and gave -350 ps of skew (first trim run on the assembled core at tt, schematic). The q stage is six times stronger to drive the hold cap, so q's 10-90 % edges are 600 to 810 ps rather than the plan's 300 ps (read from the trim bench's settling runs at the 40 samples, CI run on commit 7038787, extracted core). Edge speed no longer sets the skew, but each code moved the skew by about 18 ps until the base caps grew (see the design notes).
 - health_tests registers BIT once on the falling CLK edge and both tests count from that register, where the plan has it sampled on the rising edge after the latch decides. BIT is valid only from 2 ns after the rising edge, so a rising-edge register would need a delayed clock, and the second review asks for the falling edge.
 - The model sweep sets eta for 250 ps of model skew rather than at 0.1. With the step-and-slope edges measured at tt, eta 0.1 lies below the rising step of 0.16 V and would give about 385 ps by the model's equations, and eta 0.255 gives 250 ps (model_sweep in the CI run on commit 7038787, extracted core), and the review's reason for the sweep, a skew near 250 ps, is what the figure needs.
 - The model holds q a fixed time after the CLK edge (the hold instant, 112 to 262 ps over the corners and samples in the CI run on commit 7038787, extracted core), found from the two thresholds at midscale. A model that samples at the edge itself would put the hold instant into eta, where it moves a rising and a falling decision in opposite directions.
-- The planted timer fault cuts the timer's reset device to 0.15 um. It shortens the dead time of close events as the plan's fault table describes, and moves the model's toggle count against the transistors' by 2.17 % at tt, just over the 2 % of model_agreement, which is the row that catches it (CI run on commit 7038787; design note on the timer fault).
+- The planted timer fault cuts the timer's reset device to 0.15 um. It shortens the dead time of close events as the plan's fault table describes, and moves the model's toggle count against the extracted core's by 2.17 % at tt, just over the 2 % of model_agreement, which is the row that catches it (CI run on commit 7038787; design note on the timer fault).
